@@ -1,0 +1,19 @@
+dc_point: the signed WE-RE error at one command vcmd, dummy cell, for the mismatch rows
+* Figure (from benches/post/dc_point.py): err_mv = V(WE) - V(RE) - vcmd, signed, in mV.
+.param vcmd=0
+.include benches/cells/odepot_top.spice
+.include benches/cells/dummy_cell.spice
+.include benches/cells/bench_supplies.spice
+.include benches/cells/bench_enables_on.spice
+VCM   cmsrc agsrc {vcmd}
+RCM   cmsrc vcmd 1k
+XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
+XCELL we re ce dummy_cell
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vcmd = v(cmsrc) - v(agsrc)
+wrdata dc_point.txt vcmd we re
+.endc
+.end

@@ -1,0 +1,30 @@
+* odepot_sw: the command switch and the electrode parking switches.
+* Ports: VDD VSS VCMD AGND CMD WE CE REL RELB RUN RUNB
+*   CMD = REL ? VCMD : AGND   (hv transmission gates; CMD only drives the CA's input gates, so
+*                             the gates' resistance carries no DC current and makes no error)
+*   WE, CE parked at AGND while RUN is low, each through 10 kOhm of rppd in series with its gate:
+*   the double layer is discharged at no more than about 100 uA (1 V across the two parking paths
+*   and the cell's 10 kOhm), and nothing floats or drifts in power-down (design review DR5, DR7).
+* Gate sizes: W 2 / L 0.5 (n) and W 4 / L 0.4 (p): a few kOhm on, against gate loads of tens of fF
+* (CMD) or 10 kOhm in series (parking); the off-state leakage at 85 C is some pA each.
+
+.subckt odepot_sw VDD VSS VCMD AGND CMD WE CE REL RELB RUN RUNB
+* command released: VCMD -> CMD while REL is high
+XMC1N VCMD REL  CMD  VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMC1P VCMD RELB CMD  VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* command held: AGND -> CMD while REL is low
+XMC2N AGND RELB CMD  VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMC2P AGND REL  CMD  VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* parking WE: WE -- 10 kOhm -- gate -- AGND while RUN is low (rppd w 1 l 38: 38 sq)
+XRPW  WE   NPW  VSS rppd w=1u l=38u b=0 m=1
+XMPWN NPW  RUNB AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMPWP NPW  RUN  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* parking CE
+XRPC  CE   NPC  VSS rppd w=1u l=38u b=0 m=1
+XMPCN NPC  RUNB AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMPCP NPC  RUN  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* wire loads
+XW1 CMD VSS cparasitic c=30f
+XW2 NPW VSS cparasitic c=10f
+XW3 NPC VSS cparasitic c=10f
+.ends odepot_sw
