@@ -22,7 +22,7 @@
 aadc [EN RST_N CLK] [d_en d_rst_n d_clk] seq_adc
 .model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 adut [d_en d_rst_n d_clk] [d_ready d_rel d_cm d_bias] seq_dut
-.model seq_dut d_cosim simulation="ivlng" sim_args=["build/rtl/odepot_seq.vvp"] delay=1n
+.model seq_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/odepot_seq.vvp"] delay=1n
 adac [d_ready d_rel d_cm d_bias] [o_ready o_rel o_cm o_bias] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=5n t_fall=5n
 * 50 Ohm: the output resistance of a small standard-cell buffer at VDDD

@@ -1,0 +1,38 @@
+* The analysis of the loop benches: the operating point, then four AC runs. With the voltage
+* injected, Tv = -v(return)/v(forward); with the current injected, Ti = -i(return)/i(forward);
+* T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook), positive at low frequency for negative feedback.
+* Tables loop_diff.txt and loop_cm.txt: frequency, |T| (linear), continuous phase of T (deg).
+.control
+set wr_singlescale
+set wr_vecnames
+op
+alter @vip[acmag]=1
+alter @vin[acmag]=-1
+ac dec 20 10 100meg
+let tvd = -(v(op)-v(on))/(v(we)-v(outn))
+alter @vip[acmag]=0
+alter @vin[acmag]=0
+alter @iip[acmag]=1
+alter @iin[acmag]=-1
+ac dec 20 10 100meg
+let idm = i(vip)-i(vin)
+let tid = -idm/(idm+2)
+let tdm = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
+let tmag = mag(tdm)
+let tph = 180/pi*cph(tdm)
+wrdata loop_diff.txt tmag tph
+alter @iip[acmag]=0
+alter @iin[acmag]=0
+alter @vic[acmag]=1
+ac dec 20 10 100meg
+let tvc = -v(cmcd)/v(cmcl)
+alter @vic[acmag]=0
+alter @iic[acmag]=1
+ac dec 20 10 100meg
+let icm = i(vic)
+let tic = -icm/(icm+1)
+let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let tmag = mag(tcm)
+let tph = 180/pi*cph(tcm)
+wrdata loop_cm.txt tmag tph
+.endc

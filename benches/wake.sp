@@ -1,0 +1,49 @@
+wake: the whole circuit with the sequencer, from power-down to holding 0.5 V on the dummy cell
+* The sequencer (rtl/odepot_seq.sv, build/rtl/odepot_seq.vvp from `make rtl`) runs in d_cosim
+* (Icarus), clocked at 1 MHz, its outputs bridged at VDDD with 5 ns edges through 50 Ohm into the
+* IP's enables. The IP starts in power-down (enables low since time 0, electrodes parked at
+* AGND); RST_N is released at 1.3 us and EN rises at 3.3 us. VCMD = AGND + 0.5 V through 1 kOhm.
+* Figures (benches/post/wake.py): t_settle_us (EN's rise to the last time V(WE) - V(RE) is more
+* than 2 mV from its final value), t_ready_us, hold_err_mv (|V(WE) - V(RE) - 0.5 V| 20 us after
+* READY rises: no READY, no value), i_active_ua (mean VDD current from READY + 10 us to + 20 us),
+* overshoot_pct (design review DR4). From the deck: cm_slot_cell_mv, the largest |V(WE) - V(RE)|
+* while the loops run with the command held at AGND (design review DR5).
+.include benches/cells/odepot_top.spice
+.include benches/cells/dummy_cell.spice
+.include benches/cells/bench_supplies.spice
+.include benches/cells/odepot_seq_cosim.spice
+VCM   cmsrc agsrc 0.5
+RCM   cmsrc vcmd 1k
+Vclk  clk_s 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk  clk_s clk 50
+Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd})
+Rrst  rst_s rst_n 50
+Ven   en_s 0 PWL(0 0 3.3u 0 3.305u {vddd})
+Ren   en_s en 50
+Cclk  clk 0 10f
+Crst  rst_n 0 10f
+Cen   en 0 10f
+Crdy  ready 0 50f
+Xseq  clk rst_n en bias_en cm_en diff_rel ready vddd 0 odepot_seq_cosim
+XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
+XCELL we re ce dummy_cell
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(ready) v(we) v(re) v(cm_en) v(diff_rel) v(vddd) i(vdd)
+shell test -f $ROOT/build/rtl/odepot_seq.vvp
+if $shellstatus <> 0
+  echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
+  quit 1
+end
+tran 0.1u 106u
+let ivdd = -i(vdd)
+let ecell = abs(v(we) - v(re))
+let half = v(vddd)[0]/2
+let cmon = (v(cm_en) gt half) * (v(diff_rel) lt half)
+let cmcell = ecell * cmon
+let cm_slot_cell_mv = 1000 * vecmax(cmcell)
+echo "cm_slot_cell_mv = $&cm_slot_cell_mv"
+wrdata wake.txt en ready we re ivdd
+.endc
+.end
