@@ -37,55 +37,80 @@ compose tck values 18u 28u 31.9u 33.9u 35.9u 37.9u 39.9u 41.9u 43.9u 45.9u 49.5u
 compose eb  values 0 0 0 0 0 0 1 1 1 1 1 0 0
 compose er  values 0 0 0 0 0 0 0 0 1 1 1 0 0
 compose el  values 0 0 0 0 0 0 0 0 0 1 1 0 0
+* sentinels: a failed measurement leaves them, and every check that uses them counts as an error
+* (a failed measure may also read 0); a run that stopped early fails every check
+let tend = time[length(time)-1]
+let vd = -1
 meas tran vd find v(vdd) at=129u
-let lo = 0.1*vd
-let hi = 0.9*vd
+let lo = -1
+let hi = 1e9
+if vd gt 0 and tend ge 129.9u
+  let lo = 0.1*vd
+  let hi = 0.9*vd
+end
 let nerr = 0
 let nchk = 0
 let k = 0
 while k < length(tck)
   let tk = tck[k]
+  let vb = -1
+  let vbb = -1
+  let vr = -1
+  let vrb = -1
+  let vl = -1
+  let vlb = -1
   meas tran vb  find v(bias)  at=$&tk
   meas tran vbb find v(biasb) at=$&tk
   meas tran vr  find v(run)   at=$&tk
   meas tran vrb find v(runb)  at=$&tk
   meas tran vl  find v(rel)   at=$&tk
   meas tran vlb find v(relb)  at=$&tk
-  let ok_b = (eb[k] gt 0.5 and vb gt hi and vbb lt lo) or (eb[k] lt 0.5 and vb lt lo and vbb gt hi)
-  let ok_r = (er[k] gt 0.5 and vr gt hi and vrb lt lo) or (er[k] lt 0.5 and vr lt lo and vrb gt hi)
-  let ok_l = (el[k] gt 0.5 and vl gt hi and vlb lt lo) or (el[k] lt 0.5 and vl lt lo and vlb gt hi)
+  let ok_b = 0
+  let ok_r = 0
+  let ok_l = 0
+  let ok_b = (eb[k] gt 0.5 and vb gt hi and vbb lt lo and vbb ge 0) or (eb[k] lt 0.5 and vb lt lo and vb ge 0 and vbb gt hi)
+  let ok_r = (er[k] gt 0.5 and vr gt hi and vrb lt lo and vrb ge 0) or (er[k] lt 0.5 and vr lt lo and vr ge 0 and vrb gt hi)
+  let ok_l = (el[k] gt 0.5 and vl gt hi and vlb lt lo and vlb ge 0) or (el[k] lt 0.5 and vl lt lo and vl ge 0 and vlb gt hi)
   let nerr = nerr + 3 - ok_b - ok_r - ok_l
   let nchk = nchk + 3
   let k = k + 1
 end
 * static current from VDD: power-up with VDDD absent, all off, all on, after VDDD collapsed,
-* after VDDD returned
+* after VDDD returned (printed only when the run reached its end)
 meas tran i_pu  avg ivdd from=15u to=19u
 meas tran i_off avg ivdd from=26u to=29u
 meas tran i_on  avg ivdd from=48u to=49.9u
 meas tran i_lost avg ivdd from=80u to=89.9u
 meas tran i_back avg ivdd from=120u to=129.9u
-* BIAS's edges into 0.3 pF (10-90%)
+* BIAS's rising edge into 0.3 pF (10-90%)
+let tr1 = -1
+let tr2 = -1
 meas tran tr1 when v(bias)=$&lo rise=1 from=37.9u
 meas tran tr2 when v(bias)=$&hi rise=1 from=37.9u
 let ctl_errors = nerr
-let i_static_na = abs(i_pu)
-if abs(i_off) > i_static_na
-  let i_static_na = abs(i_off)
-end
-if abs(i_lost) > i_static_na
-  let i_static_na = abs(i_lost)
-end
-if abs(i_back) > i_static_na
-  let i_static_na = abs(i_back)
-end
-let i_static_na = i_static_na*1e9
-let i_on_na = abs(i_on)*1e9
-let t_edge_ns = (tr2 - tr1)*1e9
 echo "ctl_checks = $&nchk"
 echo "ctl_errors = $&ctl_errors"
-echo "i_static_na = $&i_static_na"
-echo "i_on_na = $&i_on_na"
-echo "t_edge_ns = $&t_edge_ns"
+if tend ge 129.9u
+  let i_static_na = abs(i_pu)
+  if abs(i_off) gt i_static_na
+    let i_static_na = abs(i_off)
+  end
+  if abs(i_lost) gt i_static_na
+    let i_static_na = abs(i_lost)
+  end
+  if abs(i_back) gt i_static_na
+    let i_static_na = abs(i_back)
+  end
+  let i_static_na = i_static_na*1e9
+  echo "i_static_na = $&i_static_na"
+end
+if tend ge 129.9u
+  let i_on_na = abs(i_on)*1e9
+  echo "i_on_na = $&i_on_na"
+end
+if tend ge 129.9u and tr1 gt 0 and tr2 gt tr1
+  let t_edge_ns = (tr2 - tr1)*1e9
+  echo "t_edge_ns = $&t_edge_ns"
+end
 .endc
 .end

@@ -1,8 +1,8 @@
 seq_cosim: the wake-up sequencer alone in ngspice, through d_cosim and Icarus
 * The sequencer (rtl/odepot_seq.sv, default slots 6, 8, 60, 40) runs from build/rtl/odepot_seq.vvp
 * (make -f rtl/rtl.mk rtl). CLK 1 MHz, RST_N and EN from PWL sources, all at VDDD levels with
-* 5 ns edges through 50 Ohm. Hand run from the project root: ROOT=$PWD ngspice -b benches/seq_cosim.sp
-* (with .param vddd=1.2 added; signoff supplies vddd).
+* 5 ns edges through 50 Ohm. Run it with `signoff sim signoff/odepot.toml seq_cosim --corner typ`,
+* which replaces $ROOT and supplies vddd.
 *
 * Stimulus (the clock rises at 0.5 us + k us; EN moves 0.2 us before a clock edge):
 *   RST_N released at 2.3 us
@@ -43,10 +43,9 @@ Crdy ready 0 50f
 
 .control
 save v(vddd) v(en) v(bias_en) v(cm_en) v(diff_rel) v(ready)
-* d_cosim opens build/rtl/odepot_seq.vvp relative to the working folder when tran starts.
+* d_cosim opens $ROOT/build/rtl/odepot_seq.vvp (signoff links it into the run folder).
 * meas results go to /dev/null: only the figures below are printed as name = number.
-cd $ROOT
-shell test -f build/rtl/odepot_seq.vvp
+shell test -f $ROOT/build/rtl/odepot_seq.vvp
 if $shellstatus <> 0
 * Icarus would wait forever on a missing file: stop here, non-zero
   echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make -f rtl/rtl.mk rtl)"

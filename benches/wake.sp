@@ -1,8 +1,9 @@
 wake: the whole circuit with the sequencer, from power-down to holding 0.5 V on the dummy cell
 * The sequencer (rtl/odepot_seq.sv, build/rtl/odepot_seq.vvp from `make rtl`) runs in d_cosim
 * (Icarus), clocked at 1 MHz, its outputs bridged at VDDD with 5 ns edges through 50 Ohm into the
-* IP's enables. The IP starts in power-down (enables low since time 0, electrodes parked at
-* AGND); RST_N is released at 1.3 us and EN rises at 3.3 us. VCMD = AGND + 0.5 V through 1 kOhm.
+* IP's enables. The supplies rise over the first 1 us with every enable low (uic: no operating
+* point), so the IP starts from the power-down state it reaches itself, electrodes parked at AGND;
+* RST_N is released at 1.3 us and EN rises at 3.3 us. VCMD = AGND + 0.5 V through 1 kOhm.
 * Figures (benches/post/wake.py): t_settle_us (EN's rise to the last time V(WE) - V(RE) is more
 * than 2 mV from its final value), t_ready_us, hold_err_mv (|V(WE) - V(RE) - 0.5 V| 20 us after
 * READY rises: no READY, no value), i_active_ua (mean VDD current from READY + 10 us to + 20 us),
@@ -10,7 +11,7 @@ wake: the whole circuit with the sequencer, from power-down to holding 0.5 V on 
 * while the loops run with the command held at AGND (design review DR5).
 .include benches/cells/odepot_top.spice
 .include benches/cells/dummy_cell.spice
-.include benches/cells/bench_supplies.spice
+.include benches/cells/bench_supplies_powerup.spice
 .include benches/cells/odepot_seq_cosim.spice
 VCM   cmsrc agsrc 0.5
 RCM   cmsrc vcmd 1k
@@ -36,10 +37,10 @@ if $shellstatus <> 0
   echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
   quit 1
 end
-tran 0.1u 106u
+tran 0.1u 106u uic
 let ivdd = -i(vdd)
 let ecell = abs(v(we) - v(re))
-let half = v(vddd)[0]/2
+let half = v(vddd)[length(v(vddd))-1]/2
 let cmon = (v(cm_en) gt half) * (v(diff_rel) lt half)
 let cmcell = ecell * cmon
 let cm_slot_cell_mv = 1000 * vecmax(cmcell)

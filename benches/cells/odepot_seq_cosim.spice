@@ -8,11 +8,9 @@
 * output list is dout's MSB. Hence [EN RST_N CLK] and [READY DIFF_REL CM_EN BIAS_EN] below;
 * benches/seq_cosim.sp fails (seq_errors) if the order is ever wrong.
 *
-* Finding the compiled file from any run folder: sim_args names it relative to the project root,
-* build/rtl/odepot_seq.vvp. Icarus opens it when the transient starts (d_cosim loads its library
-* at its first evaluation, not at parsing), so the deck's .control block does `cd $ROOT` (the
-* environment's ROOT, which signoff sets to the project root) right before `tran`. Hand runs:
-* ROOT=$PWD ngspice -b benches/seq_cosim.sp from the project root.
+* Finding the compiled file from any run folder: sim_args names it under $ROOT, which signoff
+* replaces by the project root (and links the file into the run folder, since ngspice lowers the
+* case of a path in sim_args). Build it first with `make rtl`.
 *
 * Inputs: adc_bridge with its threshold at VDDD/2. Outputs: dac_bridge at VDDD levels with 5 ns
 * edges (XSPICE default is 1 ns), unknown shown at VDDD/2, each through 50 Ohm to its pin.
