@@ -8,6 +8,7 @@ ctl: odepot_ctl logic levels, chaining, VDDD absent (from power-up and after ope
 *   50-51  VDDD collapses, the inputs fall with it                  check at 58
 *   60-61  VDDD returns, inputs 0                                   check at 68
 * Static current from VDD in windows where nothing switches.
+.include ip/odepot_ctl.spice
 .param tvd = 10u
 VVDD  vdd  0 PWL(0 0 10u {vdd})
 VVDDD vddd 0 PWL(0 0 20u 0 21u {vddd} 50u {vddd} 51u 0 90u 0 91u {vddd})
