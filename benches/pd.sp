@@ -3,7 +3,7 @@ pd: supply current in power-down, from a transient, three copies of the IP
 * left in an operating point's metastable state.
 *   copy 1: VDDD present, the three enables low throughout                    -> i_pd_na
 *   copy 2: VDDD absent (0 V) throughout, VDD up                                -> i_pd_vddd_never_na
-*   copy 3: VDDD present and the enables high (IP on, cell at 0.5 V) until 15 us, then VDDD
+*   copy 3: VDDD present and the enables high from 2 us (IP on, cell at 0.5 V) until 15 us, then VDDD
 *           collapses to 0 within 1 us and the enables fall with it             -> i_pd_vddd_lost_na
 * Each is the mean VDD current from 380 to 400 us (the nodes that only leakage sets need some
 * hundreds of us after power-up: 230 nA at 55 us, 36 nA at 155 us, 0.8 nA at 395 us, typ 85 C). i_pd_vddd_off_na is the larger of copies 2 and 3
@@ -30,7 +30,7 @@ XCELL2 we2 re2 ce2 dummy_cell
 * copy 3: VDDD and the enables collapse at 15 us
 VDD3  vdd3  0 PWL(0 0 1u {vdd})
 VDDD3 vddd3 0 PWL(0 0 1u {vddd} 15u {vddd} 16u 0)
-VEN3  en3s  0 PWL(0 0 1u {vddd} 15u {vddd} 16u 0)
+VEN3  en3s  0 PWL(0 0 2u 0 2.005u {vddd} 15u {vddd} 16u 0)
 REN31 en3s  bias_en3  50
 REN32 en3s  cm_en3    50
 REN33 en3s  diff_rel3 50

@@ -429,3 +429,32 @@ def test_wake_cli(tmp_path):
     q = write_table(tmp_path / "noivdd.txt", cols)
     r = run_script("wake.py", q, "--en-thr", "0.6", "--ready-thr", "0.6")
     assert r.returncode != 0 and r.stdout == ""
+
+
+# ------------------------------------------------------------------------------------------
+# the control amplifier's two loops (benches/post/ca_loop.py)
+
+@pytest.mark.parametrize("p_diff,p_cm", [(1e5, 4e5), (4e5, 1e5)])
+def test_ca_loop_cli_known_both_orders(tmp_path, p_diff, p_cm):
+    f = np.logspace(0, 8, 801)
+    for name, p2 in (("diff", p_diff), ("cm", p_cm)):
+        mag, ph = two_pole(f, p2=p2)
+        write_table(tmp_path / f"loop_{name}.txt", {"frequency": f, "tmag": mag, "tph": ph})
+    r = run_script("ca_loop.py", tmp_path, "--suffix", "_res")
+    assert r.returncode == 0, r.stderr
+    got = figures_of(r.stdout)
+    assert set(got) == {"pm_diff_res_deg", "fc_diff_res_khz", "pm_cm_res_deg", "fc_cm_res_khz"}
+    for name, p2 in (("diff", p_diff), ("cm", p_cm)):
+        pm_ref, fc_ref = two_pole_answer(p2=p2)
+        assert got[f"pm_{name}_res_deg"] == pytest.approx(pm_ref, abs=0.2)
+        assert got[f"fc_{name}_res_khz"] == pytest.approx(fc_ref / 1e3, rel=0.005)
+    # the two margins differ by far more than the tolerance, so a swap of the files would show
+    assert abs(got["pm_diff_res_deg"] - got["pm_cm_res_deg"]) > 10
+
+
+def test_ca_loop_cli_one_table_missing(tmp_path):
+    f = np.logspace(0, 8, 801)
+    mag, ph = two_pole(f)
+    write_table(tmp_path / "loop_diff.txt", {"frequency": f, "tmag": mag, "tph": ph})
+    r = run_script("ca_loop.py", tmp_path)
+    assert r.returncode != 0 and r.stdout == ""
