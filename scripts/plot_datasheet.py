@@ -1,0 +1,74 @@
+"""Plot the datasheet's main curves from the tables of one `signoff run signoff/odepot.toml`.
+
+usage: python3 scripts/plot_datasheet.py RUN_SPEC_DIR OUT_DIR
+RUN_SPEC_DIR: build/signoff/odepot/spec of the run. Writes, all from the schematic, at the four
+corners: dc_error.png (potential error against command, dummy cell), readout.png (readout
+deviation from its line, 100 kOhm cell), loop.png (differential loop gain into the dummy cell at
+vcmd = 0). Fails on a missing or garbled table.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
+import meas  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ("typ", "slow", "slow_cold", "fast")
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.stderr.write(__doc__)
+        return 2
+    spec, out = argv
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    try:
+        fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=90)
+        for c in CORNERS:
+            t = meas.read_table(os.path.join(spec, "dc", c, "dc.txt"), ["vcmd", "we", "re"])
+            ax.plot(t["vcmd"], (t["we"] - t["re"] - t["vcmd"]) * 1e3, label=c)
+        ax.set_xlabel("command vcmd (V)")
+        ax.set_ylabel("V(WE)-V(RE)-vcmd (mV)")
+        ax.set_title("systematic potential error, dummy cell (schematic, bench dc)", fontsize=9)
+        ax.legend(fontsize=8)
+        fig.tight_layout()
+        fig.savefig(os.path.join(out, "dc_error.png"))
+
+        fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=90)
+        for c in CORNERS:
+            t = meas.read_table(os.path.join(spec, "lin", c, "lin.txt"), ["icell", "iout", "agnd"])
+            i, y = t["icell"], t["iout"] - t["agnd"]
+            g, o = np.polyfit(i, y, 1)
+            ax.plot(i * 1e6, (y - (g * i + o)) / (abs(g) * 10e-6) * 100, label=f"{c} ({g / 1e3:.1f} kOhm)")
+        ax.set_xlabel("cell current (uA)")
+        ax.set_ylabel("deviation from line (% FS)")
+        ax.set_title("readout transfer, 100 kOhm cell (schematic, bench lin)", fontsize=9)
+        ax.legend(fontsize=8)
+        fig.tight_layout()
+        fig.savefig(os.path.join(out, "readout.png"))
+
+        fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 4.4), dpi=90, sharex=True)
+        for c in CORNERS:
+            t = meas.read_table(os.path.join(spec, "loop", f"{c}_vcmd_0.0", "loop_diff.txt"),
+                                ["frequency", "tmag", "tph"])
+            a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=c)
+            a2.semilogx(t["frequency"], t["tph"], label=c)
+        a1.axhline(0, color="grey", lw=0.6)
+        a1.set_ylabel("|T| (dB)")
+        a1.set_ylim(-60, 100)
+        a1.set_title("differential loop gain into the dummy cell, vcmd = 0 (schematic, bench loop)", fontsize=9)
+        a1.legend(fontsize=8)
+        a2.set_ylabel("phase of T (deg)")
+        a2.set_xlabel("frequency (Hz)")
+        fig.tight_layout()
+        fig.savefig(os.path.join(out, "loop.png"))
+    except meas.MeasError as exc:
+        sys.stderr.write(f"error: {exc}\n")
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
