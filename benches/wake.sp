@@ -37,7 +37,7 @@ if $shellstatus <> 0
   echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
   quit 1
 end
-tran 0.1u 106u uic
+tran 0.1u 128u uic
 let ivdd = -i(vdd)
 let ecell = abs(v(we) - v(re))
 let half = v(vddd)[length(v(vddd))-1]/2

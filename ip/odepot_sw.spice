@@ -1,7 +1,8 @@
 * odepot_sw: the command switch and the electrode parking switches.
 * Ports: VDD VSS VCMD AGND CMD WE CE REL RELB RUN RUNB
 *   CMD = REL ? VCMD : AGND   (hv transmission gates; CMD only drives the CA's input gates, so
-*                             the gates' resistance carries no DC current and makes no error)
+*                             the gates' resistance carries no DC current and makes no error),
+*                             through a 6 us RC that ramps the released command
 *   WE, CE parked at AGND while RUN is low, each through 10 kOhm of rppd in series with its gate:
 *   the double layer is discharged at no more than about 100 uA (1 V across the two parking paths
 *   and the cell's 10 kOhm), and nothing floats or drifts in power-down (design review DR5, DR7).
@@ -9,12 +10,18 @@
 * (CMD) or 10 kOhm in series (parking); the off-state leakage at 85 C is some pA each.
 
 .subckt odepot_sw VDD VSS VCMD AGND CMD WE CE REL RELB RUN RUNB
-* command released: VCMD -> CMD while REL is high
-XMC1N VCMD REL  CMD  VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMC1P VCMD RELB CMD  VDD sg13_hv_pmos w=4u l=0.4u ng=1
-* command held: AGND -> CMD while REL is low
-XMC2N AGND RELB CMD  VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMC2P AGND REL  CMD  VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* command released: VCMD -> CMDS while REL is high
+XMC1N VCMD REL  CMDS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMC1P VCMD RELB CMDS VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* command held: AGND -> CMDS while REL is low
+XMC2N AGND RELB CMDS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMC2P AGND REL  CMDS VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* release ramp (design review DR4): CMDS -> 600 kOhm rppd (w 0.5 l 1150) -> CMD, 10 pF MIM from
+* CMD to AGND: the released step reaches the CA as an exponential of 6 us, so the double layer
+* charges at some tens of uA instead of whatever the outputs' rails allow, and nothing winds up.
+* CMD drives gates only: no DC current, no error; kT/C of 10 pF is 20 uV rms.
+XRCMD CMDS CMD  VSS rppd w=0.5u l=1150u b=0 m=1
+XCCMD CMD  AGND cap_cmim w=82u l=82u
 * parking WE: WE -- 10 kOhm -- gate -- AGND while RUN is low (rppd w 1 l 38: 38 sq)
 XRPW  WE   NPW  VSS rppd w=1u l=38u b=0 m=1
 XMPWN NPW  RUNB AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
@@ -24,7 +31,7 @@ XRPC  CE   NPC  VSS rppd w=1u l=38u b=0 m=1
 XMPCN NPC  RUNB AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMPCP NPC  RUN  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
 * wire loads
-XW1 CMD VSS cparasitic c=30f
+XW1 CMDS VSS cparasitic c=30f
 XW2 NPW VSS cparasitic c=10f
 XW3 NPC VSS cparasitic c=10f
 .ends odepot_sw
