@@ -15,7 +15,7 @@ XCELL we re ce res_cell
 .control
 set wr_singlescale
 set wr_vecnames
-dc VCM -1.02 1.02 0.02
+dc VCM -1 1 0.02
 let vcmd = v(cmsrc) - v(agsrc)
 let icell = i(v.xcell.vicell)
 let iagnd = (v(agsrc) - v(agnd))/1k
