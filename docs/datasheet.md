@@ -22,28 +22,30 @@ scripts/plot_datasheet.py and scripts/plot_wake.py. The full table is in the REA
 
 | Figure | typ | worst corner | limit | bench |
 |---|---|---|---|---|
-| Potential error over +-1 V, dummy cell | 1.03 mV | 5.98 mV at slow (open) | 3 mV | dc |
-| Potential error sigma, 30 samples | 6.9 to 12.3 mV | (typ only) | 4 mV (open) | dc_point |
-| Readout nonlinearity, 100 kOhm cell | 0.021 % FS | 0.051 % at slow_cold; none at slow (open) | 0.5 % FS | lin |
+| Potential error over +-1 V, dummy cell | 0.30 mV | 2.31 mV at slow | 3 mV | dc |
+| Potential error sigma, 30 samples | 4.75 mV (vcmd 0) | 7.78 mV at vcmd +1 V (open) | 4 mV | dc_point |
+| Readout nonlinearity, 100 kOhm cell | 0.020 % FS | 0.047 % at slow_cold; none at slow (open) | 0.5 % FS | lin |
+| Potential error over the readout sweep, 100 kOhm cell | 0.26 mV | 5.21 mV at slow, vcmd -1 V (open) | 3 mV | lin |
 | Transimpedance | 79.2 kOhm | 71.1 (fast) to 87.9 (slow) kOhm | | lin |
-| Wake-up to 2 mV of 0.5 V | 53.1 us | 74.4 us at slow_cold | 100 us | wake |
-| Hold error 20 us after READY | 1.08 mV | 2.96 mV at slow_cold | 3 mV | wake |
-| Overshoot at release | 7.6 % | 29.6 % at slow_cold (open) | 10 % | wake |
-| Phase margin, differential loop, dummy cell | 59 to 75 deg | 58.9 deg at slow_cold | 50 deg | loop |
-| Phase margin, common-mode loop, dummy cell | 76 to 90 deg | 73.2 deg at slow_cold | 50 deg | loop |
-| Phase margin, differential loop, 100 kOhm cell | | 40.3 deg at fast, +1 V (open) | 50 deg | loop_res |
+| Wake-up to 2 mV of 0.5 V | 57.7 us | 95.4 us at fast | 100 us | wake |
+| Hold error 20 us after READY | 0.34 mV | 2.74 mV at slow_cold | 3 mV | wake |
+| Overshoot at release | 0.13 % | 1.66 % at fast | 10 % | wake |
+| Phase margin, differential loop, dummy cell | 73 to 81 deg | 67.2 deg at slow_cold | 50 deg | loop |
+| Phase margin, common-mode loop, dummy cell | 60 to 79 deg | 51.9 deg at slow_cold, +1 V | 50 deg | loop |
+| Crossovers, dummy cell | differential 11 to 35 kHz, common mode 330 to 980 kHz over all corners and commands | | | loop |
+| Phase margin, differential loop, 100 kOhm cell | 51.7 to 75.8 deg | 36.9 deg at fast, -1 V (open) | 50 deg | loop_res |
 | Readout loops (DDA and AGND follower) | 63.3 deg | 59.9 deg at fast | 50 deg | dda_loop |
-| Active supply current at 0.5 V | 77.3 uA | | 130 uA | wake |
-| Power-down current at 85 C | 0.87 nA | 2.46 nA at fast | 100 nA | pd |
-| Power-down current with VDDD absent, 85 C | 0.87 nA | 2.54 nA at slow | 100 nA | pd |
+| Active supply current at 0.5 V | 78.9 uA | | 130 uA | wake |
+| Power-down current at 85 C | 0.51 nA | 2.45 nA at fast | 100 nA | pd |
+| Power-down current with VDDD absent, 85 C | 0.51 nA | 2.46 nA at fast | 100 nA | pd |
 | Bias start-up from power-down | 0.12 us | 0.22 us at slow | 10 us | bias_start |
-| Input current noise, 1 Hz to 1 kHz (.noise estimate) | 1.06 nA rms | | 100 pA (stretch) | noise |
+| Input current noise, 1 Hz to 1 kHz (.noise estimate) | 1.04 nA rms | | 100 pA (stretch) | noise |
 
 ## Curves
 
 Wake-up from power-down, whole circuit with the sequencer (typ): the cell is parked at 0 V, the
 loops start with the command held at AGND, the command is released at 16 us, the double layer
-charges at the current the output swing allows, and READY rises at 76 us.
+charges through the release ramp (6 us), and READY rises at 96 us.
 
 ![wake](wake.png)
 
@@ -52,7 +54,7 @@ Systematic potential error against the command into the dummy cell, four corners
 ![dc error](dc_error.png)
 
 Readout deviation from its least-squares line into the 100 kOhm cell (slow is drawn although its
-sweep does not count: its potential misses the command by 7.8 mV near +1 V):
+sweep does not count: its potential misses the command by 5.2 mV at -1 V):
 
 ![readout](readout.png)
 

@@ -45,6 +45,33 @@ extracted layout (there is none yet).
    up to 9 mV off AGND, which through the input pairs' transition region gave 3.1 mV of systematic
    error at vcmd = 0.8 V (dc, typ). Fix: mirror at L = 16 um: 1.34 mV, RE within 4.6 mV.
 
+12. **Degeneration with a tail per device made 34 mV of offset sigma.** Each input half had two
+    1 uA tails with 1.4 MOhm of rppd between the sources; the tails' mismatch (3 % at 4 um^2) flows
+    through the resistor: 34 mV sigma at vcmd +1 V (dc_point, 30 samples, typ). A shared tail with a
+    resistor in each leg removes that term (15 mV) but drops half the linear range across each
+    resistor at rest, and at 3.0 V no half was left working around AGND for +-1 V: 6.5 mV of
+    systematic error at +1 V, typ. Kept per-device tails, made long (NMOS W 8 L 32, PMOS W 6 L 18)
+    with 150 kOhm of rppd in each source (12.3 then 7.8 mV). Open, see signoff/pending.
+13. **The folding sources, not the pairs, set the offset.** A run with mismatch on one group of
+    devices at a time (mm_ok=0 on the others, 15 samples, vcmd 0, in a scratch copy) gave: top
+    folding sources 6.5 mV, tails 3.7, bottom folding sources 3.6, input devices 1.1, cascodes and
+    bias 0.9, stage 2 and the X loop's sense devices nothing. The input stage's gm is 1 to 2 uS,
+    so a few nA of folding current is mV. Fix so far: folding sources W 12 L 30 (top) and W 8 L 60
+    (bottom), strongly inverted: 4.75 mV at vcmd 0, 7.8 at +1 V.
+14. **The common-mode clamp loaded the OTA at 85 C.** Two W 2 L 1 diodes from CMC conducted near
+    1.1 V at 85 C, where CMC sits when the bridge needs more steal current; RE sat 16 mV off AGND at
+    +1 V and the potential error was 13 mV (dc, slow). Fix: W 1 L 4 diodes (clamp near 1.6 V) and
+    500 kOhm of degeneration in the OTA for more gain: 2.3 mV.
+15. **The lead zero's tail changed sign with the corner.** With the release ramped, the pole-zero
+    pair left a slow tail of a few mV: 5 MOhm held fast (0.5 mV) but not slow_cold (4.2 mV), 3.5 MOhm
+    the reverse (2.1 and 1.8 mV but fast settled at 100 us). 3.85 MOhm: 2.74 mV at slow_cold, 95 us
+    at fast. A 3x wider output stage (more g2, less spread of the cell's pole) was tried and
+    dropped: 118 to 136 uA of supply and a common-mode loop near 1 MHz with 47 deg.
+16. **A notch in the loop gain read as a phase jump.** At 20 points a decade the differential loop
+    gain's notch near 400 kHz (|T| of 0.003) made the phase step by 96 deg between two points, and
+    benches/post/loop.py refused the table (pm_differential gave no value at typ, -1 V). Fix: 50
+    points a decade.
+
 ## Switches (odepot_sw)
 
 9. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
