@@ -41,3 +41,12 @@ signoff: rtl pydeps
 
 cv layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# The specification's crossings, outside CI: every block's shortest bench at three corners that
+# cross the locked ones (benches/crossings/crossings.toml); results recorded in docs/crossings.md.
+CROSSINGS := fast_hot_low slow_passives_low fast_passives_high
+CROSS_BENCHES := dc bias_start dda_loop ctl loop pd wake
+.PHONY: crossings
+crossings: rtl pydeps
+	@set -e; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim benches/crossings/crossings.toml $$b --corner $$c --samples 0; done; done

@@ -37,7 +37,9 @@ if $shellstatus <> 0
   echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
   quit 1
 end
-tran 0.1u 128u uic
+* tmax 50 ns: with larger steps ngspice at times went back in time after a rejected step, which
+* the Icarus shim refuses ('time reversal', seen at slow_cold)
+tran 0.1u 128u 0 50n uic
 let ivdd = -i(vdd)
 let ecell = abs(v(we) - v(re))
 let half = v(vddd)[length(v(vddd))-1]/2
