@@ -458,3 +458,11 @@ def test_ca_loop_cli_one_table_missing(tmp_path):
     write_table(tmp_path / "loop_diff.txt", {"frequency": f, "tmag": mag, "tph": ph})
     r = run_script("ca_loop.py", tmp_path)
     assert r.returncode != 0 and r.stdout == ""
+
+
+def test_phase_margin_negative_at_low_frequency_fails():
+    # |T| = 1e4 / f, but T is negative (phase 180 deg) at low frequency: no margin to give
+    f = np.logspace(1, 6, 51)
+    ph = 180.0 - 30.0 * np.log10(f) / 4.0
+    with pytest.raises(meas.MeasError, match="lowest frequency"):
+        meas.phase_margin(f, 1e4 / f, ph)

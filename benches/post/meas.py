@@ -152,6 +152,12 @@ def phase_margin(freq, mag, phase_deg, db=False):
         raise MeasError("phase margin: phase jumps by more than 90 deg between points "
                         "(not continuous: use cph() in the deck)")
     p = p - 360.0 * np.round(p[0] / 360.0)
+    if abs(p[0]) > 135.0:
+        # T is negative at the lowest frequency: the break does not see a negative-feedback loop
+        # there (with it open, the rest of the circuit is not stable by itself), and a single
+        # crossing's margin would mean nothing
+        raise MeasError(f"phase margin: the phase of T is {p[0]:.0f} deg at the lowest frequency; "
+                        "a negative-feedback loop reads within +-135 deg there")
     lf = np.log10(f)
     best = None
     for i, frac in _crossings(f, mdb):
