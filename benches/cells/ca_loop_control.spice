@@ -8,13 +8,13 @@ set wr_vecnames
 op
 alter @vip[acmag]=1
 alter @vin[acmag]=-1
-ac dec 50 10 100meg
+ac dec 100 10 100meg
 let tvd = -(v(op)-v(on))/(v(we)-v(outn))
 alter @vip[acmag]=0
 alter @vin[acmag]=0
 alter @iip[acmag]=1
 alter @iin[acmag]=-1
-ac dec 50 10 100meg
+ac dec 100 10 100meg
 let idm = i(vip)-i(vin)
 let tid = -idm/(idm+2)
 let tdm = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
@@ -24,11 +24,11 @@ wrdata loop_diff.txt tmag tph
 alter @iip[acmag]=0
 alter @iin[acmag]=0
 alter @vic[acmag]=1
-ac dec 50 10 100meg
+ac dec 100 10 100meg
 let tvc = -v(cmcd)/v(cmcl)
 alter @vic[acmag]=0
 alter @iic[acmag]=1
-ac dec 50 10 100meg
+ac dec 100 10 100meg
 let icm = i(vic)
 let tic = -icm/(icm+1)
 let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
