@@ -16,9 +16,11 @@ held: the loop into the resistive cell crosses near 1 to 1.5 MHz, where the outp
 What was done: the bench ``loop_res`` breaks both loops into the resistive cell at every corner
 and at commands -1, 0 and +1 V, and the project's rows ``pm_differential_resistive`` and
 ``pm_common_mode_resistive`` hold both margins to 50 degrees. The compensation now includes a
-pole above the zero (0.5 pF from each X node to VDD) beside the Miller lead zero. Margins are 51.7
-to 87.3 degrees at typ, slow and slow_cold; at fast, vcmd = -1 V, the differential margin is 36.9
-degrees. The case stays open there and is listed in ``signoff/pending``.
+pole above the zero (0.5 pF from each X node to VDD) beside the Miller lead zero. The differential
+margin is 52.7 to 89.2 degrees except at fast, vcmd = -1 V (41.0 degrees); the common-mode margin
+into the resistive cell is 38.6 and 35.8 degrees at -1 V (typ, fast), and at slow, -1 V, the
+common-mode branch's return ratio is negative at 10 Hz, so no single-break margin is given there.
+The case stays open and is listed in ``signoff/pending``.
 
 Case 2: the nonlinearity row passes when the cell never reaches +-10 uA
 -----------------------------------------------------------------------
@@ -30,5 +32,5 @@ What was done: ``benches/post/lin.py`` gives no ``nl_pct_fs`` unless V(WE) - V(R
 command within 3 mV over the whole +-1 V sweep and the cell current reaches +-9.9 uA at both
 ends; a test feeds it a case clipped at -5 uA and one whose potential strays, and both give no
 value. The project's row ``readout_potential_follows`` holds the potential error itself to 3 mV.
-At slow the sweep misses by 5.2 mV at -1 V, and the row readout_nonlinearity now reports no value
-there instead of a passing figure; both stand in ``signoff/pending``.
+It first caught the slow corner (7.8 mV near +1 V, no nonlinearity figure); after the folding
+stage was given headroom the potential stays within 1.7 mV at every corner and both rows are met.

@@ -42,33 +42,33 @@ From `signoff run signoff/odepot.toml` on 2026-12-24 (all four corners, 30 misma
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit with the sequencer, 0.5 V on the dummy cell: \|V(WE)-V(RE)-0.5 V\| 20 us after ready | at most 3 | 0.33975 | mV | typ | 0.33975 | 0.33975 | met on the schematic |
-| Whole circuit with the sequencer, 0.5 V on the dummy cell: \|V(WE)-V(RE)-0.5 V\| 20 us after ready | at most 3 | 2.7424 | mV | slow_cold | 0.18795 | 2.7424 | met on the schematic |
-| Systematic WE-RE error against command over +-1.0 V into the dummy cell, without mismatch | at most 3 | 2.3109 | mV | slow | 0.29881 | 2.3109 | met on the schematic |
-| Sigma of the signed WE-RE error at commands -1, 0 and +1 V, fixed-seed mismatch, dummy cell | at most 4 | 7.7762 | mV | typ vcmd=1.0, sigma of 30 samples | 4.7451 | 7.7762 | missed on the schematic |
-| Readout nonlinearity over +-10 uA, 100 kOhm resistive cell swept over +-1.0 V, % of the 10 uA full scale | at most 0.5 |  | % |  |  |  | not measured |
-| Power-down to within 2 mV of the final WE-RE of a 0.5 V command, dummy cell, whole circuit with the sequencer | at most 100 | 95.382 | us | fast | 57.651 | 95.382 | met on the schematic |
-| Wake-up as above, stretch goal | at most 50 | 95.382 | us | fast | 57.651 | 95.382 | missed on the schematic (stretch) |
-| Phase margin of the differential loop into the dummy cell, at commands -1, 0 and +1 V | at least 50 | 67.23 | deg | slow_cold vcmd=0.0 | 67.23 | 81.753 | met on the schematic |
-| Phase margin of the common-mode loop into the dummy cell, at commands -1, 0 and +1 V | at least 50 | 51.944 | deg | slow_cold vcmd=1.0 | 51.944 | 79.95 | met on the schematic |
+| Whole circuit with the sequencer, 0.5 V on the dummy cell: \|V(WE)-V(RE)-0.5 V\| 20 us after ready | at most 3 | 0.63582 | mV | typ | 0.63582 | 0.63582 | met on the schematic |
+| Whole circuit with the sequencer, 0.5 V on the dummy cell: \|V(WE)-V(RE)-0.5 V\| 20 us after ready | at most 3 | 2.5006 | mV | slow_cold | 0.12596 | 2.5006 | met on the schematic |
+| Systematic WE-RE error against command over +-1.0 V into the dummy cell, without mismatch | at most 3 | 1.5992 | mV | slow | 0.3425 | 1.5992 | met on the schematic |
+| Sigma of the signed WE-RE error at commands -1, 0 and +1 V, fixed-seed mismatch, dummy cell | at most 4 | 4.6944 | mV | typ vcmd=1.0, sigma of 30 samples | 2.9337 | 4.6944 | missed on the schematic |
+| Readout nonlinearity over +-10 uA, 100 kOhm resistive cell swept over +-1.0 V, % of the 10 uA full scale | at most 0.5 | 0.047496 | % | slow_cold | 0.01116 | 0.047496 | met on the schematic |
+| Power-down to within 2 mV of the final WE-RE of a 0.5 V command, dummy cell, whole circuit with the sequencer | at most 100 | 99.269 | us | fast | 42.575 | 99.269 | met on the schematic |
+| Wake-up as above, stretch goal | at most 50 | 99.269 | us | fast | 42.575 | 99.269 | missed on the schematic (stretch) |
+| Phase margin of the differential loop into the dummy cell, at commands -1, 0 and +1 V | at least 50 | 66.818 | deg | slow_cold vcmd=0.0 | 66.818 | 81.39 | met on the schematic |
+| Phase margin of the common-mode loop into the dummy cell, at commands -1, 0 and +1 V | at least 50 | 52.525 | deg | slow_cold vcmd=1.0 | 52.525 | 78.723 | met on the schematic |
 | Worst phase margin of the readout's feedback loops (the DDA and its AGND follower), loaded by the next stage, over its output range | at least 50 | 59.911 | deg | fast | 59.911 | 66.978 | met on the schematic |
 | Beta-multiplier bias from power-down to 95% of its final current | at most 10 | 0.21913 | us | slow | 0.079778 | 0.21913 | met on the schematic |
-| Supply current while holding 0.5 V on the dummy cell, from a transient | at most 130 | 78.858 | uA | typ | 78.858 | 78.858 | met on the schematic |
-| Supply current in power-down at 85 C, from a transient | at most 100 | 2.4478 | nA | fast temp=85 | 0.506 | 2.4478 | met on the schematic |
+| Supply current while holding 0.5 V on the dummy cell, from a transient | at most 130 | 76.23 | uA | typ | 76.23 | 76.23 | met on the schematic |
+| Supply current in power-down at 85 C, from a transient | at most 100 | 2.5088 | nA | fast temp=85 | 0.51504 | 2.5088 | met on the schematic |
 | Real-number model against the transistors on the readout transfer, % of the 10 uA full scale | at most 1 |  | % |  |  |  | not measured |
-| Input-referred current noise, 1 Hz to 1 kHz, from .noise | at most 100 | 1041 | pA | typ | 1041 | 1041 | missed on the schematic (stretch) |
+| Input-referred current noise, 1 Hz to 1 kHz, from .noise | at most 100 | 1040.4 | pA | typ | 1040.4 | 1040.4 | missed on the schematic (stretch) |
 | Self-checking bench of the sequencer around the model: failures | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Stock OpenROAD flow on the kit's cells: routing violations | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack at the kit's slow and fast libraries, 5% derate | at least 0 | 799.02 | ns | typ | 799.02 | 799.02 | met |
 | Worst hold slack at the kit's slow and fast libraries, 5% derate | at least 0 | 0.1419 | ns | typ | 0.1419 | 0.1419 | met |
-| Phase margin of the differential loop into the 100 kOhm resistive cell, at commands -1, 0 and +1 V | at least 50 | 36.853 | deg | fast vcmd=-1.0 | 36.853 | 87.267 | missed on the schematic |
-| Phase margin of the common-mode loop into the 100 kOhm resistive cell, at commands -1, 0 and +1 V | at least 50 | 52.035 | deg | slow vcmd=-1.0 | 52.035 | 78.664 | met on the schematic |
-| Largest \|V(WE)-V(RE)-vcmd\| over the readout sweep, 100 kOhm cell, +-1.0 V | at most 3 | 5.207 | mV | slow | 0.23887 | 5.207 | missed on the schematic |
-| Overshoot of V(WE)-V(RE) after release of a 0.5 V command, % of the step | at most 10 | 1.6574 | % | fast | 0 | 1.6574 | met on the schematic |
-| Largest \|V(WE)-V(RE)\| while the loops run with the command held at AGND (common-mode slot) | at most 5 | 1.9538 | mV | fast | 1.5689 | 1.9538 | met on the schematic |
+| Phase margin of the differential loop into the 100 kOhm resistive cell, at commands -1, 0 and +1 V | at least 50 |  | deg |  |  |  | not measured |
+| Phase margin of the common-mode loop into the 100 kOhm resistive cell, at commands -1, 0 and +1 V | at least 50 |  | deg |  |  |  | not measured |
+| Largest \|V(WE)-V(RE)-vcmd\| over the readout sweep, 100 kOhm cell, +-1.0 V | at most 3 | 1.6736 | mV | slow | 0.26747 | 1.6736 | met on the schematic |
+| Overshoot of V(WE)-V(RE) after release of a 0.5 V command, % of the step | at most 10 | 2.049 | % | fast | 0.027074 | 2.049 | met on the schematic |
+| Largest \|V(WE)-V(RE)\| while the loops run with the command held at AGND (common-mode slot) | at most 5 | 3.9466 | mV | fast | 3.237 | 3.9466 | met on the schematic |
 | Largest DC current into the AGND pin over the readout sweep | at most 0.1 | 1.6522e-06 | uA | slow | 4.9527e-09 | 1.6522e-06 | met on the schematic |
-| Supply current with VDDD at 0 V and VDD up, at 85 C, from a transient | at most 100 | 2.4554 | nA | fast temp=85 | 0.507 | 2.4554 | met on the schematic |
+| Supply current with VDDD at 0 V and VDD up, at 85 C, from a transient | at most 100 | 2.5164 | nA | fast temp=85 | 0.51603 | 2.5164 | met on the schematic |
 | Sequencer in ngspice through d_cosim: order violations, glitches and missing events | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Wrong output levels of odepot_ctl over its input combinations, power-up without VDDD, VDDD lost and back | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 <!-- end of results -->

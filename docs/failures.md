@@ -72,6 +72,22 @@ extracted layout (there is none yet).
     benches/post/loop.py refused the table (pm_differential gave no value at typ, -1 V). Fix: 50
     points a decade.
 
+17. **Long folding sources ate the headroom at a crossing.** Folding sources made long against
+    mismatch (W 12 L 30 top, Vov 0.75 V) left no room for the top cascode above X at 3.0 V: at
+    ff, 3.0 V, 85 C (make crossings) the loop gain collapsed and the potential missed by up to
+    128 mV into 100 kOhm; at slow it missed by 5.2 mV. Fix: the same area made wide rather than
+    long (W 24 L 30 top, W 16 L 60 bottom), which keeps the mismatch and lowers Vov, and the
+    cascode biases moved with it: slow 1.7 mV, error sigma 4.7 mV at +1 V. At ff, 3.0 V, 85 C the
+    sweep still misses by 42 mV at -1 V (docs/crossings.md): open.
+18. **A loop gain negative at 10 Hz was read as a margin of 430 deg.** Into 100 kOhm at slow,
+    -1 V, the common-mode branch's return ratio starts at 178 deg; the phase was shifted by a turn
+    and the margin read 430 deg, a pass. Fix: benches/post/meas.py refuses a loop gain whose phase
+    is beyond +-135 deg at the lowest frequency (test added); the row now gives no value there.
+19. **The common-mode OTA's degeneration traded slow against the resistive cell.** 1 MOhm held the
+    common-mode margin into 100 kOhm at -1 V (70 deg at fast) but left RE 3.4 mV off at slow and
+    the release overshooting 11.7 % at slow_cold; 500 kOhm the reverse (35.8 deg). 750 kOhm gave
+    44 deg. Kept 500 kOhm (the locked rows pass); the resistive-cell rows stay in signoff/pending.
+
 ## Switches (odepot_sw)
 
 9. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
