@@ -39,7 +39,7 @@ if $shellstatus <> 0
 end
 * tmax 50 ns: with larger steps ngspice at times went back in time after a rejected step, which
 * the Icarus shim refuses ('time reversal', seen at slow_cold)
-tran 0.1u 128u 0 50n uic
+tran 0.1u 128u 0 20n uic
 let ivdd = -i(vdd)
 let ecell = abs(v(we) - v(re))
 let half = v(vddd)[length(v(vddd))-1]/2
