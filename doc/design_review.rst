@@ -17,8 +17,8 @@ What was done: the bench ``loop_res`` breaks both loops into the resistive cell 
 and at commands -1, 0 and +1 V, and the project's rows ``pm_differential_resistive`` and
 ``pm_common_mode_resistive`` hold both margins to 50 degrees. The compensation now includes a
 pole above the zero (0.5 pF from each X node to VDD) beside the Miller lead zero. The differential
-margin is 52.7 to 89.2 degrees except at fast, vcmd = -1 V (41.0 degrees); the common-mode margin
-into the resistive cell is 38.6 and 35.8 degrees at -1 V (typ, fast), and at slow, -1 V, the
+margin is 50.5 to 82.7 degrees except at fast, vcmd = -1 V (36.5 degrees); the common-mode margin
+into the resistive cell is 46.8 and 27.2 degrees at -1 V (typ, fast), and at slow, -1 V, the
 common-mode branch's return ratio is negative at 10 Hz, so no single-break margin is given there.
 The case stays open and is listed in ``signoff/pending``.
 
@@ -33,4 +33,4 @@ command within 3 mV over the whole +-1 V sweep and the cell current reaches +-9.
 ends; a test feeds it a case clipped at -5 uA and one whose potential strays, and both give no
 value. The project's row ``readout_potential_follows`` holds the potential error itself to 3 mV.
 It first caught the slow corner (7.8 mV near +1 V, no nonlinearity figure); after the folding
-stage was given headroom the potential stays within 1.7 mV at every corner and both rows are met.
+stage was given headroom the potential stays within 1.6 mV at every corner and both rows are met.

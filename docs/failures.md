@@ -87,6 +87,16 @@ extracted layout (there is none yet).
     common-mode margin into 100 kOhm at -1 V (70 deg at fast) but left RE 3.4 mV off at slow and
     the release overshooting 11.7 % at slow_cold; 500 kOhm the reverse (35.8 deg). 750 kOhm gave
     44 deg. Kept 500 kOhm (the locked rows pass); the resistive-cell rows stay in signoff/pending.
+    The wake bench's co-simulation once stopped with 'time reversal in Icarus Shim VPI' after a
+    rejected step near the release; a maximum step of 20 ns (benches/wake.sp) avoids it.
+
+20. **Twice the area in the top folding sources made the X loop ring.** Their gate capacitance
+    (some 14 pF at W 34 L 42) sits on VTP, the slow node of the X common-mode loop, whose diode
+    carries 1 uA: the common-mode loop into the dummy cell fell to 31 deg at fast, vcmd 0.
+    Doubling the VTP diode's current against it made the X loop unstable (negative margins).
+    Fix: top sources back to W 24 L 30; twice the area kept in the tails and bottom sources, which
+    hang on fixed bias lines, and the input halves' degeneration lowered to 1.25 MOhm (gm1 up 12 %):
+    error sigma 2.4 / 3.2 / 3.95 mV at vcmd 0 / -1 / +1 V, all under 4 mV, but with no margin.
 
 ## Switches (odepot_sw)
 
