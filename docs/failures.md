@@ -78,7 +78,7 @@ extracted layout (there is none yet).
     128 mV into 100 kOhm; at slow it missed by 5.2 mV. Fix: the same area made wide rather than
     long (W 24 L 30 top, W 16 L 60 bottom), which keeps the mismatch and lowers Vov, and the
     cascode biases moved with it: slow 1.7 mV, error sigma 4.7 mV at +1 V. At ff, 3.0 V, 85 C the
-    sweep still misses by 42 mV at -1 V (docs/crossings.md): open.
+    sweep still misses by 39 mV at -1 V (docs/crossings.md): open.
 18. **A loop gain negative at 10 Hz was read as a margin of 430 deg.** Into 100 kOhm at slow,
     -1 V, the common-mode branch's return ratio starts at 178 deg; the phase was shifted by a turn
     and the margin read 430 deg, a pass. Fix: benches/post/meas.py refuses a loop gain whose phase
