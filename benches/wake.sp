@@ -37,8 +37,8 @@ if $shellstatus <> 0
   echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
   quit 1
 end
-* tmax 50 ns: with larger steps ngspice at times went back in time after a rejected step, which
-* the Icarus shim refuses ('time reversal', seen at slow_cold)
+* tmax 20 ns: with larger steps ngspice at times went back in time after a rejected step, which
+* the Icarus shim refuses ('time reversal', seen at slow_cold with none, and at slow with 50 ns)
 tran 0.1u 128u 0 20n uic
 let ivdd = -i(vdd)
 let ecell = abs(v(we) - v(re))

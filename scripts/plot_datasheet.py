@@ -24,30 +24,34 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    try:
+    def single(name, xlabel, ylabel, title, series):
+        """One plot of one curve a corner: series holds (x, y, label) for each."""
         fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=90)
-        for c in CORNERS:
-            t = meas.read_table(os.path.join(spec, "dc", c, "dc.txt"), ["vcmd", "we", "re"])
-            ax.plot(t["vcmd"], (t["we"] - t["re"] - t["vcmd"]) * 1e3, label=c)
-        ax.set_xlabel("command vcmd (V)")
-        ax.set_ylabel("V(WE)-V(RE)-vcmd (mV)")
-        ax.set_title("systematic potential error, dummy cell (schematic, bench dc)", fontsize=9)
+        for x, y, label in series:
+            ax.plot(x, y, label=label)
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel(ylabel)
+        ax.set_title(title, fontsize=9)
         ax.legend(fontsize=8)
         fig.tight_layout()
-        fig.savefig(os.path.join(out, "dc_error.png"))
+        fig.savefig(os.path.join(out, name))
 
-        fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=90)
+    try:
+        series = []
+        for c in CORNERS:
+            t = meas.read_table(os.path.join(spec, "dc", c, "dc.txt"), ["vcmd", "we", "re"])
+            series.append((t["vcmd"], (t["we"] - t["re"] - t["vcmd"]) * 1e3, c))
+        single("dc_error.png", "command vcmd (V)", "V(WE)-V(RE)-vcmd (mV)",
+               "systematic potential error, dummy cell (schematic, bench dc)", series)
+
+        series = []
         for c in CORNERS:
             t = meas.read_table(os.path.join(spec, "lin", c, "lin.txt"), ["icell", "iout", "agnd"])
             i, y = t["icell"], t["iout"] - t["agnd"]
             g, o = np.polyfit(i, y, 1)
-            ax.plot(i * 1e6, (y - (g * i + o)) / (abs(g) * 10e-6) * 100, label=f"{c} ({g / 1e3:.1f} kOhm)")
-        ax.set_xlabel("cell current (uA)")
-        ax.set_ylabel("deviation from line (% FS)")
-        ax.set_title("readout transfer, 100 kOhm cell (schematic, bench lin)", fontsize=9)
-        ax.legend(fontsize=8)
-        fig.tight_layout()
-        fig.savefig(os.path.join(out, "readout.png"))
+            series.append((i * 1e6, (y - (g * i + o)) / (abs(g) * 10e-6) * 100, f"{c} ({g / 1e3:.1f} kOhm)"))
+        single("readout.png", "cell current (uA)", "deviation from line (% FS)",
+               "readout transfer, 100 kOhm cell (schematic, bench lin)", series)
 
         fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 4.4), dpi=90, sharex=True)
         for c in CORNERS:

@@ -132,6 +132,7 @@ def phase_margin(freq, mag, phase_deg, db=False):
     within +-180 deg, and the margin at a crossing is 180 + phase.
     The crossing frequency and the phase there are interpolated linearly in log frequency
     (magnitude in dB). Returns (pm_deg, fc_hz) of the crossing with the smallest margin.
+    A phase beyond +-135 deg at the lowest frequency (T negative there) is refused.
     """
     f = np.asarray(freq, dtype=float)
     m = np.asarray(mag, dtype=float)
