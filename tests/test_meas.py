@@ -415,6 +415,32 @@ def test_wake_unsettled_record_fails(tmp_path):
         meas.wake(p, cmd=0.5, en_thr=0.6, ready_thr=0.6)
 
 
+def test_wake_slow_tail_refused(tmp_path):
+    # a 40 us tail: 0.5 V + 20 mV exp(-(t - 25 us)/40 us). Against the mean of the last 2 us
+    # (0.5003 V) it is within 2 mV from 25 + 40 ln(20/2.27) = 112 us, so the 2 us rule alone
+    # gives a figure; over the last 50 us (150..200 us) it still falls by 0.6 mV: refused.
+    cols = wake_case()
+    us = cols["time"] * 1e6
+    d = np.where(us < 25, cols["we"] - cols["re"], 0.5 + 0.02 * np.exp(-(us - 25) / 40))
+    cols["we"] = cols["re"] + d
+    p = write_table(tmp_path / "wake.txt", cols)
+    with pytest.raises(meas.MeasError, match="still moves"):
+        meas.wake(p, cmd=0.5, en_thr=0.6, ready_thr=0.6)
+    # the same tail 0.1 mV high at most over the last 50 us (a 4 us tail) passes
+    d = np.where(us < 25, cols["we"] - cols["re"], 0.5 + 0.02 * np.exp(-(us - 25) / 4))
+    cols["we"] = cols["re"] + d
+    p = write_table(tmp_path / "wake2.txt", cols)
+    fig, _ = meas.wake(p, cmd=0.5, en_thr=0.6, ready_thr=0.6)
+    assert fig["t_settle_us"] == pytest.approx(15 + 4 * np.log(10), abs=0.02)
+
+
+def test_wake_short_record_fails(tmp_path):
+    cols = {k: v[:900] for k, v in wake_case().items()}   # ends at 45 us, EN at 10 us
+    p = write_table(tmp_path / "wake.txt", cols)
+    with pytest.raises(meas.MeasError, match="50 us"):
+        meas.wake(p, cmd=0.5, en_thr=0.6, ready_thr=0.6)
+
+
 def test_wake_cli(tmp_path):
     p = write_table(tmp_path / "wake.txt", wake_case())
     r = run_script("wake.py", p, env={"SIGNOFF_VDDD": "1.2"})

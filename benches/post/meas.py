@@ -273,6 +273,10 @@ def dc_point(path, vcmd=None):
 
 SETTLE_BAND_V = 2e-3
 FINAL_WINDOW_S = 2e-6
+# a wake record counts as settled only if V(WE)-V(RE) moves by at most 0.2 mV over its last
+# 50 us (a slow tail under a 2 us final window would otherwise pass, design review R1)
+SETTLED_WINDOW_S = 50e-6
+SETTLED_MOVE_V = 0.2e-3
 
 
 def _first_rise(time, v, thr, after):
@@ -306,7 +310,9 @@ def wake(path, cmd=0.5, en_thr=0.6, ready_thr=0.6):
     Columns: time (s), en, ready, we, re (V), ivdd (A, positive drawn from the supply).
     cmd: the command (V). en_thr, ready_thr: logic thresholds (VDDD/2).
       t_settle_us: EN's rise to the last time |V(WE)-V(RE) - final| > 2 mV, final = the
-                   time-mean of V(WE)-V(RE) over the last 2 us of the record.
+                   time-mean of V(WE)-V(RE) over the last 2 us of the record. A record
+                   whose V(WE)-V(RE) still moves by more than 0.2 mV (max - min) over its
+                   last 50 us has not settled: an error, no figure.
       t_ready_us:  EN's rise to READY's rise.
       hold_err_mv: |V(WE)-V(RE) - cmd| * 1000 at READY's rise + 20 us.
       i_active_ua: mean supply current from READY + 10 us to READY + 20 us.
@@ -328,6 +334,13 @@ def wake(path, cmd=0.5, en_thr=0.6, ready_thr=0.6):
     t_en = _first_rise(time, t["en"], en_thr, time[0])
     if t_en is None:
         raise MeasError("wake: EN never rises through its threshold")
+    if t_end - t_en < SETTLED_WINDOW_S:
+        raise MeasError("wake: record ends less than 50 us after EN")
+    last = d[time >= t_end - SETTLED_WINDOW_S]
+    move = float(np.max(last) - np.min(last))
+    if move > SETTLED_MOVE_V:
+        raise MeasError(f"wake: V(WE)-V(RE) still moves by {move * 1e3:.3f} mV over the last "
+                        f"50 us of the record (at most 0.2 mV): not settled, run it longer")
     final = _mean_over(time, d, t_end - FINAL_WINDOW_S, t_end)
     err = np.abs(d - final)
     out_idx = np.nonzero((err > SETTLE_BAND_V) & (time >= t_en))[0]
