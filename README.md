@@ -99,6 +99,6 @@ CI does (`.ci/run`). `make cv` and `make layout` are not built yet and say so.
 - [rtl/](rtl/): the sequencer, its d_cosim wrapper and its flow configuration.
 - [signoff/](signoff/): `odepot.toml` (blocks, benches, the project's rows, planted faults), the
   locked copy `odepot.limits.toml`, and `pending`.
-- [docs/review.md](docs/review.md): each finding of the design review and what shows it handled;
-  [doc/design_review.rst](doc/design_review.rst): the second review's cases;
+- [docs/review.md](docs/review.md): the project's one review table: every finding of the design
+  reviews with its severity, fix and the run or test that shows it, or the issue that owes it;
   [docs/failures.md](docs/failures.md): each design failure met, with its cause and fix.
