@@ -1,20 +1,87 @@
 # Review table
 
-Each finding of the design review of the plan (shared design-review.md), with the run or test
-that shows it handled, or what still owes it. Figures are from the schematic, from
-`signoff run signoff/odepot.toml` on 2026-12-24 unless another run is named.
+The project's only review table: every finding of the design reviews in the team's shared
+folder, ../shared/design-review.md beside the checkout (the review of the architecture, DR1 to
+DR12; the review of the first cut, R1 to R7; the review of the plan for the corners, the layout
+and the model, P1 to P5), and the two cases of the second design review of the plan (S1, S2),
+which were kept in doc/design_review.rst until issue 6 folded them in here. Each row gives the
+failing case as the review found it, a severity, the fix, and the run or test that shows it
+handled, or "open" with the issue that owes it.
 
-| Finding | Handled by | Shown by | Status |
-|---|---|---|---|
-| DR1 loops fought through the cell | CA sums (CMD - AGND) - (WE - RE) with two matched complementary pairs (ip/odepot_ca.spice): a common-mode move cancels inside one pair | bench loop: both loops broken in turn at every corner and vcmd -1/0/+1, differential 64.9 to 80.2 deg, common mode 51.6 to 78.2 deg; bench wake settles at every corner (55.3 to 97.9 us) | met |
-| DR2 readout overrange at slow | DDA gain 4 (odepot_dda) | bench lin at slow and slow_cold: 87.9 and 86.7 kOhm, current reaches +-10.0 uA; nonlinearity 0.042 % at slow, 0.047 % at slow_cold; potential within 1.6 mV over the sweep (row readout_potential_follows) | met |
-| DR3 sign of the common-mode loop | rising CMC raises both outputs (odepot_ca, odepot_cmota), written in both files | bench dc prints re_err_max_mv; RE follows AGND at every corner, and the potential error is 0.30 to 1.46 mV (row error_systematic met) | met |
-| DR4 overdrive and windup at release | the release ramps the command (odepot_sw: 600 kOhm and 10 pF, 6 us); CMC clamped in odepot_cmota; project row wake_overshoot (10 %) | overshoot 0.02 to 7.9 % at every corner (bench wake); the run at -1 V is not built yet | met at +0.5 V; -1 V run owed (signoff/pending, reset_run) |
-| DR5 loops closed on a drifted cell | odepot_sw parks WE and CE at AGND through 10 kOhm while RUN is low | bench wake prints cm_slot_cell_mv; project row cm_slot_cell_potential (5 mV): 1.43 to 2.74 mV | met |
-| DR6 open RE put the supply across the cell | CMC clamp in odepot_cmota bounds the steal current | no run with RE open yet; the fault detector is the first mode beyond the specification | owed (signoff/pending, electrode_fault) |
-| DR7 reset skipped the ordered power-down | parking through 10 kOhm (odepot_sw); RST_N asynchronous in rtl/odepot_seq.sv | reset test seq_reset (0 unknown outputs); no wake run with reset at -1 V yet | owed (signoff/pending, reset_run) |
-| DR8 shifters undefined without VDDD | odepot_ctl forces BIAS, RUN and REL low while VDDD is absent | bench ctl: 0 wrong levels over 39 checks (project row control_levels); bench pd copies with VDDD never present and lost after operation: at most 2.54 nA at 85 C (row powerdown_vddd_absent) | met |
-| DR9 settling slot ignored the cell's pole | Miller lead zero near the cell's pole as the bridge drives it (4.1 kHz); crossovers 15 to 35 kHz, common mode 220 to 850 kHz | bench loop crossovers; bench wake 55.3 to 97.9 us at every corner; READY after 80 cycles (the plan's 'slowest settle plus 20%' would be 95: signoff/pending, ready_count) | met, READY count open |
-| DR10 divider loaded AGND | the DDA's divider returns to its own AGND follower | bench lin prints agnd_pin_ua: at most 1.7 pA (slow); project row agnd_pin_current (0.1 uA) | met |
-| DR11 sigma of a magnitude | dc_point prints the signed error | test test_dc_point_signed_sigma (tests/test_meas.py) holds a known mixed-sign set | met |
-| DR12 slots ruled out the 50 us stretch | slots of 6 and 8 cycles (rtl/odepot_seq.sv); bias start-up 0.08 to 0.22 us | bench seq_cosim: release at 16.2 us; wake 55.3 us at typ, stretch row (50 us) missed at every corner | stretch missed (printed) |
+Severity: **high**, a locked row of the specification, the cell's safety, or a check that could
+pass a faulty design; **medium**, a project row, a budget of the plan, or margin that a second
+seed or corner could take away; **low**, a stretch goal, planning or housekeeping.
+
+Where the figures come from. "First cut": the schematic, from `signoff run signoff/odepot.toml`
+on 2026-12-24 before issue 6, at the four corners of that lock (typ, slow, slow_cold, fast), as
+the README's results table and signoff/pending recorded them; "crossings": docs/crossings.md. The
+runs of benches/disturb.sp and benches/drive.sp are `signoff sim signoff/odepot.toml disturb
+--corner C --out build/signoff/benches.X -j 1` (and `drive`), on the schematic of the design in the
+tree on 2026-12-24 (the first cut's CA and CM OTA, ip/odepot_ca.spice as of commit 051d376), each
+at every command of its rows. "Owed": the run on the design that issue 6 ends with, at the five
+corners of the lock, which the lead fills in; until then the row names the bench, the row and the
+test that will show it.
+
+## Review of the architecture (DR)
+
+| Id | Finding and failing case | Severity | Fix | Shown by | Status |
+|---|---|---|---|---|---|
+| DR1 | The two loops fought through the dummy cell: a CA comparing the command with WE alone; each output common-mode move moved WE, and the pair of loops rang with a damping near 0.1; no settle to 2 mV in under 300 us without a lead zero | high | The CA sums (CMD - AGND) - (WE - RE) with two matched complementary pairs (ip/odepot_ca.spice; docs/failures.md, 5): a common-mode move of WE and RE cancels inside one pair | bench loop, rows pm_differential and pm_common_mode: first cut 64.9 to 80.2 deg and 51.6 to 78.2 deg at every corner and command; bench wake settles at every corner (row wake_time) | met on the first cut; five-corner run owed (#6, the CA is being redesigned) |
+| DR2 | The readout overranged at the slow corners: rppd at wcs makes 20 kOhm 22 kOhm, and with G = 5 IOUT needed AGND +- 1.1 V, 0.4 V from the rails at ss, 3.0 V | high | DDA gain 4 (ip/odepot_dda.spice) | bench lin at slow and slow_cold, row readout_nonlinearity: first cut 0.042 % and 0.047 %, 87.9 and 86.7 kOhm, the current reaches +-10.0 uA | met on the first cut; fast_hot_low owed (#6 item 4) |
+| DR3 | The common-mode loop's sign was fixed on one side only: a usual folded-cascode CMC input made the loop positive, RE and OUTN latched to a rail at cm_en | high | A rising CMC raises both outputs, written into ip/odepot_ca.spice and ip/odepot_cmota.spice | bench dc prints re_err_max_mv (RE against AGND); row error_systematic: first cut 0.30 to 1.46 mV | met on the first cut; five-corner run owed (#6) |
+| DR4 | The command's step at release overdrove the cell: at slow_cold a 1 V step drove OUTN to its rail, CMC wound up, and the potential overshot by 0.1 to 0.2 V | high | CMC clamped in odepot_cmota; the release ramps the command (odepot_sw: 600 kOhm and 10 pF, 6 us); project row wake_overshoot (10 %) | bench wake, row wake_overshoot: first cut 0.02 to 7.9 % at +0.5 V | met at +0.5 V on the first cut; the release run at -1 V is open (#7 item 6; signoff/pending, reset_run) |
+| DR5 | Both loops closed on a drifted cell: electrodes floating on 6 pF in power-down drifted, and the loops pulled them back through the double layer, tens to hundreds of mV in the slot meant to hold 0 V | medium | odepot_sw parks WE and CE at AGND through 10 kOhm while RUN is low | bench wake prints cm_slot_cell_mv; project row cm_slot_cell_potential (5 mV): first cut 1.43 to 2.74 mV | met on the first cut; five-corner run owed (#6) |
+| DR6 | An open reference electrode put the supply across the cell: RE open, CMC rails, CE goes to a rail while WE holds the command, up to 2.5 to 3 V and about 100 uA of electrolysis | high | The CMC clamp in odepot_cmota bounds CE; an electrode-fault detector is the first mode beyond the specification | no run with RE open yet | open: the RE-open row, #7 item 6 (with P2); the detector stays in signoff/pending (electrode_fault) |
+| DR7 | A reset in operation skipped the ordered power-down: RST_N at -1 V drops every enable and the electrodes float with 1 nC on the double layer | medium | Parking through 10 kOhm or more (odepot_sw) discharges the double layer at most 100 uA; RST_N asynchronous in rtl/odepot_seq.sv | reset test seq_reset (row sequencer_reset: 0 unknown outputs); no wake run with a reset at -1 V yet | open: the reset run at -1 V, #7 item 6 (signoff/pending, reset_run) |
+| DR8 | The level shifters had no defined state while VDDD was absent: the analog could stay on (about 100 uA against 100 nA) or release the command with no common-mode slot | high | odepot_ctl chains the enables on the 3.3 V side and holds BIAS, RUN and REL low while VDDD is absent | bench ctl, row control_levels: 0 wrong levels over 39 checks; bench pd, row powerdown_vddd_absent: first cut at most 2.54 nA at 85 C | met on the first cut; fast_hot_low owed (#6) |
+| DR9 | The settling slot ignored the cell's pole: a 50 kHz loop with the cell's pole inside it left a slow doublet tail, 60 to 100 us for 0.5 V at slow against a 45 us slot | high | With DR1's structure, a lead zero near the cell's pole and crossovers of 30 to 100 kHz | bench loop crossovers; bench wake, row wake_time: first cut 55.3 to 97.9 us, read before the tail ended (R1: 116.9 us at fast) | open: the tail and READY's count are R2 and P5 (#6 item 2) |
+| DR10 | The readout's divider loaded AGND: its current returned through the AGND pin's 1 kOhm, 0.8 to 2 mV of RE shift at +1 V on the dummy cell, 8 mV on the resistive cell | medium | The divider's foot returns to an on-chip follower of AGND (odepot_dda) | bench lin prints agnd_pin_ua; project row agnd_pin_current (0.1 uA): first cut at most 1.7 pA | met on the first cut; five-corner run owed (#6) |
+| DR11 | The sigma would have been taken of a magnitude: the sigma of \|e\| reads 0.6 of the sigma of e, so a 6.6 mV design reads 4 mV | high | benches/post/dc_point.py prints the signed error | test tests/test_meas.py::test_dc_point_signed_sigma holds a known mixed-sign set | met |
+| DR12 | The slots ruled out the 50 us stretch goal: 2 + 12 + 16 cycles and a 12.5 us slew left 7.5 us to settle | low | Slots of 6 and 8 cycles (rtl/odepot_seq.sv); bias start-up target 4 us | bench seq_cosim (release at 16.2 us), bench bias_start (0.08 to 0.22 us); stretch row wake_time_fast: first cut 55.3 us at typ, missed at every corner | stretch missed (printed, gates nothing); the settle itself is R2 (#6 item 2) |
+
+## Review of the first cut (R)
+
+The lead is fixing R1 to R6 in issue 6: each row gives the fix as planned, and the final runs are
+owed. Where a bench of issue 6 already runs, its first figures on the first cut are given.
+
+| Id | Finding and failing case | Severity | Fix | Shown by | Status |
+|---|---|---|---|---|---|
+| R1 | The wake-up's final value was taken before the tail ended: the mean of the last 2 us of a 128 us record; at fast the error is still 1.4 mV at 128 us; with the record run to 400 us, t_settle_us at fast is 116.9 us against 97.9 printed, and the locked row wake_time misses | high | The wake deck runs 400 us, and benches/post/meas.py (wake) refuses a record whose V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us (commit 051d376) | test tests/test_meas.py::test_wake_slow_tail_refused (a slow tail the 2 us rule passes and the new rule refuses) and test_wake_unsettled_record_fails; bench wake, row wake_time at five corners: owed | fix in the tree; run owed (#6 item 1) |
+| R2 | The slow tail is the compensation's doublet: after the fast part the error decays with a time constant near 40 us (the lead zero's 4.1 kHz); the plant pole it should cancel moves with the output stage's conductance, so tuning Rz moves the miss from corner to corner; 1 V steps into 100 kOhm leave 8 to 13 mV after 100 us | high | As planned: a plant pole that does not move (outputs stiff enough that it is the cell's own, 30 kOhm and the double layer) and a zero that tracks it (Rz of rppd, like the sense resistor); settle at most 80 us at every corner; READY's count from the slowest settle plus 20 %; project row t_ready_us at most 100 us | bench wake (rows wake_time, t_ready_us), loop and loop_res, supply_current_active, at five corners: owed | open, the lead's (#6 item 2) |
+| R3 | The loops ring into the resistive cell: a 0.5 uA, 20 ns step into WE of the 100 kOhm cell at fast, -1 V, swings V(WE) - V(RE) by +11 then -18 mV and rings for 4 us; RE against AGND rings too; margins 36.5 and 27.2 deg from loop_res | high | As planned: both resistive-cell margins met everywhere, by the redesigned output stage and compensation; the disturbance bench and its row | bench loop_res (rows pm_differential_resistive, pm_common_mode_resistive); bench disturb (row disturb_ringing: decrement of the least damped ring at most 20 %, every corner, vcmd -1, 0, +1 V); tests tests/test_meas_step.py. On the first cut the least damped ring (330 kHz to 1 MHz) reads 42.6 to 57.2 % at typ, 43.3 to 63.0 % at fast, 32.0 to 60.4 % at slow, 35.4 to 47.5 % at slow_cold and 34.1 to 50.4 % at fast_hot_low over the three commands (pk1 11.3 mV then pk2 -17.9 mV into WE at fast, -1 V, as the review saw); the run on the final design: owed | open, the lead's (#6 item 3); the bench and row are in |
+| R4 | A legal corner misses by 39 mV: at ff, 3.0 V, 85 C with low passives the potential was 39.4 mV off at -1 V into 100 kOhm and the wake-up took 107 us (crossings); the X nodes' common-mode sense degeneration is rhigh, 25 % low at bcs, and sets the reach | high | The lock's fifth corner fast_hot_low (commit b34f5b1), so every row holds there; as planned, the class-AB reach no longer rests on rhigh's absolute value; `make crossings` rerun at the end | row readout_potential_follows and every row at fast_hot_low; docs/crossings.md rerun: owed | open, the lead's (#6 item 4) |
+| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | As planned: input-pair and mirror areas (a helper's copy, sizes handed back); error_sigma at most 3.4 mV at each command (target 3 mV) | bench dc_point, row error_sigma, 30 fixed-seed samples at -1, 0, +1 V: owed; the figure into the README | open, the lead's (#6 item 5) |
+| R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | As planned: the redesigned output stage (with R2); the drive bench and its rows | bench drive (benches/drive.sp: the core into a 2 kOhm cell), rows i_drive_min_ua (at least 100 uA, typ and slow_cold) and drive_recovery (back within 2 mV of the command within 50 us of a 20 us overload's end, every corner); tests tests/test_drive.py. On the first cut: reach 26.7 uA at typ and 39.2 uA at slow_cold (saturating near 30 uA and 38 to 39 uA; 23.6 uA at fast, 23.9 uA at slow, 8.6 uA at fast_hot_low, read from the sweep), recovery 86.3 to 86.7 us at typ, 96.5 to 103.4 us at slow_cold, 28.1 us at fast and 9.2 to 10.4 us at slow, with 12.1 to 37.8 mV of overshoot past the 40 mV command; at fast_hot_low the 20 uA before the overload is already beyond the reach, the potential stays 15 mV off and no recovery figure is given; both rows missed. wake_overshoot on the redesign: owed | open, the lead's (#6 item 6); the bench and rows are in |
+| R7 | Two review tables and configurations that CI never runs: docs/review.md and doc/design_review.rst both held findings, neither with a severity; signoff/wip-*.toml and benches/probe.sp sat in the tree and ran nowhere | low | This table, with severities, holds every finding; doc/design_review.rst folded in (S1, S2 below) and removed; signoff/wip-bias.toml, wip-dda.toml, wip-seq.toml and benches/probe.sp removed, and the .gitignore line that hid signoff/wip-*.toml (below) | this file; `git log` of the removal | fixed (#6 item 7) |
+
+Unrun configurations (R7). signoff/wip-bias.toml, wip-dda.toml and wip-seq.toml were the first
+cut's working subsets (bias and control, the DDA, the sequencer): every bench they name
+(bias_start, ctl, dda_loop, seq_cosim, seq_reset, seq_flow) is also a bench of
+signoff/odepot.toml with the same deck and post script, so CI already runs them at every corner;
+they added no row of their own, and as configurations they included the locked limits without the
+benches that those rows need, so `signoff run` on them could only fail. Removed, with the line
+`signoff/wip-*.toml` of .gitignore, which hides any later one from `git status`. benches/probe.sp
+prints the sense resistor's value (rs_kohm) at one operating point; no row reads it, and bench lin
+already measures the readout's whole transimpedance (gain_kohm) at every corner, which is the
+figure the resistor sets; the model bench of #7 (item 4) holds the transimpedance within the
+window that the resistor's corners allow. Remove it.
+
+## Review of the plan for the corners, the layout and the model (P)
+
+| Id | Finding and failing case | Severity | Fix | Shown by | Status |
+|---|---|---|---|---|---|
+| P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model, row model_agreement; the transimpedance row; the planted circuit fault | open (#7 items 4 and 7) |
+| P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \|V(CE) - V(WE)\| and the interface's own potential by the clamp, also into a low-impedance cell | the RE-open row | open (#7 item 6) |
+| P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the design that R2 ends with: owed | open, the lead's (#6 items 2 and 3) |
+| P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze (issue 6, "How to split it") | scripts/layout_core.py and signoff/odepot_core.toml (in progress, not committed yet): owed | in progress (#6 items 8 to 12) |
+| P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; the row: owed | open, the lead's (#6 item 2) |
+
+## Second design review of the plan (S)
+
+Cases found by reading the plan and the specification, each checked with the shortest simulation
+that showed it (formerly doc/design_review.rst).
+
+| Id | Finding and failing case | Severity | Fix | Shown by | Status |
+|---|---|---|---|---|---|
+| S1 | No controlled crossover into the 100 kOhm cell: the lead zero cancels the dummy cell's pole, but the resistive cell has none, so the differential loop's gain stays flat above the zero and only the amplifier's parasitic poles bring it down; it crossed near 1 to 1.5 MHz, where the pads' pole (2 pF against 100 kOhm) sits | high | Bench loop_res breaks both loops into the resistive cell at every corner and command; project rows pm_differential_resistive and pm_common_mode_resistive (50 deg); C2 = 0.5 pF from each X node to VDD adds a pole above the zero | first cut: differential 50.5 to 82.7 deg except 36.5 deg at fast, -1 V; common mode 51.9 to 82.8 deg except 46.8 (typ) and 27.2 deg (fast) at -1 V, and no value at slow, -1 V, where the common-mode branch's return ratio starts at 178 deg (docs/failures.md, 18 and 19) | open, as R3 (#6 item 3; signoff/pending) |
+| S2 | The nonlinearity row passed when the cell never reached +-10 uA: a stage that clips at part of the range gives points that lie on the fitted line, so the fit alone reads linear | high | benches/post/meas.py (lin) gives no nl_pct_fs unless V(WE) - V(RE) follows the command within 3 mV over the whole +-1 V sweep and the cell current reaches +-9.9 uA at both ends; project row readout_potential_follows holds the potential error itself to 3 mV | tests tests/test_meas.py::test_lin_clipped_gives_no_nl and test_lin_potential_not_following_gives_no_nl; bench lin, row readout_potential_follows: it caught slow (7.8 mV near +1 V) before the folding stage got headroom; first cut 0.25 to 1.53 mV at the four corners, 39.4 mV at fast_hot_low conditions (crossings, R4) | met at the first cut's four corners; fast_hot_low is R4 (#6 item 4) |
