@@ -98,6 +98,51 @@ extracted layout (there is none yet).
     hang on fixed bias lines, and the input halves' degeneration lowered to 1.25 MOhm (gm1 up 12 %):
     error sigma 2.4 / 3.2 / 3.95 mV at vcmd 0 / -1 / +1 V, all under 4 mV, but with no margin.
 
+21. **The wake-up's slow tail: the output stage and the lead zero (issue 6, review R1, R2).** With
+    the 400 us record and the 0.2 mV rule, the first cut settled in 116.9 us at fast: the lead
+    zero (Rz of rhigh, 25 % low at bcs) sat far above the plant's pole, which moved with the output
+    stage's conductance. Candidates, schematic, `signoff sim signoff/odepot.toml wake|loop|loop_res
+    --corner C` (settle in us at typ / fast / slow_cold / slow / fast_hot_low; run folders
+    build/signoff/lead.TAG.*, not kept):
+    - A, output sources W 40 L 2 and mirrors 1:12 (four times the transconductance, Rz rhigh):
+      26 uA an output, 126 uA of supply at typ, common-mode margin 34 to 40 deg (crossover
+      1.7 MHz); settle 102 / 47 / 151 (28 % overshoot) / 135 / 80. Dropped.
+    - B, A with Rz of rppd and the steal devices at L 20: 49 / 62 / 66 / 91 / 71, but the held
+      potential 7 to 12 mV off (the steal devices). Dropped.
+    - C, sources W 20 L 2 (mirrors 1:6 as before), Rz rppd 3.3 MOhm: 80 / 95 / 60 / 52 / 100;
+      every tail from above (zero too high). D, Rz 3.6 MOhm: 46 / 86 / 55 / 58 / 95, but 27.9 deg
+      into the resistive cell at fast, -1 V.
+    - E1, 0.3 pF across Rz (Rz 3.9 MOhm): 54.7 deg into the resistive cell at fast, -1 V, but the
+      common-mode branch fell to 31.3 deg; F, with the common-mode OTA's Rz at 500 kOhm: 63 / 83 /
+      99 deg (differential) and 53 / 47 / 50 deg (common mode) at fast / typ / slow, -1 V, settle
+      53 / 78 / 59 / 81 / 88, but 11.1 % overshoot at slow_cold (wake_overshoot missed).
+    - G1, F with a 12 us release ramp: fast_hot_low 63, slow 116; G2, F with A's output stage:
+      43 and 110 (supply 122 to 133 uA); H1, H2, sources W 30: 60 / 73 at fast_hot_low, 102 / 91 at
+      slow. The tail is over the zero at bcs and under it at wcs, whatever is centred: Rz and Cz
+      both move 10 % with the corner, the plant's pole only with the sense resistor's share.
+    - I1, I2, 1.3 times the crossover (Rz up, Cz down): 77 / 58 at fast_hot_low, 74 / 82 at slow,
+      but 40 % overshoot at slow_cold: a probe of the release (OUTP, OUTN, X, CMC) showed the
+      common-mode loop out of range during the current-limited rise (CMC at its floor, RE swinging
+      between 0.3 and 2.3 V); J1 to J4 (without the parallel capacitor, or with the OTA's Rz at
+      800 kOhm) kept 10 to 15 %.
+    Kept: D with Rz 3.8 MOhm of rppd (K1): settle at most 92 us over the five corners, overshoot
+    at most 5.7 %, 96 uA of supply at typ. The plan's 80 us is missed at fast (81) and
+    fast_hot_low (92), and the margin into the resistive cell is not met (signoff/pending).
+22. **The class-AB reach is the X common-mode sense's.** When one X node rises until its sense
+    device turns off, the other may fall only by half the sense current times its 2.6 MOhm (about
+    0.25 V), which multiplies the output current by about four in moderate inversion. Drive into
+    2 kOhm (benches/drive.sp): first cut 26.7 uA at typ and 39.2 at slow_cold; sources at L 2
+    (kept) 58.7 uA at typ; A's four-times stage 83.8 uA at typ and 101.5 at slow_cold, at 126 uA of
+    supply and 34 deg of common-mode margin. 100 uA at typ needs a different class-AB control (a
+    minimum selector of the two output currents, or a larger sense swing with its own reference):
+    open, signoff/pending.
+23. **Stiffer outputs moved the potential at +1 V.** With the sources at L 2 (21) the outputs carry
+    about 20 uA at +1 V at slow (the X common-mode level falls as an input half turns off), and
+    with the mirrors at 1:6 the steal devices needed a sixth of it: CMC rose near its clamp at
+    85 C, RE sat 16 mV under AGND and the potential 12.6 mV off (dc at slow; error_sigma 4.69 mV
+    at typ, +1 V; `signoff run` in a clone). Fix: mirrors 1:5.5 (steal an eleventh) and steal
+    devices W 0.7: dc 1.22 mV at slow and 0.88 mV at fast_hot_low (`signoff sim ... dc`).
+
 ## Switches (odepot_sw)
 
 9. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
