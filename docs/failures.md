@@ -70,7 +70,10 @@ extracted layout (there is none yet).
 16. **A notch in the loop gain read as a phase jump.** At 20 points a decade the differential loop
     gain's notch near 400 kHz (|T| of 0.003) made the phase step by 96 deg between two points, and
     benches/post/loop.py refused the table (pm_differential gave no value at typ, -1 V). Fix: 50
-    points a decade.
+    points a decade, later 100. With the replica-held X nodes (24) the notch sits near 510 kHz with
+    |T| of 0.002 and turned the phase by 165 deg within one step at 100 points a decade (no value
+    at typ, -1 V, in `signoff run`); at 500 points a decade the phase is continuous and the margins
+    read 78.1 and 79.9 deg there (`signoff sim ... loop --corner typ --at vcmd=-1`).
 
 17. **Long folding sources ate the headroom at a crossing.** Folding sources made long against
     mismatch (W 12 L 30 top, Vov 0.75 V) left no room for the top cascode above X at 3.0 V: at
@@ -142,6 +145,22 @@ extracted layout (there is none yet).
     85 C, RE sat 16 mV under AGND and the potential 12.6 mV off (dc at slow; error_sigma 4.69 mV
     at typ, +1 V; `signoff run` in a clone). Fix: mirrors 1:5.5 (steal an eleventh) and steal
     devices W 0.7: dc 1.22 mV at slow and 0.88 mV at fast_hot_low (`signoff sim ... dc`).
+24. **The X common-mode sense bounded the reach and the quiescent current (review R4, R6).** The
+    rhigh-degenerated PMOS sense devices set the outputs' gate voltage from rhigh's absolute value
+    and let a falling X node move only about 0.25 V (22). Replaced by two NMOS pairs that compare X1
+    and X2 with VREF, a replica of the output sources at the bias current: a pair fully steered by a
+    falling X node stops sensing it. Attempts (schematic, `signoff sim`, run folders
+    build/signoff/lead.N*, not kept): replica W 3, pairs at 500 kOhm, mirrors 1:6: 12.9 mV held
+    error at fast_hot_low (X 40 mV under VREF: the pairs' gain too low against the folding nodes'
+    common-mode currents); pairs at 200 kOhm, mirrors 1:5.5 (N2): settle 43 / 54 / 70 us at typ /
+    slow / fast_hot_low and 84 uA of drive at typ, but dc 13.2 mV at fast_hot_low; pairs at 50 kOhm:
+    a common-mode resonance near 1 MHz (the X loop's gain against VTP's pole); replica W 2.5 and
+    steal W 0.85: 106 uA of drive but 149 uA of supply and dc 5.3 mV at fast_hot_low (the outputs'
+    quiescent current too high for 0.5 V of headroom at 3.0 V); replica W 4, CM OTA Rz 650 kOhm,
+    mirrors 1:5.25 (kept, N10): dc 0.82 / 1.25 mV at fast_hot_low / slow, common-mode margin 61.5
+    deg at fast, 0 V, settle 72 / 42 us at fast_hot_low / slow. The drive stays at 71 uA at typ: RE
+    leaves AGND by more than the 3 mV window once the outputs pass about 75 uA one way (the steal
+    devices' range), while the other way reaches 159 uA (open, signoff/pending).
 
 ## Switches (odepot_sw)
 
