@@ -161,6 +161,21 @@ extracted layout (there is none yet).
     deg at fast, 0 V, settle 72 / 42 us at fast_hot_low / slow. The drive stays at 71 uA at typ: RE
     leaves AGND by more than the 3 mV window once the outputs pass about 75 uA one way (the steal
     devices' range), while the other way reaches 159 uA (open, signoff/pending).
+25. **The X common-mode loop rang near 0.5 MHz, and the resistive cell saw no roll-off (review R3).**
+    Bench disturb (0.5 uA steps into WE and RE on 100 kOhm) read 17 to 79 % with a ring at 0.3 to
+    1 MHz in every -1 and +1 V window, also after the differential margin into 100 kOhm was 67 deg:
+    the X common-mode loop (integrating at X, a second pole at VTP, where 4 pF of top-source gate
+    sits on a 2 uA diode, near 290 kHz) was not compensated; the notch in the differential loop
+    gain near 510 kHz (16) is the same mode. Attempts (schematic, `signoff sim ... disturb --corner
+    fast --at vcmd=-1`, run folders build/signoff/lead.Q*, not kept): C2 1.5 pF: 44 % at 352 kHz;
+    the pair's degeneration 800 kOhm with C2 1.5 pF: 31 % at typ, +1 V, but 11.6 % release
+    overshoot at slow_cold and an unsettled common-mode tail; 400 kOhm with C2 1 pF: 39.7 % at
+    fast, -1 V. Fix: 1.2 pF from each X node to VTP (feedforward: above some 200 kHz VTP follows
+    X, and the loop is one integrator): 6.3 % at fast, -1 V and 13.4 % at typ, +1 V. The margin
+    into 100 kOhm at fast, -1 V (28.9 deg) came with 0.3 pF across Rz (66 deg); with the
+    replica-held X nodes this no longer overshoots at slow_cold (4 to 5 %, against 11 to 40 % with
+    the rhigh sense, 21), and Rz went to 3.5 MOhm (6700 um) to centre the tails again (slowest
+    settle 72.7 us at fast).
 
 ## Switches (odepot_sw)
 
