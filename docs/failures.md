@@ -176,6 +176,14 @@ extracted layout (there is none yet).
     replica-held X nodes this no longer overshoots at slow_cold (4 to 5 %, against 11 to 40 % with
     the rhigh sense, 21), and Rz went to 3.5 MOhm (6700 um) to centre the tails again (slowest
     settle 72.7 us at fast).
+26. **The common-mode loop's range against its speed (steal devices, mirror ratio).** With the
+    mirrors at 1:5.25 the disturbance bench gave no figure at slow_cold, -1 V: after 0.5 uA into RE,
+    RE moved 230 mV and stayed (the steal devices already off: channel-length modulation with WE
+    near VSS wants less steal than none). 1:5.5 with steal W 0.85: 9.8 % there, but dc 4.0 mV at
+    fast_hot_low (CMC near its clamp at +1 V); steal W 1.2: 1.28 mV, but the common-mode margin
+    fell to 47.7 deg at fast, +1 V (35.7 deg into 100 kOhm). Kept: steal W 1.2 with the OTA's Rz at
+    450 kOhm: 63.7 and 54.0 deg there, 10.1 % at slow_cold, -1 V (`signoff sim`, run folders
+    build/signoff/lead.Q8 to Q10, not kept).
 
 ## Switches (odepot_sw)
 
