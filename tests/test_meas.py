@@ -176,6 +176,34 @@ def test_phase_margin_wrapped_phase_fails():
         meas.phase_margin(f, 1e3 / f, ph)
 
 
+def notched(f, fn, crossing_hz=1e4):
+    """|T| = crossing_hz / f with a notch at fn whose phase flips by +166 deg in one step."""
+    mag = crossing_hz / f
+    ph = -90.0 - 30.0 * np.log10(f) / 4.0
+    k = np.searchsorted(f, fn)
+    mag[k] = mag[k] * 1e-3
+    ph[k:] += 166.0
+    return mag, ph
+
+
+def test_phase_margin_notch_above_crossings_read():
+    # the differential loop at fast, -1 V: |T| passes near zero at 229 kHz, well above its 30 kHz
+    # crossing; the margin is the same as without the notch
+    f = np.logspace(1, 7, 3001)
+    mag, ph = notched(f, 2.29e5)
+    pm, fc = meas.phase_margin(f, mag, ph)
+    assert fc == pytest.approx(1e4, rel=1e-3)
+    assert pm == pytest.approx(60.0, abs=0.01)
+
+
+def test_phase_margin_notch_below_crossing_fails():
+    # the same notch below the crossing: the phase at the crossing is a turn count away from known
+    f = np.logspace(1, 7, 3001)
+    mag, ph = notched(f, 2.0e3)
+    with pytest.raises(meas.MeasError, match="continuous"):
+        meas.phase_margin(f, mag, ph)
+
+
 def test_loop_cli(tmp_path):
     f = np.logspace(0, 8, 801)
     mag, ph = two_pole(f)

@@ -132,7 +132,9 @@ def phase_margin(freq, mag, phase_deg, db=False):
     within +-180 deg, and the margin at a crossing is 180 + phase.
     The crossing frequency and the phase there are interpolated linearly in log frequency
     (magnitude in dB). Returns (pm_deg, fc_hz) of the crossing with the smallest margin.
-    A phase beyond +-135 deg at the lowest frequency (T negative there) is refused.
+    A phase beyond +-135 deg at the lowest frequency (T negative there) is refused, and so is a
+    jump of more than 90 deg between two points at or below any crossing; a jump above every
+    crossing (a notch, |T| near zero) is left out, since no margin reads the phase there.
     """
     f = np.asarray(freq, dtype=float)
     m = np.asarray(mag, dtype=float)
@@ -149,7 +151,11 @@ def phase_margin(freq, mag, phase_deg, db=False):
         if np.any(m <= 0):
             raise MeasError("phase margin: linear magnitude must be positive")
         mdb = 20.0 * np.log10(m)
-    if np.any(np.abs(np.diff(p)) > 90.0):
+    jumps = np.nonzero(np.abs(np.diff(p)) > 90.0)[0]
+    crossings = _crossings(f, mdb)
+    if len(jumps) and any(i >= jumps[0] for i, _ in crossings):
+        # a jump at or below a crossing leaves the turn count there unknown. A jump above every
+        # crossing (a notch where |T| passes near zero, its phase undefined) enters no margin.
         raise MeasError("phase margin: phase jumps by more than 90 deg between points "
                         "(not continuous: use cph() in the deck)")
     p = p - 360.0 * np.round(p[0] / 360.0)
@@ -161,7 +167,7 @@ def phase_margin(freq, mag, phase_deg, db=False):
                         "a negative-feedback loop reads within +-135 deg there")
     lf = np.log10(f)
     best = None
-    for i, frac in _crossings(f, mdb):
+    for i, frac in crossings:
         if frac == 0.0:
             lfc, ph = lf[i], p[i]
         else:
