@@ -73,7 +73,10 @@ extracted layout (there is none yet).
     points a decade, later 100. With the replica-held X nodes (24) the notch sits near 510 kHz with
     |T| of 0.002 and turned the phase by 165 deg within one step at 100 points a decade (no value
     at typ, -1 V, in `signoff run`); at 500 points a decade the phase is continuous and the margins
-    read 78.1 and 79.9 deg there (`signoff sim ... loop --corner typ --at vcmd=-1`).
+    read 78.1 and 79.9 deg there (`signoff sim ... loop --corner typ --at vcmd=-1`). With the
+    feedforward of 25 the differential loop gain has a zero pair on the axis near 229 kHz at fast,
+    -1 V (|T| 5e-5, the phase flips by 166 deg at any resolution), seven times above the crossing:
+    benches/post/meas.py now refuses a jump only at or below a crossing (tests both ways).
 
 17. **Long folding sources ate the headroom at a crossing.** Folding sources made long against
     mismatch (W 12 L 30 top, Vov 0.75 V) left no room for the top cascode above X at 3.0 V: at
