@@ -187,6 +187,22 @@ extracted layout (there is none yet).
     fell to 47.7 deg at fast, +1 V (35.7 deg into 100 kOhm). Kept: steal W 1.2 with the OTA's Rz at
     450 kOhm: 63.7 and 54.0 deg there, 10.1 % at slow_cold, -1 V (`signoff sim`, run folders
     build/signoff/lead.Q8 to Q10, not kept).
+27. **Error sigma at +1 V (review R5).** With the new output stage the 30-sample sigma at typ, +1 V
+    read 4.74 mV (4.35 before the X loop's feedforward; 3.95 on the first cut). A sensitivity
+    breakdown (a helper's scratch script, agreeing with signoff's samples to about 10 %) put 58 %
+    of it in the folding sources, 14 % in the NMOS tails and 11 % in the common-mode OTA: at +-1 V
+    one half of each input pair is out of range, so gm halves and every current error at the
+    folding nodes counts twice; and the off half's tail goes into triode, so RE - AGND (the OTA's
+    offset) reaches WE - RE with a gain of about 0.3. A wider source alone gains nothing (current
+    mismatch 2 sigma(Vt) / Vov). Kept: folding sources at 3 uA (1 uA of cascode current), bottom
+    W 18 L 140, top W 21 L 35, tails and their resistors at four times the area, PMOS tails
+    W 22 L 18 (out of triode at +1 V, 3.0 V), inputs W 14: 3.59 mV at typ, +1 V (`signoff sim
+    signoff/odepot.toml dc_point --corner typ --at vcmd=1`), the plan's 3.4 mV missed. Costs seen:
+    fast settle 72.7 -> 82.5 us, the crossover at typ 30 -> 25 kHz, disturbance 21.4 % at
+    slow_cold, -1 V. Not done: the common-mode OTA's pair and mirror at larger area (checked for
+    sigma only, on an older design: slow, +1 V 6.59 -> 5.21 mV). A helper's run with another seed
+    found a sample 40 mV off and one without an operating point on the design before these sizes:
+    not looked at (signoff/pending notes it).
 
 ## Switches (odepot_sw)
 
