@@ -218,6 +218,12 @@ extracted layout (there is none yet).
     that the IP reaches by itself.
 11. **'>' in a .control expression is a redirection.** `let cmon = (v(cm_en) > half)` wrote a file;
     ngspice's comparison is `gt`.
+12. **The ringing measure read a ring on a tail anywhere from 0 to 115 %.** The first disturbance
+    measure compared each half-cycle's swing with the one before; when the ring rides on the
+    common-mode loop's slow tail it read 0 to 115 % for a true 18 to 53 %. Fix:
+    benches/post/meas_step.py fits damped exponentials to the response (a matrix pencil) and gives
+    the decrement of the least damped oscillation above 10 % of the first peak; synthetic rings with
+    and without 8 or 20 us tails read within 0.5 point (tests/test_meas_step.py).
 
 ## Readout DDA (odepot_dda) and its loop bench
 
