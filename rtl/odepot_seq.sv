@@ -19,7 +19,7 @@
 module odepot_seq #(
     parameter int BIAS_CYCLES     = 6,   // bias start-up slot (target 4 us at 1 MHz)
     parameter int CM_CYCLES       = 8,   // common-mode slot
-    parameter int SETTLE_CYCLES   = 75,  // differential settle before ready: the slowest corner's settle from diff_rel plus 20% (bench wake, schematic: fast, 78.2 us from EN, 62.0 us from diff_rel; 1.2 x 62.0 = 74.4), so READY rises about 91 us after EN
+    parameter int SETTLE_CYCLES   = 80,  // differential settle before ready: the slowest corner's settle from diff_rel plus 20% (bench wake, schematic: fast, 82.5 us from EN, 66.3 us from diff_rel at 16.2 us; 1.2 x 66.3 = 79.6), so READY rises about 96 us after EN
     parameter int SHUTDOWN_CYCLES = 40   // cm_en held after EN falls (cell back to 0 V at slow)
 ) (
     input  logic clk,
