@@ -41,17 +41,17 @@ test that will show it.
 
 ## Review of the first cut (R)
 
-The lead is fixing R1 to R6 in issue 6: each row gives the fix as planned, and the final runs are
-owed. Where a bench of issue 6 already runs, its first figures on the first cut are given.
+Issue 6 fixed R1 to R6 on the schematic: each row gives the fix and the figures of the final run
+(`signoff run signoff/odepot.toml`, commit 568e29d's circuit, five corners), with what stays open.
 
 | Id | Finding and failing case | Severity | Fix | Shown by | Status |
 |---|---|---|---|---|---|
-| R1 | The wake-up's final value was taken before the tail ended: the mean of the last 2 us of a 128 us record; at fast the error is still 1.4 mV at 128 us; with the record run to 400 us, t_settle_us at fast is 116.9 us against 97.9 printed, and the locked row wake_time misses | high | The wake deck runs 400 us, and benches/post/meas.py (wake) refuses a record whose V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us (commit 051d376) | test tests/test_meas.py::test_wake_slow_tail_refused (a slow tail the 2 us rule passes and the new rule refuses) and test_wake_unsettled_record_fails; bench wake, row wake_time at five corners: owed | fix in the tree; run owed (#6 item 1) |
-| R2 | The slow tail is the compensation's doublet: after the fast part the error decays with a time constant near 40 us (the lead zero's 4.1 kHz); the plant pole it should cancel moves with the output stage's conductance, so tuning Rz moves the miss from corner to corner; 1 V steps into 100 kOhm leave 8 to 13 mV after 100 us | high | As planned: a plant pole that does not move (outputs stiff enough that it is the cell's own, 30 kOhm and the double layer) and a zero that tracks it (Rz of rppd, like the sense resistor); settle at most 80 us at every corner; READY's count from the slowest settle plus 20 %; project row t_ready_us at most 100 us | bench wake (rows wake_time, t_ready_us), loop and loop_res, supply_current_active, at five corners: owed | open, the lead's (#6 item 2) |
-| R3 | The loops ring into the resistive cell: a 0.5 uA, 20 ns step into WE of the 100 kOhm cell at fast, -1 V, swings V(WE) - V(RE) by +11 then -18 mV and rings for 4 us; RE against AGND rings too; margins 36.5 and 27.2 deg from loop_res | high | As planned: both resistive-cell margins met everywhere, by the redesigned output stage and compensation; the disturbance bench and its row | bench loop_res (rows pm_differential_resistive, pm_common_mode_resistive); bench disturb (row disturb_ringing: decrement of the least damped ring at most 20 %, every corner, vcmd -1, 0, +1 V); tests tests/test_meas_step.py. On the first cut the least damped ring (330 kHz to 1 MHz) reads 42.6 to 57.2 % at typ, 43.3 to 63.0 % at fast, 32.0 to 60.4 % at slow, 35.4 to 47.5 % at slow_cold and 34.1 to 50.4 % at fast_hot_low over the three commands (pk1 11.3 mV then pk2 -17.9 mV into WE at fast, -1 V, as the review saw); the run on the final design: owed | open, the lead's (#6 item 3); the bench and row are in |
-| R4 | A legal corner misses by 39 mV: at ff, 3.0 V, 85 C with low passives the potential was 39.4 mV off at -1 V into 100 kOhm and the wake-up took 107 us (crossings); the X nodes' common-mode sense degeneration is rhigh, 25 % low at bcs, and sets the reach | high | The lock's fifth corner fast_hot_low (commit b34f5b1), so every row holds there; as planned, the class-AB reach no longer rests on rhigh's absolute value; `make crossings` rerun at the end | row readout_potential_follows and every row at fast_hot_low; docs/crossings.md rerun: owed | open, the lead's (#6 item 4) |
-| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | As planned: input-pair and mirror areas (a helper's copy, sizes handed back); error_sigma at most 3.4 mV at each command (target 3 mV) | bench dc_point, row error_sigma, 30 fixed-seed samples at -1, 0, +1 V: owed; the figure into the README | open, the lead's (#6 item 5) |
-| R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | As planned: the redesigned output stage (with R2); the drive bench and its rows | bench drive (benches/drive.sp: the core into a 2 kOhm cell), rows i_drive_min_ua (at least 100 uA, typ and slow_cold) and drive_recovery (back within 2 mV of the command within 50 us of a 20 us overload's end, every corner); tests tests/test_drive.py. On the first cut: reach 26.7 uA at typ and 39.2 uA at slow_cold (saturating near 30 uA and 38 to 39 uA; 23.6 uA at fast, 23.9 uA at slow, 8.6 uA at fast_hot_low, read from the sweep), recovery 86.3 to 86.7 us at typ, 96.5 to 103.4 us at slow_cold, 28.1 us at fast and 9.2 to 10.4 us at slow, with 12.1 to 37.8 mV of overshoot past the 40 mV command; at fast_hot_low the 20 uA before the overload is already beyond the reach, the potential stays 15 mV off and no recovery figure is given; both rows missed. wake_overshoot on the redesign: owed | open, the lead's (#6 item 6); the bench and rows are in |
+| R1 | The wake-up's final value was taken before the tail ended: the mean of the last 2 us of a 128 us record; at fast the error is still 1.4 mV at 128 us; with the record run to 400 us, t_settle_us at fast is 116.9 us against 97.9 printed, and the locked row wake_time misses | high | The wake deck runs 400 us, and benches/post/meas.py (wake) refuses a record whose V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us (commit 051d376) | tests tests/test_meas.py::test_wake_slow_tail_refused (a slow tail the 2 us rule passes and the new rule refuses) and test_wake_short_record_fails; bench wake, row wake_time: 54.0 / 82.5 / 63.4 / 63.2 / 68.9 us at typ / fast / slow / slow_cold / fast_hot_low (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)) | fixed (#6 item 1) |
+| R2 | The slow tail is the compensation's doublet: after the fast part the error decays with a time constant near 40 us (the lead zero's 4.1 kHz); the plant pole it should cancel moves with the output stage's conductance, so tuning Rz moves the miss from corner to corner; 1 V steps into 100 kOhm leave 8 to 13 mV after 100 us | high | Output transconductors at L 2 (Zout some 6 kOhm, a steadier share of the cell's series resistance), Rz of rppd tracking the sense resistor and gm1, the X nodes' quiescent level from a replica (docs/failures.md, 21 to 25); READY after 80 cycles (slowest settle from diff_rel plus 20 %); project row t_ready | bench wake: settle at most 82.5 us (fast; the plan's 80 us missed there by 2.5 us, met at the four other corners); row t_ready 96.2 us at every corner (limit 100); supply 93.5 uA at typ (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)) | fixed, but for the plan's 80 us at fast (#6 item 2) |
+| R3 | The loops ring into the resistive cell: a 0.5 uA, 20 ns step into WE of the 100 kOhm cell at fast, -1 V, swings V(WE) - V(RE) by +11 then -18 mV and rings for 4 us; RE against AGND rings too; margins 36.5 and 27.2 deg from loop_res | high | 0.3 pF across Rz (the CA integrates again above 150 kHz, so the resistive-cell loop rolls off before the output poles); the X common-mode loop, which rang near 0.5 MHz, compensated by 1.2 pF from each X node to VTP; the disturbance bench and its row (docs/failures.md, 25) | bench loop_res: differential 55.6 to 108.8 deg, common mode 50.8 to 76.0 deg (rows met); bench disturb (row disturb_ringing, at most 20 %): 1.6 to 21.9 %, three of 15 over (21.9 at fast, +1 V; 21.4 at slow_cold, -1 V; 20.3 at fast_hot_low, -1 V) (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); tests tests/test_meas_step.py | margins fixed; disturb_ringing open, in signoff/pending (#6 item 3) |
+| R4 | A legal corner misses by 39 mV: at ff, 3.0 V, 85 C with low passives the potential was 39.4 mV off at -1 V into 100 kOhm and the wake-up took 107 us (crossings); the X nodes' common-mode sense degeneration is rhigh, 25 % low at bcs, and sets the reach | high | The lock's fifth corner fast_hot_low (commit b34f5b1); the X nodes' level held at a replica of the output sources (a ratio of the bias current, no resistor's absolute value), and the reach no longer bounded by the sense (minimum-current class AB, docs/failures.md, 24, 25) | every row at fast_hot_low: readout_potential_follows 1.35 mV there (schematic, `signoff sim ... lin --corner fast_hot_low`), wake 68.9 us (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); docs/crossings.md rerun | fixed (#6 item 4) |
+| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | Folding sources at 3 uA with more area, tails and their resistors at four times the area, PMOS tails out of triode at +1 V, inputs W 14 (docs/failures.md, 27) | bench dc_point, row error_sigma, 30 fixed-seed samples: 3.59 mV at +1 V, 2.22 to 3.59 mV over the three commands (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); the plan's 3.4 mV missed; a helper's run with another seed found an outlier sample on an earlier design (not looked at) | met against the limit, the 3.4 mV target open (#6 item 5) |
+| R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | The X common-mode loop holds the higher X node at a replica's level, so the driving side is free (minimum-current class AB); mirrors 1:5.5 and steal devices W 1.2 keep the common-mode loop in range (docs/failures.md, 22, 24, 26) | bench drive: reach 186 uA at typ, 196 uA at slow_cold (row i_drive_min_ua met), 119 to 264 uA at the other corners; recovery 85.7 to 100.3 us (row drive_recovery, 50 us, missed: the lead zero's Rz Cz unwinding, no windup of CMC); wake_overshoot at most 7.6 % (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)) | drive fixed; recovery open, in signoff/pending (#6 item 6) |
 | R7 | Two review tables and configurations that CI never runs: docs/review.md and doc/design_review.rst both held findings, neither with a severity; signoff/wip-*.toml and benches/probe.sp sat in the tree and ran nowhere | low | This table, with severities, holds every finding; doc/design_review.rst folded in (S1, S2 below) and removed; signoff/wip-bias.toml, wip-dda.toml, wip-seq.toml and benches/probe.sp removed, and the .gitignore line that hid signoff/wip-*.toml (below) | this file; `git log` of the removal | fixed (#6 item 7) |
 
 Unrun configurations (R7). signoff/wip-bias.toml, wip-dda.toml and wip-seq.toml were the first
@@ -72,9 +72,9 @@ window that the resistor's corners allow. Remove it.
 |---|---|---|---|---|---|
 | P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model, row model_agreement; the transimpedance row; the planted circuit fault | open (#7 items 4 and 7) |
 | P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \|V(CE) - V(WE)\| and the interface's own potential by the clamp, also into a low-impedance cell | the RE-open row | open (#7 item 6) |
-| P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the design that R2 ends with: owed | open, the lead's (#6 items 2 and 3) |
+| P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the final design: the crossover into the dummy cell stayed near 25 to 35 kHz, the resistive-cell loop rolls off through 0.3 pF across Rz (docs/failures.md, 25): both margins met, settle at most 82.5 us | fixed (#6 items 2 and 3) |
 | P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze (issue 6, "How to split it") | scripts/layout_core.py and signoff/odepot_core.toml (in progress, not committed yet): owed | in progress (#6 items 8 to 12) |
-| P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; the row: owed | open, the lead's (#6 item 2) |
+| P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; row t_ready (at most 100 us): 96.2 us at every corner with the count of 80 cycles by the rule | fixed (#6 item 2) |
 
 ## Second design review of the plan (S)
 
@@ -83,5 +83,5 @@ that showed it (formerly doc/design_review.rst).
 
 | Id | Finding and failing case | Severity | Fix | Shown by | Status |
 |---|---|---|---|---|---|
-| S1 | No controlled crossover into the 100 kOhm cell: the lead zero cancels the dummy cell's pole, but the resistive cell has none, so the differential loop's gain stays flat above the zero and only the amplifier's parasitic poles bring it down; it crossed near 1 to 1.5 MHz, where the pads' pole (2 pF against 100 kOhm) sits | high | Bench loop_res breaks both loops into the resistive cell at every corner and command; project rows pm_differential_resistive and pm_common_mode_resistive (50 deg); C2 = 0.5 pF from each X node to VDD adds a pole above the zero | first cut: differential 50.5 to 82.7 deg except 36.5 deg at fast, -1 V; common mode 51.9 to 82.8 deg except 46.8 (typ) and 27.2 deg (fast) at -1 V, and no value at slow, -1 V, where the common-mode branch's return ratio starts at 178 deg (docs/failures.md, 18 and 19) | open, as R3 (#6 item 3; signoff/pending) |
+| S1 | No controlled crossover into the 100 kOhm cell: the lead zero cancels the dummy cell's pole, but the resistive cell has none, so the differential loop's gain stays flat above the zero and only the amplifier's parasitic poles bring it down; it crossed near 1 to 1.5 MHz, where the pads' pole (2 pF against 100 kOhm) sits | high | Bench loop_res breaks both loops into the resistive cell at every corner and command; project rows pm_differential_resistive and pm_common_mode_resistive (50 deg); C2 = 0.5 pF from each X node to VDD adds a pole above the zero | first cut: differential 50.5 to 82.7 deg except 36.5 deg at fast, -1 V; common mode 51.9 to 82.8 deg except 46.8 (typ) and 27.2 deg (fast) at -1 V, and no value at slow, -1 V, where the common-mode branch's return ratio starts at 178 deg (docs/failures.md, 18 and 19); with 0.3 pF across Rz and the X loop's feedforward (docs/failures.md, 25): differential 55.6 to 108.8 deg, common mode 50.8 to 76.0 deg at every corner and command (`signoff run`, schematic, commit 568e29d) | fixed, as R3 (#6 item 3) |
 | S2 | The nonlinearity row passed when the cell never reached +-10 uA: a stage that clips at part of the range gives points that lie on the fitted line, so the fit alone reads linear | high | benches/post/meas.py (lin) gives no nl_pct_fs unless V(WE) - V(RE) follows the command within 3 mV over the whole +-1 V sweep and the cell current reaches +-9.9 uA at both ends; project row readout_potential_follows holds the potential error itself to 3 mV | tests tests/test_meas.py::test_lin_clipped_gives_no_nl and test_lin_potential_not_following_gives_no_nl; bench lin, row readout_potential_follows: it caught slow (7.8 mV near +1 V) before the folding stage got headroom; first cut 0.25 to 1.53 mV at the four corners, 39.4 mV at fast_hot_low conditions (crossings, R4) | met at the first cut's four corners; fast_hot_low is R4 (#6 item 4) |
