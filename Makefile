@@ -39,8 +39,29 @@ test: pydeps
 signoff: rtl pydeps
 	signoff run $(CONFIG)
 
-cv layout:
+cv:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# The drawn core: scripts/layout_core.py draws build/gds/odepot_core.gds, odepot_ca.gds and
+# odepot_cmota.gds (and the schematics that LVS compares) from the kit's PCells; make layout runs
+# DRC, LVS and extraction of the three through signoff, then the project's own rule scripts (LU.b,
+# wide-metal spacing) on the core. make layout-png redraws docs/layout.png.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+.PHONY: layout-gds layout-png layout-rules
+layout-gds:
+	@[ -d "$(KLAYOUT_PATH)" ] || { echo "make $@: no KLayout kit folder at KLAYOUT_PATH=$(KLAYOUT_PATH)" >&2; exit 1; }
+	klayout -zz -r scripts/layout_core.py
+
+layout: layout-gds
+	signoff run signoff/odepot_core.toml --only drc,lvs,pex
+	$(MAKE) layout-rules
+
+layout-rules:
+	bash scripts/rules/run_rules.sh odepot_core
+
+layout-png: layout-gds
+	klayout -zz -r scripts/plot_layout.py
 
 # The specification's crossings, outside CI: every block's shortest bench at three corners that
 # cross the locked ones (benches/crossings/crossings.toml); results recorded in docs/crossings.md.

@@ -24,7 +24,7 @@ def main(argv):
         return 2
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = f"{BEGIN}\nFrom {run}. Every figure is from the schematic (no layout is drawn yet).\n\n{table}\n{END}"
+    body = f"{BEGIN}\nFrom {run}. Every figure here is from the schematic: the drawn core's own row, extracted, is\nsigned off by signoff/odepot_core.toml, and the whole IP's rows are not yet run on it.\n\n{table}\n{END}"
     with open("README.md", "w") as fh:
         fh.write(head + body + tail)
     return 0

@@ -1,0 +1,75 @@
+# wide_metal.py: the project's wide-metal spacing rules on a GDS. The space beside a wide line,
+# where the two run side by side (projection) over more than the given length:
+#   m1_wide_space   Metal1 wider than 0.3 um, run above 1 um: 0.22 um
+#   mn_wide_space   Metal2..Metal5 wider than 0.39 um, run above 1 um: 0.24 um
+#   mn_huge_space   Metal2..Metal5 wider than 10 um, run above 10 um: 0.6 um
+#   tm2_wide_space  TopMetal2 wider than 5 um, run above 50 um: 5 um
+# Prints NAME_violations = N for each rule (edge pairs closer than the rule, one edge on a part
+# of the line wider than the rule's width).
+#   klayout -zz -rd gds=FILE [-rd cell=NAME] -r scripts/rules/wide_metal.py
+# A missing file, an empty layout or any error exits non-zero and prints no figure.
+import os
+import sys
+import pya
+
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+          "Metal5": (67, 0), "TopMetal2": (134, 0)}
+RULES = [  # name, layers, wider than, run above, space (um)
+    ("m1_wide_space", ["Metal1"], 0.3, 1.0, 0.22),
+    ("mn_wide_space", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.39, 1.0, 0.24),
+    ("mn_huge_space", ["Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0, 0.6),
+    ("tm2_wide_space", ["TopMetal2"], 5.0, 50.0, 5.0),
+]
+
+
+def violations(reg, dbu, width, run, space):
+    """Edge pairs of reg closer than space over a projection above run, one edge on a wide part."""
+    half = int(round(width / 2 / dbu)) + 1
+    wide = reg.sized(-half).sized(half) & reg          # the parts wider than width
+    if wide.is_empty():
+        return []
+    pairs = reg.space_check(int(round(space / dbu)), False, pya.Region.Projection, None,
+                            int(round(run / dbu)) + 1, None)
+    wide_edges = wide.edges()
+    hits = []
+    for ep in pairs.each():
+        for e in (ep.first, ep.second):
+            if not pya.Edges(e).interacting(wide_edges).is_empty() or \
+               not pya.Edges(e).inside_part(wide).is_empty():
+                hits.append(ep)
+                break
+    return hits
+
+
+def main(path, cellname=None):
+    if not path or not os.path.isfile(path):
+        raise RuntimeError("no GDS at %r" % path)
+    ly = pya.Layout()
+    ly.read(path)
+    top = ly.cell(cellname) if cellname else ly.top_cell()
+    if top is None or top.bbox().empty():
+        raise RuntimeError("%s: no top cell or an empty one" % path)
+    regs = {}
+    for name, (l, d) in METALS.items():
+        li = ly.find_layer(l, d)
+        regs[name] = (pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))).merged()
+    if all(r.is_empty() for r in regs.values()):
+        raise RuntimeError("%s: no metal at all" % path)
+    out = []
+    for rule, layers, width, run, space in RULES:
+        n = 0
+        for name in layers:
+            for ep in violations(regs[name], ly.dbu, width, run, space):
+                b = ep.bbox().to_dtype(ly.dbu)
+                print("%s: %s at (%.2f, %.2f; %.2f, %.2f), %.3f um" % (rule, name, b.left, b.bottom, b.right, b.top, ep.distance() * ly.dbu))
+                n += 1
+        out.append("%s_violations = %d" % (rule, n))
+    print("\n".join(out))
+
+
+try:
+    main(globals().get("gds"), globals().get("cell"))
+except Exception as e:          # a script that cannot judge must fail, never print a zero
+    sys.stderr.write("wide_metal: error: %s\n" % e)
+    sys.stderr.flush()
+    os._exit(2)

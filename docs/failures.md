@@ -1,8 +1,8 @@
 # Design failures, with their causes and fixes
 
-Each failure met while building the first cut, by block. Figures are from the schematic, at the
-corner named, from hand ngspice runs or `signoff sim` runs of the bench named; none is from an
-extracted layout (there is none yet).
+Each failure met while building the IP, by block. Figures are from the schematic, at the corner
+named, from hand ngspice runs or `signoff sim` runs of the bench named, except where a layout
+figure says it is extracted.
 
 ## Control amplifier (odepot_ca) and common-mode OTA (odepot_cmota)
 
@@ -203,6 +203,31 @@ extracted layout (there is none yet).
     sigma only, on an older design: slow, +1 V 6.59 -> 5.21 mV). A helper's run with another seed
     found a sample 40 mV off and one without an operating point on the design before these sizes:
     not looked at (signoff/pending notes it).
+
+## Layout of the core (scripts/layout_core.py)
+
+1. **No GDS, yet the target passed.** KLayout exits 0 when a `-r` script raises. Fix: the script
+   catches the error, prints it and exits 2 (scripts/plot_layout.py too).
+2. **LU.b was too generous.** Growing the ties by sizing reached 28 um diagonally from a tie's
+   corner. Fix: ties grown by a 64-sided polygon inside the 20 um circle, with diagonal test cases
+   (19.8 um passes, 21.2 um fails; tests/test_rule_scripts.py).
+3. **Too much wiring capacitance.** Every track ran to trunks at the far right: 11.5 pF of wiring
+   and 204 fF between X1 and X2 (20 fF estimated). Fix: trunks on the left, each track only as long
+   as its last terminal, pair halves on tracks far apart at 1.2 um pitch, the X-node, output and
+   lead-zero devices first in their rows: 7.0 pF, X1-X2 under 0.1 fF (extraction of signoff run
+   signoff/odepot_core.toml, on an earlier CA).
+4. **One drawn core hid the loop's break points** (OUTP-WE and CMC, which
+   benches/cells/ca_loop_fixture.spice opens). Fix: the CA and the CM OTA are two cells, joined in
+   the core; only the core's own ports are labelled there.
+5. **Devices dropped after a redesign.** A floorplan group whose device had left the netlist
+   dropped its other devices (LVS: x1 unmatched). Fix: the rest of such a group is drawn whole, and
+   the script checks that every netlist device is drawn exactly once.
+6. **Splitting narrow devices changed the circuit.** 1 um devices split into 0.5 um fingers moved
+   the whole circuit's dc error from 0.534 to 0.793 mV (the CM OTA's mirror), and split X-loop tails
+   left the extracted dc without an operating point. Fix: no device under 2 um is split.
+7. **The core's fixture did not match the circuit.** With ideal 2 uA bias sinks benches/core_dc.sp
+   read 15 mV against the circuit's 2.1 mV at slow_cold. Fix: it uses odepot_bias; on the schematic
+   it now gives the whole circuit's dc figure (0.339 mV at typ, both).
 
 ## Switches (odepot_sw)
 

@@ -73,7 +73,7 @@ window that the resistor's corners allow. Remove it.
 | P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model, row model_agreement; the transimpedance row; the planted circuit fault | open (#7 items 4 and 7) |
 | P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \|V(CE) - V(WE)\| and the interface's own potential by the clamp, also into a low-impedance cell | the RE-open row | open (#7 item 6) |
 | P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the final design: the crossover into the dummy cell stayed near 25 to 35 kHz, the resistive-cell loop rolls off through 0.3 pF across Rz (docs/failures.md, 25): both margins met, settle at most 82.5 us | fixed (#6 items 2 and 3) |
-| P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze (issue 6, "How to split it") | scripts/layout_core.py and signoff/odepot_core.toml (in progress, not committed yet): owed | in progress (#6 items 8 to 12) |
+| P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze (issue 6, "How to split it") | scripts/layout_core.py reads every size from ip/*.spice; four CA redesigns of issue 6 drew and passed DRC and LVS without an edit (signoff/odepot_core.toml, SIGNOFF PASS on commit 8637a50's circuit) | fixed (#6 items 8 to 12); every row extracted still open (signoff/pending, layout) |
 | P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; row t_ready (at most 100 us): 96.2 us at every corner with the count of 80 cycles by the rule | fixed (#6 item 2) |
 
 ## Second design review of the plan (S)
