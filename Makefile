@@ -66,8 +66,9 @@ layout-png: layout-gds
 # The specification's crossings, outside CI: every block's shortest bench at three corners that
 # cross the locked ones (benches/crossings/crossings.toml); results recorded in docs/crossings.md.
 CROSSINGS := fast_hot_low slow_passives_low fast_passives_high
-CROSS_BENCHES := dc bias_start dda_loop ctl loop pd wake
+CROSS_BENCHES := dc lin bias_start dda_loop ctl loop pd wake
 .PHONY: crossings
 crossings: rtl pydeps
-	@set -e; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
-	  signoff sim benches/crossings/crossings.toml $$b --corner $$c --samples 0; done; done
+	@bad=""; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim benches/crossings/crossings.toml $$b --corner $$c --samples 0 || bad="$$bad $$b@$$c"; done; done; \
+	  [ -z "$$bad" ] || { echo "make crossings: failed or no figure:$$bad" >&2; exit 1; }

@@ -1,7 +1,7 @@
 """Plot the datasheet's main curves from the tables of one `signoff run signoff/odepot.toml`.
 
 usage: python3 scripts/plot_datasheet.py RUN_SPEC_DIR OUT_DIR
-RUN_SPEC_DIR: build/signoff/odepot/spec of the run. Writes, all from the schematic, at the four
+RUN_SPEC_DIR: build/signoff/odepot/spec of the run. Writes, all from the schematic, at the five
 corners: dc_error.png (potential error against command, dummy cell), readout.png (readout
 deviation from its line, 100 kOhm cell), loop.png (differential loop gain into the dummy cell at
 vcmd = 0). Fails on a missing or garbled table.
@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import meas  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ("typ", "slow", "slow_cold", "fast")
+CORNERS = ("typ", "slow", "slow_cold", "fast", "fast_hot_low")
 
 
 def main(argv):
