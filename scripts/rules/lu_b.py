@@ -8,24 +8,16 @@ import os
 import sys
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_rules  # noqa: E402
+
 DIST = 20.0   # um
 
 
 def main(path, cellname=None):
-    if not path or not os.path.isfile(path):
-        raise RuntimeError("no GDS at %r" % path)
-    ly = pya.Layout()
-    ly.read(path)
-    top = ly.cell(cellname) if cellname else ly.top_cell()
-    if top is None or top.bbox().empty():
-        raise RuntimeError("%s: no top cell or an empty one" % path)
+    ly, top = gds_rules.open_top(path, cellname)
 
-    def region(l, d):
-        li = ly.find_layer(l, d)
-        r = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))
-        return r.merged()
-
-    activ, psd, nwell = region(1, 0), region(14, 0), region(31, 0)
+    activ, psd, nwell = (gds_rules.layer_region(ly, top, l, 0) for l in (1, 14, 31))
     if activ.is_empty():
         raise RuntimeError("%s: no Activ at all" % path)
     nplus = (activ - psd) - nwell
@@ -44,9 +36,4 @@ def main(path, cellname=None):
     print("lu_b_violations = %d" % far.count())
 
 
-try:
-    main(globals().get("gds"), globals().get("cell"))
-except Exception as e:          # a script that cannot judge must fail, never print a zero
-    sys.stderr.write("lu_b: error: %s\n" % e)
-    sys.stderr.flush()
-    os._exit(2)
+gds_rules.run(main, "lu_b", (globals().get("gds"), globals().get("cell")))

@@ -12,6 +12,9 @@ import os
 import sys
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_rules  # noqa: E402
+
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
           "Metal5": (67, 0), "TopMetal2": (134, 0)}
 RULES = [  # name, layers, wider than, run above, space (um)
@@ -42,17 +45,10 @@ def violations(reg, dbu, width, run, space):
 
 
 def main(path, cellname=None):
-    if not path or not os.path.isfile(path):
-        raise RuntimeError("no GDS at %r" % path)
-    ly = pya.Layout()
-    ly.read(path)
-    top = ly.cell(cellname) if cellname else ly.top_cell()
-    if top is None or top.bbox().empty():
-        raise RuntimeError("%s: no top cell or an empty one" % path)
+    ly, top = gds_rules.open_top(path, cellname)
     regs = {}
     for name, (l, d) in METALS.items():
-        li = ly.find_layer(l, d)
-        regs[name] = (pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))).merged()
+        regs[name] = gds_rules.layer_region(ly, top, l, d)
     if all(r.is_empty() for r in regs.values()):
         raise RuntimeError("%s: no metal at all" % path)
     out = []
@@ -67,9 +63,4 @@ def main(path, cellname=None):
     print("\n".join(out))
 
 
-try:
-    main(globals().get("gds"), globals().get("cell"))
-except Exception as e:          # a script that cannot judge must fail, never print a zero
-    sys.stderr.write("wide_metal: error: %s\n" % e)
-    sys.stderr.flush()
-    os._exit(2)
+gds_rules.run(main, "wide_metal", (globals().get("gds"), globals().get("cell")))
