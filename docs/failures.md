@@ -203,6 +203,18 @@ figure says it is extracted.
     sigma only, on an older design: slow, +1 V 6.59 -> 5.21 mV). A helper's run with another seed
     found a sample 40 mV off and one without an operating point on the design before these sizes:
     not looked at (signoff/pending notes it).
+28. **The recovery after an overload is the lead zero's doublet, not a windup (review R6, row
+    drive_recovery; attempt 1 of 3).** benches/drive.sp at typ, +40 mV, with every CA node written
+    out (a probe copy of the deck in a scratch clone, `signoff sim ... drive --corner typ --at
+    vcmd=0.04`): during the 100 Ohm shunt nothing reaches a rail (X2 falls 240 mV, OUTP's current
+    rises from 20 to 58 uA, CMC rises 120 mV inside its clamp); after it the error is 69 mV, falls
+    to 6 mV within 20 us, then decays with about 67 us: 6.3 mV at 50 us, 3.0 at 100, 1.9 at 130.
+    The slow part sits in the Miller capacitors' inner nodes (NZ2 41 mV from its final value at
+    50 us, X2 20 mV) and in CMC (10 mV): the charge that Cz took through Rz during the overload
+    comes back through Rz, and in a resistive cell no cell pole cancels the lead zero. Attempt 1:
+    Rz halved (l 3350 um, the zero at 9 kHz): 93.8 us against 96.8 (typ, +40 mV), and the wake
+    into the dummy cell 99.2 us against 54.0 (the zero off the cell's pole brings back 21's tail).
+    Not kept. Still open; the best figure is the design's (85.7 to 100.3 us over the corners).
 
 ## Layout of the core (scripts/layout_core.py)
 
