@@ -33,7 +33,7 @@ XCELL we re ce dummy_cell
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(ready) v(we) v(re) v(cm_en) v(diff_rel) v(vddd) i(vdd)
+save v(en) v(ready) v(we) v(re) v(bias_en) v(cm_en) v(diff_rel) v(vddd) i(vdd)
 shell test -f $ROOT/build/rtl/odepot_seq.vvp
 if $shellstatus <> 0
   echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
@@ -49,6 +49,6 @@ let cmon = (v(cm_en) gt half) * (v(diff_rel) lt half)
 let cmcell = ecell * cmon
 let cm_slot_cell_mv = 1000 * vecmax(cmcell)
 echo "cm_slot_cell_mv = $&cm_slot_cell_mv"
-wrdata wake.txt en ready we re ivdd
+wrdata wake.txt en ready we re ivdd bias_en cm_en diff_rel
 .endc
 .end

@@ -1,7 +1,10 @@
 """Plot the wake-up transient that benches/wake.sp wrote (schematic, one corner) to a small PNG.
 
 usage: python3 scripts/plot_wake.py WAKE_TXT OUT_PNG [--title TEXT]
-WAKE_TXT: the wrdata table of the wake bench (time, en, ready, we, re, ivdd).
+WAKE_TXT: the wrdata table of the wake bench (time, en, ready, we, re, ivdd, bias_en, cm_en,
+diff_rel). Three panels: the cell potential with EN and READY; its error against the final value
+(the mean of the record's last 2 us, as benches/post/wake.py takes it) on a +-10 mV scale with the
+2 mV band; the supply current with each enable's rise marked and the peak after it printed.
 """
 import argparse
 import os
@@ -18,17 +21,29 @@ def main(argv=None):
     ap.add_argument("--title", default="wake-up, whole circuit with the sequencer (schematic)")
     a = ap.parse_args(argv)
     try:
-        t = meas.read_table(a.table, ["time", "en", "ready", "we", "re", "ivdd"])
+        t = meas.read_table(a.table, ["time", "en", "ready", "we", "re", "ivdd", "bias_en", "cm_en",
+                                      "diff_rel"])
     except meas.MeasError as exc:
         sys.stderr.write(f"error: {exc}\n")
         return 2
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    us = t["time"] * 1e6
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True, dpi=90)
-    ax1.plot(us, (t["we"] - t["re"]) * 1e3, label="V(WE) - V(RE)")
-    ax1.axhline(500, color="grey", lw=0.6, ls=":")
+    import numpy as np
+    time = t["time"]
+    us = time * 1e6
+    d = t["we"] - t["re"]
+    final = meas._mean_over(time, d, time[-1] - meas.FINAL_WINDOW_S, time[-1])
+    thr = 0.5 * max(float(np.max(t["en"])), 1e-3)
+    rises = {}
+    for name in ("en", "bias_en", "cm_en", "diff_rel", "ready"):
+        r = meas._first_rise(time, t[name], thr, time[0])
+        if r is None:
+            sys.stderr.write(f"error: {name} never rises in {a.table}\n")
+            return 2
+        rises[name] = r * 1e6
+    fig, (ax1, ax2, ax3) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True, dpi=90)
+    ax1.plot(us, d * 1e3, label="V(WE) - V(RE)")
     ax1.set_ylabel("cell potential (mV)")
     ax1.set_title(a.title, fontsize=9)
     ax1b = ax1.twinx()
@@ -36,9 +51,26 @@ def main(argv=None):
     ax1b.plot(us, t["ready"], color="tab:red", lw=0.8, label="READY")
     ax1b.set_ylabel("logic (V)")
     ax1b.legend(loc="center right", fontsize=8)
-    ax2.plot(us, t["ivdd"] * 1e6, color="tab:purple")
-    ax2.set_ylabel("I(VDD) (uA)")
-    ax2.set_xlabel("time (us)")
+    ax2.plot(us, (d - final) * 1e3, color="tab:blue", lw=0.9)
+    ax2.axhspan(-2, 2, color="tab:green", alpha=0.15, lw=0, label="2 mV band")
+    ax2.set_ylim(-10, 10)
+    ax2.set_ylabel("error to final (mV)")
+    ax2.legend(loc="lower right", fontsize=8)
+    ax3.plot(us, t["ivdd"] * 1e6, color="tab:purple", lw=0.9)
+    names = ["bias_en", "cm_en", "diff_rel", "ready"]
+    peaks = []
+    for k, name in enumerate(names):
+        t0 = rises[name]
+        t1 = rises[names[k + 1]] if k + 1 < len(names) else us[-1]
+        seg = (us >= t0) & (us < t1)
+        peak = float(np.max(t["ivdd"][seg])) * 1e6 if np.any(seg) else float("nan")
+        for ax in (ax1, ax2, ax3):
+            ax.axvline(t0, color="grey", lw=0.5, ls=":")
+        peaks.append(f"{name} at {t0:.1f} us: peak {peak:.0f} uA")
+    ax3.text(0.98, 0.95, "\n".join(peaks), transform=ax3.transAxes, ha="right", va="top", fontsize=7)
+    ax3.set_xlim(0, min(us[-1], rises["ready"] + 50))
+    ax3.set_ylabel("I(VDD) (uA)")
+    ax3.set_xlabel("time (us)")
     fig.tight_layout()
     fig.savefig(a.png)
     return 0
