@@ -214,7 +214,21 @@ figure says it is extracted.
     comes back through Rz, and in a resistive cell no cell pole cancels the lead zero. Attempt 1:
     Rz halved (l 3350 um, the zero at 9 kHz): 93.8 us against 96.8 (typ, +40 mV), and the wake
     into the dummy cell 99.2 us against 54.0 (the zero off the cell's pole brings back 21's tail).
-    Not kept. Still open; the best figure is the design's (85.7 to 100.3 us over the corners).
+    Not kept.
+29. **drive_recovery, attempts 2 and 3: more loop gain at the zero.** The slow pole's residue falls
+    as the loop gain at the lead zero rises; with the zero held (Rz Cz fixed) the flat gain into a
+    resistive cell is gm1 Rz fp, so Rz up and Cz down by the same factor raises it. Attempt 2, Rz
+    x 1.5 (l 10050 um) and Cz / 1.5 (2 x 47.4 um MIMs): 82.2 us (typ, +40 mV) against 96.8, and
+    pm_differential_resistive 52.2 deg at fast, -1 V against 55.6. Attempt 3, Rz x 2 (l 13400 um)
+    and Cz / 2 (2 x 41 um): 71.0 us, and 49.97 deg there: the margin row missed. Runs: `signoff sim
+    signoff/odepot.toml drive --corner typ --at vcmd=0.04` and `loop_res --corner fast --at
+    vcmd=-1`, schematic, scratch clone (run folders lead.drvA2/A3, lead.lrA2/A3, not kept). The
+    recovery falls about 12 us for each step that costs 3 deg of the resistive margin: 50 us would
+    need Rz about four times, far under 50 deg. Analysis: with a lead zero that must sit on the
+    dummy cell's pole (21), a resistive cell leaves a doublet whose tail is set by the charge Cz
+    took during the overload. Out of reach with this compensation; the row stays pending, unmet, with
+    the design's figures (85.7 to 100.3 us). What would reach it is another compensation (a zero that
+    follows the load, or a switched Rz during an overload): later work.
 
 ## Layout of the core (scripts/layout_core.py)
 
