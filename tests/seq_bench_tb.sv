@@ -348,8 +348,10 @@ module seq_bench_tb;
       en = ~en;
     end
     en = 1'b1;
-    repeat (50) @(posedge clk);
-    check_parked("in reset");
+    // the parking paths discharge the double layer with about 33 us (the model's dummy cell, the
+    // parking resistance from the block bench): parked within 1 mV some 300 us into the reset
+    repeat (300) @(posedge clk);
+    check_parked("300 us into the reset in SETTLE");
     release_reset();
     edges_until(3, 1'b1, WAKE_MAX + 2, n);
     check(n >= 0, "reset SETTLE: no READY after the release");
