@@ -11,7 +11,7 @@ CORNER  ?= typ
 TEMP    ?=
 # the corner names of the locked limits file
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c && /^name/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/odepot.limits.toml)
-SPICE_BENCHES := dc lin loop loop_res wake pd noise dda_loop bias_start ctl seq_cosim dc_point
+SPICE_BENCHES := dc lin loop loop_res wake pd noise dda_loop bias_start ctl seq_cosim dc_point disturb drive release reset re_open re_open_low
 AT      := $(if $(TEMP),--at temp=$(TEMP),)
 
 include rtl/rtl.mk
@@ -39,8 +39,40 @@ test: pydeps
 signoff: rtl pydeps
 	signoff run $(CONFIG)
 
+# make cv RATE=100: cyclic voltammetry on the model. model/cv_tb.sv wakes the model
+# (model/odepot_model.sv, CELL = "external") with the sequencer, then drives VCMD with one
+# triangle, 0 V -> -0.6 V -> 0 V against the cell's E0 = -0.3 V, at RATE mV/s (10, 25, 100 or
+# 250), into the Randles-Sevcik cell (model/rs_cell.sv); scripts/cv.py prints the peaks against
+# the analytic ip and plots CV_PNG. The model's parameters come from its block simulations at typ
+# (bench cv_params, benches/model/params.sh), run once into build/signoff/cv.params and again when
+# a circuit or the model bench changes. Verilator, not Icarus: the model steps every 20 ns, so one
+# cycle at 10 mV/s is 6e9 steps (Icarus ran about 3 ms of it a second here, Verilator 0.2 s);
+# -Wno-WIDTHEXPAND for the model's string comparisons of CELL (zero-extended, as meant).
+RATE      ?= 100
+CV_RATES  := 10 25 100 250
+CV_PNG    ?= docs/cv.png
+CV_RUN    := build/signoff/cv.params
+CV_PARAMS := $(CV_RUN)/spec/cv_params/typ/model_params.txt
+CV_SRC    := model/odepot_model.sv model/rs_cell.sv model/cv_tb.sv rtl/odepot_seq.sv
+
 cv:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+	@ok=; for r in $(CV_RATES); do [ "$(RATE)" = "$$r" ] && ok=1; done; \
+	  [ -n "$$ok" ] || { echo "make cv: RATE=$(RATE) is not a scan rate of the CV bench; use RATE=10, 25, 100 or 250 (mV/s). Nothing was written." >&2; exit 2; }
+	@command -v verilator >/dev/null || { echo "make cv: verilator not found" >&2; exit 2; }
+	@$(MAKE) --no-print-directory plotdeps $(CV_PARAMS)
+	@mkdir -p build/cv/vl_$(RATE)
+	verilator --binary --timing -Wno-WIDTHEXPAND -O3 --top-module cv_tb -GRATE_MV_S=$(RATE) \
+	  -GPARAMS='"$(CV_PARAMS)"' -GOUT='"build/cv/cv_$(RATE).txt"' -Mdir build/cv/vl_$(RATE) -o cv_tb \
+	  $(CV_SRC) > build/cv/vl_$(RATE).log 2>&1 || { cat build/cv/vl_$(RATE).log >&2; exit 1; }
+	@rm -f build/cv/cv_$(RATE).txt
+	@start=$$(date +%s); build/cv/vl_$(RATE)/cv_tb > build/cv/cv_$(RATE).log 2>&1 || { cat build/cv/cv_$(RATE).log >&2; exit 1; }; \
+	  echo "make cv: one cycle at $(RATE) mV/s simulated in $$(( $$(date +%s) - start )) s (build/cv/cv_$(RATE).txt)"
+	$(PYTHON) scripts/cv.py build/cv/cv_$(RATE).txt --png $(CV_PNG) --title "CV at $(RATE) mV/s: model/odepot_model.sv (parameters from block sims at typ, $(CV_RUN)) driving model/rs_cell.sv; make cv RATE=$(RATE)"
+
+$(CV_PARAMS): $(wildcard ip/*.spice) $(wildcard benches/model/*) benches/bias_start.sp benches/post/model_params.py scripts/cv_params.sh
+	signoff sim $(CONFIG) cv_params --corner typ --out $(CV_RUN) -j 1
+	@[ -s $@ ] || { echo "make cv: the parameter run left no $@" >&2; exit 1; }
+	@touch $@
 
 # The drawn core: scripts/layout_core.py draws build/gds/odepot_core.gds, odepot_ca.gds and
 # odepot_cmota.gds (and the schematics that LVS compares) from the kit's PCells; make layout runs

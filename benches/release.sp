@@ -1,0 +1,51 @@
+release: the whole circuit with the sequencer, from power-down to holding -1 V on the dummy cell
+* Design review DR4 at the far end of the range: the overshoot of V(WE) - V(RE) when a -1 V
+* command is released (diff_rel), within 10 % of the step. The wake bench does the same with
+* +0.5 V; -1 V is the largest step the specification allows, so the double layer asks the most
+* charge (1 nC) and OUTN swings the furthest: the case where CMC wound up before it was clamped.
+* -1 V rather than +1 V: at -1 V WE sits 1 V under AGND and OUTN, carrying the charging current
+* through the 20 kOhm sense resistor, is driven toward VDD, where at 3.0 V the output sources have
+* the least headroom (slow_cold); the +1 V step is the mirror image on the sinking side.
+* Set-up as benches/wake.sp: the sequencer (rtl/odepot_seq.sv, build/rtl/odepot_seq.vvp from
+* `make rtl`) in d_cosim (Icarus), 1 MHz clock, bridged at VDDD with 5 ns edges through 50 Ohm;
+* supplies rise over the first 1 us with every enable low (uic), RST_N is released at 1.3 us, EN
+* rises at 3.3 us. VCMD = AGND - 1 V through 1 kOhm.
+* The record runs 400 us so that its final value is a settled one (benches/post/wake.py refuses a
+* record whose V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us).
+* Figures (benches/post/wake.py --cmd -1): overshoot_pct, the largest excursion of V(WE) - V(RE)
+* beyond -1 V (more negative) after EN, in % of the 1 V step; also t_settle_us, t_ready_us,
+* hold_err_mv and i_active_ua at -1 V.
+.include benches/cells/odepot_top.spice
+.include benches/cells/dummy_cell.spice
+.include benches/cells/bench_supplies_powerup.spice
+.include benches/cells/odepot_seq_cosim.spice
+VCM   cmsrc agsrc -1
+RCM   cmsrc vcmd 1k
+Vclk  clk_s 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk  clk_s clk 50
+Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd})
+Rrst  rst_s rst_n 50
+Ven   en_s 0 PWL(0 0 3.3u 0 3.305u {vddd})
+Ren   en_s en 50
+Cclk  clk 0 10f
+Crst  rst_n 0 10f
+Cen   en 0 10f
+Crdy  ready 0 50f
+Xseq  clk rst_n en bias_en cm_en diff_rel ready vddd 0 odepot_seq_cosim
+XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
+XCELL we re ce dummy_cell
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(ready) v(we) v(re) i(vdd)
+shell test -f $ROOT/build/rtl/odepot_seq.vvp
+if $shellstatus <> 0
+  echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
+  quit 1
+end
+* tmax 20 ns, as the wake bench (larger steps let ngspice step back in time, which Icarus refuses)
+tran 0.1u 400u 0 20n uic
+let ivdd = -i(vdd)
+wrdata release.txt en ready we re ivdd
+.endc
+.end

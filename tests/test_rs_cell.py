@@ -1,0 +1,232 @@
+"""Tests of the Randles-Sevcik cell (model/rs_cell.sv) and of scripts/cv.py, which reads its
+records.
+
+The cell runs in Icarus (iverilog -g2012, vvp) under tests/rs_cell_tb.sv: one cycle from
+E0 + 0.3 V to E0 - 0.3 V and back, 0.25 mV a step (2400 steps a sweep, about 2 s a run; five
+runs, so the file takes about 10 s). A missing tool, a failed compile or an unparsed line fails.
+
+Known answer (the figures that the test types in): n = 1, A = 0.01 cm^2, C = 1 mM,
+D = 7.6e-6 cm^2/s at 100 mV/s and 25 C gives ip = 2.69e5 n^1.5 A C D^0.5 v^0.5 = 2.35 uA
+(Randles-Sevcik, Bard and Faulkner, "Electrochemical Methods", 2nd ed., section 6.2.2); the
+peak potentials of a reversible couple lie 1.109 R T / n F = 28.5 mV either side of E0 at 25 C
+(section 6.2.1), so they are about 57 mV apart for n = 1 and half that for n = 2.
+"""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import cv  # noqa: E402
+
+SOURCES = [os.path.join(ROOT, "model", "rs_cell.sv"), os.path.join(ROOT, "tests", "rs_cell_tb.sv")]
+CDL_F = 0.2e-6                  # the bench's double layer (the cell's default), F
+
+
+def run_cell(tmp_dir, rate_v_s, n=1, rs_ohm=100.0):
+    """Compile and run the cell's bench; return (settings, columns) of its record."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH: the cell's tests cannot run")
+    vvp = os.path.join(tmp_dir, f"rs_{rate_v_s}_{n}_{rs_ohm}.vvp")
+    comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "rs_cell_tb",
+                           f"-Prs_cell_tb.RATE_V_S={rate_v_s}", f"-Prs_cell_tb.N_E={n}",
+                           f"-Prs_cell_tb.RS_OHM={rs_ohm}", "-o", vvp, *SOURCES],
+                          capture_output=True, text=True)
+    if comp.returncode != 0 or comp.stderr.strip():
+        pytest.fail(f"iverilog failed or warned:\n{comp.stderr}")
+    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=120)
+    if run.returncode != 0:
+        pytest.fail(f"vvp failed:\n{run.stderr}")
+    return cv.parse_record(run.stdout, source=f"rs_cell_tb at {rate_v_s} V/s")
+
+
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    tmp = str(tmp_path_factory.mktemp("rs_cell"))
+    return {key: run_cell(tmp, *key) for key in
+            [(0.01,), (0.1,), (0.25,), (0.1, 2), (0.1, 1, 0.0)]}
+
+
+# ---- the cell
+
+def test_peak_scales_with_root_of_rate(records):
+    ip10 = cv.peaks(records[(0.01,)][1])["ipc"]
+    ip250 = cv.peaks(records[(0.25,)][1])["ipc"]
+    ratio = ip250 / ip10
+    assert abs(ratio / 5.0 - 1.0) <= 0.02, f"ip(250)/ip(10) = {ratio:.4f}, not 5 within 2 %"
+
+
+def test_known_answer_100mv(records):
+    ip_known = 2.69e5 * 1 ** 1.5 * 0.01 * 1e-6 * math.sqrt(7.6e-6) * math.sqrt(0.1)
+    assert abs(ip_known - 2.35e-6) < 0.01e-6          # the typed-in case itself
+    ipc = cv.peaks(records[(0.1,)][1])["ipc"]          # faradaic, no charging current in it
+    assert ipc < 0, "the forward (reducing) sweep's peak must be cathodic, i.e. negative"
+    assert abs(-ipc / ip_known - 1.0) <= 0.03, f"ipc = {ipc * 1e6:.4f} uA against 2.35 uA"
+
+
+def test_signs_and_peak_potentials(records):
+    _, cols = records[(0.1,)]
+    pk = cv.peaks(cols)
+    # cathodic forward peak about 28.5 mV below E0 = 0 (plus the 0.2 mV of iR), anodic return
+    # peak about as far above it, and of the opposite sign
+    assert -0.033 < pk["epc"] < -0.026, pk
+    assert 0.026 < pk["epa"] < 0.033, pk
+    assert pk["ipa"] > 0 > pk["ipc"]
+    assert 0.055 < pk["epa"] - pk["epc"] < 0.062, pk
+    # the return peak, read from zero, is smaller than the forward one (the reduction's tail is
+    # its baseline), but of the same order
+    assert 0.6 < pk["ipa"] / -pk["ipc"] < 0.9, pk
+
+
+def test_double_layer_current_sign_and_size(records):
+    _, cols = records[(0.1,)]
+    ic = cols["i_we_a"] - cols["i_far_a"]
+    seg = cols["seg"]
+    # Cdl dE/dt: -20 nA on the negative-going sweep, +20 nA back (away from the vertex)
+    fwd = ic[(seg == 1)][100:-100]
+    ret = ic[(seg == 2)][100:-100]
+    expect = CDL_F * 0.1
+    assert np.allclose(fwd, -expect, rtol=0.02), (fwd.min(), fwd.max())
+    assert np.allclose(ret, expect, rtol=0.02), (ret.min(), ret.max())
+
+
+def test_two_electrons(records):
+    p1 = cv.peaks(records[(0.1,)][1])
+    p2 = cv.peaks(records[(0.1, 2)][1])
+    assert abs(p2["ipc"] / p1["ipc"] / 2 ** 1.5 - 1.0) < 0.02, (p1, p2)
+    sep1, sep2 = p1["epa"] - p1["epc"], p2["epa"] - p2["epc"]
+    assert abs(sep2 / sep1 - 0.5) < 0.04, (sep1, sep2)
+
+
+def test_no_solution_resistance(records):
+    # RS_OHM = 0: the interface sits at the applied potential; the peak is the same within 0.5 %
+    _, cols = records[(0.1, 1, 0.0)]
+    assert np.array_equal(cols["e_int_v"], cols["e_v"])
+    a, b = cv.peaks(cols)["ipc"], cv.peaks(records[(0.1,)][1])["ipc"]
+    assert abs(a / b - 1.0) < 0.005
+
+
+def test_analytic_formula():
+    # 0.4463 F^1.5 / (R T)^0.5 at 25 C is the textbook's 2.69e5
+    k = cv.randles_sevcik_ip(1, 1, 1, 1, 1, 298.15)
+    assert abs(k / 2.69e5 - 1.0) < 0.002
+    assert abs(cv.randles_sevcik_ip(2, 1, 1, 1, 1, 298.15) / k - 2 ** 1.5) < 1e-9
+    with pytest.raises(ValueError):
+        cv.randles_sevcik_ip(1, 0.01, 1e-6, -7.6e-6, 0.1, 298.15)
+
+
+# ---- the record reader and the peak finder
+
+GOOD = """# rs_cell_tb rate_v_s=0.1 n=1
+# columns: k e_v i_we_a i_far_a e_int_v seg
+1 0.2 -1e-9 -1e-9 0.2 1
+2 0.1 -2e-9 -2e-9 0.1 1
+3 0.0 -5e-9 -5e-9 0.0 1
+4 -0.1 -3e-9 -3e-9 -0.1 1
+5 -0.2 -2e-9 -2e-9 -0.2 1
+6 -0.1 -1e-9 -1e-9 -0.1 2
+7 0.0 2e-9 2e-9 0.0 2
+8 0.1 4e-9 4e-9 0.1 2
+9 0.2 1e-9 1e-9 0.2 2
+10 0.3 0.5e-9 0.5e-9 0.3 2
+# end rows=10
+"""
+
+
+def test_reader_and_peaks_known():
+    settings, cols = cv.parse_record(GOOD)
+    assert settings == {"bench": "rs_cell_tb", "rate_v_s": "0.1", "n": "1"}
+    pk = cv.peaks(cols)
+    assert pk == {"ipc": -5e-9, "epc": 0.0, "ipa": 4e-9, "epa": 0.1}
+
+
+@pytest.mark.parametrize("first,second", [(-5e-9, -7e-9), (-7e-9, -5e-9)])
+def test_peaks_pick_the_larger_in_either_order(first, second):
+    text = GOOD.replace("2 0.1 -2e-9 -2e-9", f"2 0.1 {first} {first}").replace(
+        "4 -0.1 -3e-9 -3e-9", f"4 -0.1 {second} {second}").replace(
+        "3 0.0 -5e-9 -5e-9", "3 0.0 -1e-9 -1e-9")
+    pk = cv.peaks(cv.parse_record(text)[1])
+    assert pk["ipc"] == -7e-9
+    assert pk["epc"] == (0.1 if first < second else -0.1)
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD.replace("3 0.0 -5e-9", "3 O.0 -5e-9"),                 # letter O for a zero
+    GOOD.replace("4 -0.1 -3e-9 -3e-9 -0.1 1", "4 -0.1 -3e-9 -3e-9 1"),   # a field missing
+    GOOD.replace("# end rows=10\n", ""),                          # run did not finish
+    GOOD.replace("rows=10", "rows=11"),                           # count differs
+    GOOD.replace("# columns: k e_v i_we_a i_far_a e_int_v seg\n", ""),
+    "",
+    GOOD.replace("5e-9 0.0 1", "nan 0.0 1"),
+])
+def test_reader_refuses_garbled(bad):
+    with pytest.raises(ValueError):
+        cv.parse_record(bad)
+
+
+def test_peaks_refuse_sign_slip_and_edges():
+    # the whole current negated (a sign slip): the forward sweep's extreme low is at its start
+    flipped = GOOD
+    for a in ("1e-9", "2e-9", "5e-9", "3e-9"):
+        flipped = flipped.replace(f"-{a} -{a}", f"{a} {a}")
+    with pytest.raises(ValueError, match="no peak"):
+        cv.peaks(cv.parse_record(flipped)[1])
+    # a dip that stays positive is not a cathodic peak
+    dip = GOOD.replace("-1e-9 -1e-9 0.2 1", "5e-9 5e-9 0.2 1").replace(
+        "-2e-9 -2e-9 0.1 1", "3e-9 3e-9 0.1 1").replace("-5e-9 -5e-9", "1e-9 1e-9").replace(
+        "-3e-9 -3e-9 -0.1 1", "2e-9 2e-9 -0.1 1").replace("-2e-9 -2e-9 -0.2 1", "4e-9 4e-9 -0.2 1")
+    with pytest.raises(ValueError, match="not cathodic"):
+        cv.peaks(cv.parse_record(dip)[1])
+    # still growing at the vertex: no peak
+    edge = GOOD.replace("5 -0.2 -2e-9 -2e-9", "5 -0.2 -9e-9 -9e-9")
+    with pytest.raises(ValueError, match="no peak"):
+        cv.peaks(cv.parse_record(edge)[1])
+    with pytest.raises(ValueError, match="no column"):
+        cv.peaks(cv.parse_record(GOOD)[1], current="i_read_a")
+
+
+# ---- the CV bench's refusal of other scan rates
+
+def test_make_cv_refuses_other_rates(tmp_path):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    out = os.path.join(ROOT, "build", "cv", "cv_33.txt")
+    assert not os.path.exists(out)
+    run = subprocess.run(["make", "-s", "cv", "RATE=33", f"CV_PNG={tmp_path / 'cv.png'}"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "RATE=33" in run.stderr and "10, 25, 100 or 250" in run.stderr, run.stderr
+    assert not os.path.exists(out) and not (tmp_path / "cv.png").exists()
+
+
+def test_cv_tb_refuses_other_rates(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    # a parameter file in the model's format, its numbers only there to be read (the run stops
+    # at time 0, before any of them acts)
+    params = tmp_path / "params.txt"
+    params.write_text("".join(f"{k} = {v}\n" for k, v in (
+        ("dda_gain", 4), ("dda_offset_v", 0), ("iout_hi_v", 1), ("iout_lo_v", -1),
+        ("rsense_ohm", 2e4), ("loop_gain", 1), ("loop_offset_v", 0), ("re_offset_v", 0),
+        ("tau_ramp_s", 5e-6), ("f_loop_hz", 4e4), ("zeta_loop", 0.6), ("tau_slow_s", 2e-5), ("slow_frac", 0),
+        ("t_bias_s", 1e-7), ("r_park_ohm", 1e4))))
+    out = tmp_path / "cv.txt"
+    vvp = str(tmp_path / "cv.vvp")
+    src = [os.path.join(ROOT, p) for p in ("model/odepot_model.sv", "model/rs_cell.sv",
+                                           "model/cv_tb.sv", "rtl/odepot_seq.sv")]
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "cv_tb", "-Pcv_tb.RATE_MV_S=33",
+                           f'-Pcv_tb.PARAMS="{params}"', f'-Pcv_tb.OUT="{out}"', "-o", vvp, *src],
+                          capture_output=True, text=True)
+    if comp.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{comp.stderr}")
+    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "the scan rates are 10, 25, 100 and 250" in run.stdout + run.stderr
+    assert not out.exists()

@@ -363,3 +363,70 @@ figure says it is extracted.
   of 1000x over the corners, too weak to act at slow_cold). The guard is enabled only while the
   bias level shifter holds 'on', so every power-down state draws leakage only (0.2 to 0.3 nA at
   the four corners, 1.2 nA at ff, 3.6 V, 85 C).
+
+## Randles-Sevcik cell and make cv (model/rs_cell.sv, model/cv_tb.sv)
+
+1. **The CV bench in Icarus would not finish.** The IP's model steps every 20 ns; one cycle at
+   10 mV/s (120 s) is 6e9 steps. A trial of model/cv_tb.sv in Icarus (vvp, scratch parameter file)
+   covered 0.19 s of the cycle in 60 s of run time: about 10 hours for 10 mV/s. Fix: make cv
+   builds the same sources with Verilator 5 (--binary --timing): 24 s at 250 mV/s, 73 s at
+   100 mV/s, 246 s at 25 mV/s (typ parameters). On the first 182 samples at 250 mV/s the two
+   simulators' records agreed to 1e-19 A. The sequencer's 1 MHz clock is also stopped once READY
+   has risen, since it would add 2.4e8 events a cycle at 10 mV/s and change nothing.
+2. **A record with a simulator's message at its end.** The first cell bench ended with `$finish`,
+   whose message Icarus prints on standard output after the data; numpy refused the last line.
+   Fix: the benches end with `$finish(0)` and print a closing `# end rows=K` line, which
+   scripts/cv.py requires (with the count), so a record cut short or with a stray line fails; the
+   CV bench writes its record to its own file, away from Verilator's closing report.
+3. **Verilator stops on the model's string comparisons.** `CELL != "resistive"` with CELL =
+   "external" compares 64 with 72 bits (WIDTHEXPAND), an error by default. The comparison is
+   right (both sides zero-extended); make cv passes -Wno-WIDTHEXPAND for it alone.
+
+## Mode changes: release and reset at -1 V, RE lead lost (benches/release.sp, reset.sp, re_open.sp, re_open_low.sp)
+
+All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --corner C`, 2026-12-24).
+1. **A -1 V release overshoots by 9.5 to 23.5 %** (release bench, overshoot_pct: typ 10.3, slow 21.1,
+   slow_cold 23.5, fast 9.5, fast_hot_low 20.8; limit 10). The -1 V hold is also late at the slow
+   corners: 4.6 to 8.2 mV off at READY + 20 us, and settles 167 to 173 us after EN. Cause (the same
+   deck with more nodes saved, slow_cold): the 6 us release ramp asks more double-layer current than
+   OUTN can push through 30 kOhm. OUTN sits at 2.89 V (VDD 3.0 V) and WE falls to 0.07 V. RE falls
+   1 V with WE, and CMC rises to 2.01 V: at ss, 0 C the upper clamp (two W 1 L 4 NMOS diodes) sits
+   near 2 V, not 1.6 V. The potential reaches -1.22 V at 45 us. Attempt 1 (a copy of odepot_sw,
+   ramp rppd l 1150 -> 2300 um, 12 us): overshoot 0 % at slow and slow_cold. The +0.5 V wake at fast
+   then settles in 85.5 us from EN (71.0 before, row 100 us); that is 69.3 us from diff_rel, so
+   READY's count rule would give 83 cycles against 80. This is not adopted (odepot_sw is not this
+   work's file): a proposal. Attempts 2 and 3 were not run.
+2. **The reset's peak cell current exceeds what the parking path allows** (reset bench,
+   i_reset_peak_ua: typ 42.4, slow 36.6, slow_cold 39.8, fast 47.8, fast_hot_low 44.3; the bound is
+   1.003 V over 27.8 kOhm = 36.1 uA). Cause (typ, nodes saved): as RUN falls, the stage-2 sinks turn
+   off at once (N1D and N2D reach 0 V within 3 ns). The X nodes take about 100 ns to reach VDD
+   through the 0.5/0.5 pull-ups, so the output sources keep delivering about 11 uA each into WE and
+   CE during the spike. Proposal, not tried yet: stronger X pull-ups, or the sinks released after
+   the X nodes. The discharge itself meets its bound: t_reset_10mv_us is 133 to 166 us against 170.
+3. **The CMC clamp bounds no voltage across the cell with RE open** (re_open bench, 1 nA into the
+   floating pin in the direction of the command). cell_open_v is 2.35 to 2.77 V and ifc_open_v is
+   2.32 to 2.74 V over the five corners at +-1 V. With the lead lost and no leakage (typ, +1 V), and
+   with a 10 MOhm off resistance, nothing moves: the loops keep holding. With the leakage, the pin
+   drifts and WE follows it. CMC goes to a clamp, and at either clamp the output sinks and sources
+   are unequal, so OUTN runs to a rail. The IP needs the electrode-fault detector (listed as later
+   work) or a different bound. The supply rises to 106 to 176 uA at +1 V and fast_hot_low (limit
+   130). The return takes 46 to 169 us (limit 100).
+4. **Into a 2 kOhm cell ngspice finds no operating point** (typ -20 mV, slow, fast: gmin and source
+   stepping fail; a .nodeset and a dc sweep first did not help). re_open_low therefore starts from
+   power-up with uic. Once at slow, -20 mV, it stopped at the bias_en edge ('timestep too small' at
+   xdut.xctl.vlost). Into this cell the settle after a return takes 306 to 492 us: the lead zero's
+   tail, as drive_recovery.
+
+## The model (benches/model/, model/odepot_model.sv)
+
+1. **One real pole and a slow part do not follow the loop's step at the slow and fast corners**
+   (benches/post/model_params.py, CA loop fixture step of 0.5 V, `signoff sim ... model` at each
+   corner, schematic). The first fit (the release ramp, one dominant pole, a slow part behind it)
+   met the settling at typ within 0.58 mV but missed it by 10.3 mV at slow, 6.35 mV at
+   fast_hot_low and 3.35 mV at fast, with 122 to 132 mV during the slew: the fixture's step rings
+   there (overshoot, undershoot, a period of about 25 us), which a real pole cannot make. Cause:
+   the dominant part is a complex pole pair at those corners. Fix: the model's dominant part is a
+   pole pair (f_loop_hz, zeta_loop, updated exactly over each step); the fit then follows the
+   settling within 1.2 mV (slow), 1.72 (slow_cold), 0.29 (fast), 3.4 (fast_hot_low) and 2.7 mV
+   (typ, worse than before), and the slew within 10 to 36 mV. The readout row does not depend on
+   it (0.026 to 0.28 % FS both ways).
