@@ -100,13 +100,34 @@ More: `make sim CORNER=slow TEMP=0` runs every SPICE bench at one corner (the co
 slow, slow_cold, fast and fast_hot_low; any other name is an error), `make signoff` runs the whole sign-off as
 CI does (`.ci/run`). `make layout` draws the core (build/gds/, from the kit's PCells) and runs its
 DRC, LVS, extraction and the project's rule scripts (LU.b, wide-metal spacing) through signoff;
-`make layout-png` redraws docs/layout.png. `make cv` is not built yet and says so.
+`make layout-png` redraws docs/layout.png. `make cv RATE=100` replays cyclic voltammetry on the
+model with the Randles-Sevcik cell at 10, 25, 100 or 250 mV/s (any other rate is refused, nothing
+written) over 0 to -0.6 V (E0 = -0.3 V), writes docs/cv.png and prints the peaks against the
+analytic ip; it runs the model's block simulations at typ once (bench cv_params) and builds with
+Verilator (about 1 min at 100 mV/s, 10 min at 10 mV/s).
+
+## The model
+
+The real-number model (model/odepot_model.sv, SystemVerilog with real ports, the IP's pins) takes
+every parameter from block simulations at the same corner (benches/model/params.sh): the DDA with
+its divider (gain, offset, output swing), the sense resistor, the switch (release ramp, parking
+resistance), the CA and CM OTA in their loop fixture into the dummy cell (DC gain, offsets, and the
+step response fitted as a pole pair plus a slow part), and the bias start-up. It is compared with
+the schematic on one figure: the readout transfer into the 100 kOhm cell over +-1 V (bench model,
+row model_agreement, at every corner). It leaves out noise, mismatch (one nominal corner per
+parameter file), electrode faults, the outputs' current limit, the slew at the start of a large
+step (the settling is fitted closely, the first microseconds loosely), the DDA's bandwidth and its
+small nonlinearity, and the dependence of the loop dynamics on the cell (fitted into the dummy
+cell, used for every cell). With an external cell (CELL = "external", as make cv uses it) CE
+equals RE: that cell model carries its own solution resistance. The sequencer's self-checking
+bench (tests/seq_bench_tb.sv, bench seq_bench) runs around it.
 
 ## Where things are
 
 - [benches/](benches/): plain ngspice decks, one a bench; cells of the benches in benches/cells/;
   measurement scripts (Python, numpy) in benches/post/, tested in [tests/](tests/).
 - [rtl/](rtl/): the sequencer, its d_cosim wrapper and its flow configuration.
+- [model/](model/): the real-number model of the IP, the Randles-Sevcik cell and the CV bench.
 - [signoff/](signoff/): `odepot.toml` (blocks, benches, the project's rows, planted faults), the
   locked copy `odepot.limits.toml`, and `pending`.
 - [docs/review.md](docs/review.md): the project's one review table: every finding of the design

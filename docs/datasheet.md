@@ -1,25 +1,66 @@
-# Odepot datasheet (schematic; the core drawn)
+# Odepot datasheet
 
-Every figure in the tables and curves is from the schematic, from one run of
-`signoff run signoff/odepot.toml` on 2026-12-24 (commit 3d9dc57's circuit), at the five corners
-of signoff/odepot.limits.toml: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss,
-3.0 V, 0 C, wcs), fast (ff, 3.6 V, 0 C, bcs) and fast_hot_low (ff, 3.0 V, 85 C, bcs). The drawn
-core's own row (its systematic error in a fixture) is from its extracted layout, from
-`signoff run signoff/odepot_core.toml`; the whole IP's rows are not yet run on the extracted core.
-The plots are made from the run's tables by scripts/plot_datasheet.py and scripts/plot_wake.py
-(wake at typ) and scripts/plot_layout.py. The full table is in the README.
+Odepot is a duty-cycled, fully differential potentiostat front end for an implantable
+electrochemical sensor on IHP SG13G2 (3.3 V sg13_hv devices): it holds V(WE) - V(RE) at the command
+over +-1.0 V, reads the cell current (+-10 uA) as a voltage on IOUT, and wakes from power-down to
+READY in under 100 us, by a 1 MHz sequencer (rtl/odepot_seq.sv). The control amplifier drives WE and
+CE in antiphase; the common-mode OTA holds RE at AGND. A real-number model (model/odepot_model.sv)
+stands in for it in the chip's simulations.
+
+Where each figure comes from: every row of the specification and the project is run by
+`signoff run signoff/odepot.toml` at the five corners of signoff/odepot.limits.toml: typ (tt,
+3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V, 0 C, wcs), fast (ff, 3.6 V, 0 C,
+bcs) and fast_hot_low (ff, 3.0 V, 85 C, bcs). Those figures are from the schematic (with junction
+areas and estimated wire loads); the drawn core's own row is from its extracted layout
+(signoff/odepot_core.toml); the CV curve is from the model. The whole IP is not yet run on the
+extracted core (signoff/pending, layout).
 
 ## Pins
 
-| Pin | Role |
-|---|---|
-| VDD, VSS | 3.0 to 3.6 V analog supply |
-| VDDD | 1.2 V digital supply of the sequencer (1.08 to 1.32 V) |
-| AGND | analog ground from the sensor chip, VDD/2; the IP draws under 2 pA DC from it (bench lin) |
-| VCMD | command, AGND +- 1.0 V: V(WE) - V(RE) = V(VCMD) - V(AGND) once released |
-| WE, RE, CE | electrodes (2 pF of pad each in every bench) |
-| IOUT | AGND + 4 x 20 kOhm x I, I > 0 out of WE through the cell (5 pF load in every bench) |
-| BIAS_EN, CM_EN, DIFF_REL | enables from the sequencer, VDDD levels |
+| Pin | Direction | Supply | Range | Connects to |
+|---|---|---|---|---|
+| VDD | supply | | 3.0 to 3.6 V | the chip's analog supply |
+| VSS | supply | | 0 V | analog ground of the supply (substrate) |
+| VDDD | supply | | 1.08 to 1.32 V | the sequencer's digital supply; the enables' level shifters' low side |
+| AGND | input | VDD | VDD/2 | the chip's analog mid-supply; the IP draws under 0.1 uA DC from it (row agnd_pin_current) |
+| VCMD | input | VDD | AGND +- 1.0 V | the command (a DAC); V(WE) - V(RE) = V(VCMD) - V(AGND) once released |
+| WE | output (electrode) | VDD | AGND +- 1.0 V and more | the working electrode (2 pF of pad in every bench) |
+| RE | input (electrode) | VDD | near AGND | the reference electrode; high impedance (the CA's and CM OTA's gates) |
+| CE | output (electrode) | VDD | VSS to VDD | the counter electrode, through the 20 kOhm sense resistor |
+| IOUT | output | VDD | AGND +- 1.6 V (clipped) | AGND + 4 x 20 kOhm x I, I > 0 out of WE through the cell; to an ADC (5 pF in every bench) |
+| BIAS_EN, CM_EN, DIFF_REL | inputs | VDDD | 0 / VDDD | the enables from the sequencer (odepot_seq), in this order |
+
+The sequencer's own pins (rtl/odepot_seq.sv, VDDD domain): clk (1 MHz), rst_n (asynchronous assert,
+synchronous release), en, and the outputs bias_en, cm_en, diff_rel, ready.
+
+## Modes and sequence
+
+| Mode | BIAS_EN CM_EN DIFF_REL | What the IP does |
+|---|---|---|
+| Power-down | 0 0 0 | every block off; WE and CE parked at AGND through about 10 kOhm each (the cell discharges); IOUT at VSS |
+| Bias | 1 0 0 | the beta-multiplier bias starts (0.08 to 0.22 us, row bias_startup) |
+| Common-mode slot | 1 1 0 | both loops run with the command held at AGND: RE to AGND, the cell held at 0 V |
+| Settle / active | 1 1 1 | the command released through a 6 us ramp; the loops settle |
+| Ready | sequencer's READY | the potential within 2 mV of its final value |
+
+Wake-up (EN high, seen after a two-stage synchroniser: 2 to 3 us): bias_en for 6 cycles, then
+cm_en for 8, then diff_rel; READY 80 cycles after diff_rel (the slowest corner's settle from the
+release, 66.3 us at fast, plus 20 %). EN to READY is 96.2 us at every corner (row t_ready).
+Shutdown (EN low): READY and diff_rel fall at once; cm_en stays 40 cycles so that the loops bring
+the cell back to 0 V, then bias_en falls one cycle later. EN rising in the shutdown returns to the
+common-mode slot with a full count. RST_N low drops every enable at once (the parking switches then
+discharge the double layer; row reset_discharge). The sequencer's own bench (tests/seq_bench_tb.sv,
+row sequencer_bench) checks this order, each slot's length, EN toggled faster than a slot, reset in
+the sequence and at -1 V, and READY only after the model has settled within 2 mV.
+
+## Every row at every corner
+
+The worst value of each row at each corner over its sweep (commands, temperatures), with the
+margin at the worst corner as a share of the limit; 'From' says schematic (transistors), configured
+(logic or a command bench) or extracted. Rows in signoff/pending are listed there with their cause.
+
+<!-- corner table: generated by scripts/datasheet_tables.py from signoff's spec/values.csv -->
+<!-- end of corner table -->
 
 ## Main figures
 
@@ -52,11 +93,13 @@ The plots are made from the run's tables by scripts/plot_datasheet.py and script
 
 ## Curves
 
-Wake-up from power-down, whole circuit with the sequencer (typ): the cell is parked at 0 V, the
-loops start with the command held at AGND, the command is released at 16 us, the double layer
-charges through the release ramp (6 us) and the outputs' drive, and READY rises at 96 us (80
-cycles after the release: the slowest corner's settle from the release, 66.3 us at fast, plus
-20 %).
+Wake-up from power-down, whole circuit with the sequencer (typ, schematic, `make wake`, i.e.
+`signoff sim signoff/odepot.toml wake --corner typ`): the cell is parked at 0 V, the loops start
+with the command held at AGND, the command is released at 19.5 us, the double layer charges through
+the release ramp (6 us) and the outputs' drive, and READY rises at 99.5 us (EN at 3.3 us). The
+middle panel is the error against the final value on a +-10 mV scale with the 2 mV band (settled
+at 54.0 us from EN); the lower one the supply current, with its peak after each enable: 403 uA
+at bias_en, 542 uA at cm_en, 543 uA at diff_rel (short charging spikes), 94 uA once READY.
 
 ![wake](wake.png)
 
@@ -79,3 +122,36 @@ common-mode OTA's beside it; input pairs as common-centroid arrays with dummies,
 segments and the MIMs. DRC clean and LVS matched (signoff/odepot_core.toml).
 
 ![layout](layout.png)
+
+Cyclic voltammetry from the model (`make cv RATE=100`: model/odepot_model.sv with its parameters
+from the block simulations at typ, run folder build/signoff/cv.params, driving the Randles-Sevcik
+cell model/rs_cell.sv; n = 1, A = 0.01 cm2, C = 1 mM, D = 7.6e-6 cm2/s, E0 = -0.3 V, 25 C; the
+window 0 to -0.6 V). The cell's faradaic cathodic peak is -2.341 uA, 0.9998 of the Randles-Sevcik
+value (2.342 uA), dEp 58.5 mV; the readout's, (IOUT - AGND) / 79.21 kOhm, is 1.017 of it, with
+the DDA's offset (-1.6 mV, about -20 nA) and the double layer's charging current in it. At 10, 25
+and 250 mV/s the faradaic peak is 1.0001, 1.0000 and 0.9995 of its analytic value (the ratio of
+the 250 to the 10 mV/s peak 4.997; tests/test_rs_cell.py drives the cell alone in Icarus).
+
+![cv](cv.png)
+
+## Area
+
+The drawn core (CA and CM OTA): 920.9 x 878.6 um bounding box, 0.81 mm2 (CA 920.9 x 643.8 um,
+0.59 mm2; CM OTA 141.8 x 222.0 um, 0.031 mm2), from scripts/layout_core.py (`make layout-gds`).
+The bias, switches, level shifters, control, sense resistor and DDA are not drawn yet.
+
+## What is not characterised
+
+- The whole IP on the extracted core: only the core's own row is run extracted (signoff/pending,
+  layout).
+- Mismatch beyond the 30-sample run of the potential error at typ; no mismatch run of the readout,
+  the loops' margins or the wake-up.
+- Noise in a clocked or duty-cycled operation: the input noise is a .noise estimate at typ
+  (1.04 nA rms, 1 Hz to 1 kHz, against the 100 pA stretch goal).
+- The electrode-fault detector (design review DR6) and the +-100 uA current range: not built. With
+  the RE lead lost the cell voltage reaches 2.3 to 2.8 V (rows re_open_*, pending).
+- Long-term drift, ageing, ESD and latch-up beyond the project's LU.b layout rule on the core.
+- The model leaves out noise, mismatch, electrode faults, the outputs' current limit and the first
+  microseconds of a large step; it is compared with the transistors on the readout transfer only
+  (row model_agreement).
+

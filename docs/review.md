@@ -29,10 +29,10 @@ test that will show it.
 | DR1 | The two loops fought through the dummy cell: a CA comparing the command with WE alone; each output common-mode move moved WE, and the pair of loops rang with a damping near 0.1; no settle to 2 mV in under 300 us without a lead zero | high | The CA sums (CMD - AGND) - (WE - RE) with two matched complementary pairs (ip/odepot_ca.spice; docs/failures.md, 5): a common-mode move of WE and RE cancels inside one pair | bench loop, rows pm_differential and pm_common_mode: first cut 64.9 to 80.2 deg and 51.6 to 78.2 deg at every corner and command; bench wake settles at every corner (row wake_time) | met on the first cut; five-corner run owed (#6, the CA is being redesigned) |
 | DR2 | The readout overranged at the slow corners: rppd at wcs makes 20 kOhm 22 kOhm, and with G = 5 IOUT needed AGND +- 1.1 V, 0.4 V from the rails at ss, 3.0 V | high | DDA gain 4 (ip/odepot_dda.spice) | bench lin at slow and slow_cold, row readout_nonlinearity: first cut 0.042 % and 0.047 %, 87.9 and 86.7 kOhm, the current reaches +-10.0 uA | met on the first cut; fast_hot_low owed (#6 item 4) |
 | DR3 | The common-mode loop's sign was fixed on one side only: a usual folded-cascode CMC input made the loop positive, RE and OUTN latched to a rail at cm_en | high | A rising CMC raises both outputs, written into ip/odepot_ca.spice and ip/odepot_cmota.spice | bench dc prints re_err_max_mv (RE against AGND); row error_systematic: first cut 0.30 to 1.46 mV | met on the first cut; five-corner run owed (#6) |
-| DR4 | The command's step at release overdrove the cell: at slow_cold a 1 V step drove OUTN to its rail, CMC wound up, and the potential overshot by 0.1 to 0.2 V | high | CMC clamped in odepot_cmota; the release ramps the command (odepot_sw: 600 kOhm and 10 pF, 6 us); project row wake_overshoot (10 %) | bench wake, row wake_overshoot: first cut 0.02 to 7.9 % at +0.5 V | met at +0.5 V on the first cut; the release run at -1 V is open (#7 item 6; signoff/pending, reset_run) |
+| DR4 | The command's step at release overdrove the cell: at slow_cold a 1 V step drove OUTN to its rail, CMC wound up, and the potential overshot by 0.1 to 0.2 V | high | CMC clamped in odepot_cmota; the release ramps the command (odepot_sw: 600 kOhm and 10 pF, 6 us); project row wake_overshoot (10 %) | bench wake, row wake_overshoot at +0.5 V: at most 7.6 %; bench release (-1 V), row release_overshoot_neg: typ 10.3, slow 21.1, slow_cold 23.5, fast 9.5, fast_hot_low 20.8 % (`signoff sim ... release`, schematic, five corners) | met at +0.5 V; missed at -1 V: the 6 us ramp asks more double-layer current than OUTN can push, and CMC's upper clamp sits near 2 V at ss, 0 C (docs/failures.md, mode changes 1; a 12 us ramp gave 0 % on a copy, costs the fast wake); open, signoff/pending (release_overshoot_neg) |
 | DR5 | Both loops closed on a drifted cell: electrodes floating on 6 pF in power-down drifted, and the loops pulled them back through the double layer, tens to hundreds of mV in the slot meant to hold 0 V | medium | odepot_sw parks WE and CE at AGND through 10 kOhm while RUN is low | bench wake prints cm_slot_cell_mv; project row cm_slot_cell_potential (5 mV): first cut 1.43 to 2.74 mV | met on the first cut; five-corner run owed (#6) |
-| DR6 | An open reference electrode put the supply across the cell: RE open, CMC rails, CE goes to a rail while WE holds the command, up to 2.5 to 3 V and about 100 uA of electrolysis | high | The CMC clamp in odepot_cmota bounds CE; an electrode-fault detector is the first mode beyond the specification | no run with RE open yet | open: the RE-open row, #7 item 6 (with P2); the detector stays in signoff/pending (electrode_fault) |
-| DR7 | A reset in operation skipped the ordered power-down: RST_N at -1 V drops every enable and the electrodes float with 1 nC on the double layer | medium | Parking through 10 kOhm or more (odepot_sw) discharges the double layer at most 100 uA; RST_N asynchronous in rtl/odepot_seq.sv | reset test seq_reset (row sequencer_reset: 0 unknown outputs); no wake run with a reset at -1 V yet | open: the reset run at -1 V, #7 item 6 (signoff/pending, reset_run) |
+| DR6 | An open reference electrode put the supply across the cell: RE open, CMC rails, CE goes to a rail while WE holds the command, up to 2.5 to 3 V and about 100 uA of electrolysis | high | The CMC clamp in odepot_cmota bounds CE; an electrode-fault detector is the first mode beyond the specification | benches re_open (dummy cell, +-1 V) and re_open_low (2 kOhm cell, +-20 mV), a bench switch opening RE with 1 nA into the floating pin: |V(CE)-V(WE)| 2.35 to 2.77 V, interface 2.32 to 2.74 V, supply up to 176 uA, return 46 to 169 us; 2 kOhm cell 0.15 to 0.23 V, 52 to 78 uA (schematic, five corners) | missed: the CMC clamp bounds CMC, not the outputs' common mode (docs/failures.md, mode changes 3); rows re_open_* in signoff/pending; the detector stays later work (electrode_fault) |
+| DR7 | A reset in operation skipped the ordered power-down: RST_N at -1 V drops every enable and the electrodes float with 1 nC on the double layer | medium | Parking through 10 kOhm or more (odepot_sw) discharges the double layer at most 100 uA; RST_N asynchronous in rtl/odepot_seq.sv | bench reset (RST_N at -1 V held on the dummy cell): back within 10 mV in 133 to 166 us (row reset_discharge, 170 us from the parking path's worst tau, met); peak cell current 36.6 to 47.8 uA against 36.1 (row reset_peak_current); reset test seq_reset; seq_bench's reset at -1 V on the model | discharge met; the peak missed: a 100 ns spike from the CA's sources as RUN falls (docs/failures.md, mode changes 2); open, signoff/pending (reset_peak_current) |
 | DR8 | The level shifters had no defined state while VDDD was absent: the analog could stay on (about 100 uA against 100 nA) or release the command with no common-mode slot | high | odepot_ctl chains the enables on the 3.3 V side and holds BIAS, RUN and REL low while VDDD is absent | bench ctl, row control_levels: 0 wrong levels over 39 checks; bench pd, row powerdown_vddd_absent: first cut at most 2.54 nA at 85 C | met on the first cut; fast_hot_low owed (#6) |
 | DR9 | The settling slot ignored the cell's pole: a 50 kHz loop with the cell's pole inside it left a slow doublet tail, 60 to 100 us for 0.5 V at slow against a 45 us slot | high | With DR1's structure, a lead zero near the cell's pole and crossovers of 30 to 100 kHz | bench loop crossovers; bench wake, row wake_time: first cut 55.3 to 97.9 us, read before the tail ended (R1: 116.9 us at fast) | open: the tail and READY's count are R2 and P5 (#6 item 2) |
 | DR10 | The readout's divider loaded AGND: its current returned through the AGND pin's 1 kOhm, 0.8 to 2 mV of RE shift at +1 V on the dummy cell, 8 mV on the resistive cell | medium | The divider's foot returns to an on-chip follower of AGND (odepot_dda) | bench lin prints agnd_pin_ua; project row agnd_pin_current (0.1 uA): first cut at most 1.7 pA | met on the first cut; five-corner run owed (#6) |
@@ -51,7 +51,7 @@ Issue 6 fixed R1 to R6 on the schematic: each row gives the fix and the figures 
 | R3 | The loops ring into the resistive cell: a 0.5 uA, 20 ns step into WE of the 100 kOhm cell at fast, -1 V, swings V(WE) - V(RE) by +11 then -18 mV and rings for 4 us; RE against AGND rings too; margins 36.5 and 27.2 deg from loop_res | high | 0.3 pF across Rz (the CA integrates again above 150 kHz, so the resistive-cell loop rolls off before the output poles); the X common-mode loop, which rang near 0.5 MHz, compensated by 1.2 pF from each X node to VTP; the disturbance bench and its row (docs/failures.md, 25) | bench loop_res: differential 55.6 to 108.8 deg, common mode 50.8 to 76.0 deg (rows met); bench disturb (row disturb_ringing, at most 20 %): 1.6 to 21.9 %, three of 15 over (21.9 at fast, +1 V; 21.4 at slow_cold, -1 V; 20.3 at fast_hot_low, -1 V) (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); tests tests/test_meas_step.py | margins fixed; disturb_ringing open, in signoff/pending (#6 item 3) |
 | R4 | A legal corner misses by 39 mV: at ff, 3.0 V, 85 C with low passives the potential was 39.4 mV off at -1 V into 100 kOhm and the wake-up took 107 us (crossings); the X nodes' common-mode sense degeneration is rhigh, 25 % low at bcs, and sets the reach | high | The lock's fifth corner fast_hot_low (commit b34f5b1); the X nodes' level held at a replica of the output sources (a ratio of the bias current, no resistor's absolute value), and the reach no longer bounded by the sense (minimum-current class AB, docs/failures.md, 24, 25) | every row at fast_hot_low: readout_potential_follows 1.35 mV there (schematic, `signoff sim ... lin --corner fast_hot_low`), wake 68.9 us (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); docs/crossings.md rerun | fixed (#6 item 4) |
 | R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | Folding sources at 3 uA with more area, tails and their resistors at four times the area, PMOS tails out of triode at +1 V, inputs W 14 (docs/failures.md, 27) | bench dc_point, row error_sigma, 30 fixed-seed samples: 3.59 mV at +1 V, 2.22 to 3.59 mV over the three commands (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); the plan's 3.4 mV missed; a helper's run with another seed found an outlier sample on an earlier design (not looked at) | met against the limit, the 3.4 mV target open (#6 item 5) |
-| R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | The X common-mode loop holds the higher X node at a replica's level, so the driving side is free (minimum-current class AB); mirrors 1:5.5 and steal devices W 1.2 keep the common-mode loop in range (docs/failures.md, 22, 24, 26) | bench drive: reach 186 uA at typ, 196 uA at slow_cold (row i_drive_min_ua met), 119 to 264 uA at the other corners; recovery 85.7 to 100.3 us (row drive_recovery, 50 us, missed: the lead zero's Rz Cz unwinding, no windup of CMC); wake_overshoot at most 7.6 % (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)) | drive fixed; recovery open, in signoff/pending (#6 item 6) |
+| R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | The X common-mode loop holds the higher X node at a replica's level, so the driving side is free (minimum-current class AB); mirrors 1:5.5 and steal devices W 1.2 keep the common-mode loop in range (docs/failures.md, 22, 24, 26) | bench drive: reach 186 uA at typ, 196 uA at slow_cold (row i_drive_min_ua met); recovery 85.7 to 100.3 us (row drive_recovery, 50 us): the lead zero's doublet into a resistive cell, not a windup; three attempts (docs/failures.md, 28, 29: 93.8, 82.2, 71.0 us, the last at 49.97 deg of resistive margin) | drive fixed; recovery out of reach with this compensation, printed unmet in signoff/pending |
 | R7 | Two review tables and configurations that CI never runs: docs/review.md and doc/design_review.rst both held findings, neither with a severity; signoff/wip-*.toml and benches/probe.sp sat in the tree and ran nowhere | low | This table, with severities, holds every finding; doc/design_review.rst folded in (S1, S2 below) and removed; signoff/wip-bias.toml, wip-dda.toml, wip-seq.toml and benches/probe.sp removed, and the .gitignore line that hid signoff/wip-*.toml (below) | this file; `git log` of the removal | fixed (#6 item 7) |
 
 Unrun configurations (R7). signoff/wip-bias.toml, wip-dda.toml and wip-seq.toml were the first
@@ -70,8 +70,8 @@ window that the resistor's corners allow. Remove it.
 
 | Id | Finding and failing case | Severity | Fix | Shown by | Status |
 |---|---|---|---|---|---|
-| P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model, row model_agreement; the transimpedance row; the planted circuit fault | open (#7 items 4 and 7) |
-| P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \|V(CE) - V(WE)\| and the interface's own potential by the clamp, also into a low-impedance cell | the RE-open row | open (#7 item 6) |
+| P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model (parameters from block benches alone; the whole circuit's readout sweep into 100 kOhm), row model_agreement 0.026 to 0.276 % FS over five corners; row readout_transimpedance 71.13 to 87.91 kOhm in the 70.9 to 88.1 window; fault model_dda_on_re (the DDA reading RE, not CE): 50.6 % and 119.2 kOhm at typ (by hand), caught by the faults check | fixed (#7) |
+| P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \| rows re_open_cell_voltage, re_open_interface (dummy cell) and re_open_low_cell_voltage, re_open_low_current (2 kOhm cell), bound 1.5 V (the command range and half again: the clamp sets none) | the rows can fail and do: 2.3 to 2.8 V into the dummy cell (signoff/pending); the 2 kOhm cell's met except no figure at slow, -20 mV | the RE-open row | open (#7 item 6) |
 | P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the final design: the crossover into the dummy cell stayed near 25 to 35 kHz, the resistive-cell loop rolls off through 0.3 pF across Rz (docs/failures.md, 25): both margins met, settle at most 82.5 us | fixed (#6 items 2 and 3) |
 | P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze (issue 6, "How to split it") | scripts/layout_core.py reads every size from ip/*.spice; four CA redesigns of issue 6 drew and passed DRC and LVS without an edit (signoff/odepot_core.toml, SIGNOFF PASS on commit 8637a50's circuit) | fixed (#6 items 8 to 12); every row extracted still open (signoff/pending, layout) |
 | P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; row t_ready (at most 100 us): 96.2 us at every corner with the count of 80 cycles by the rule | fixed (#6 item 2) |
