@@ -395,7 +395,18 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
    ramp rppd l 1150 -> 2300 um, 12 us): overshoot 0 % at slow and slow_cold. The +0.5 V wake at fast
    then settles in 85.5 us from EN (71.0 before, row 100 us); that is 69.3 us from diff_rel, so
    READY's count rule would give 83 cycles against 80. This is not adopted (odepot_sw is not this
-   work's file): a proposal. Attempts 2 and 3 were not run.
+   work's file): a proposal.
+   Attempts 2 and 3 (the ramp's rppd on a scratch copy; `signoff sim signoff/odepot.toml release
+   --corner C` and `wake --corner fast`, schematic, run folders lead.relA2 to A6, lead.wkA2 to A4,
+   not kept): l 1725 um (9 us): 0 % at slow_cold, but the +0.5 V wake at fast 88.6 us (82.5 with
+   6 us), so READY's count rule asks 87 cycles and EN to READY 104 us, over the t_ready row.
+   l 1440 um (7.5 us): 0 % at slow_cold, 1.3 % at slow, 12.7 % at fast_hot_low (still over), and
+   the fast wake 85.9 us: 84 cycles, EN to READY 100.2 us, over by 0.2 us. l 1300 um (6.8 us):
+   19.1 % at slow_cold. The overshoot falls off a cliff between 6.8 and 7.5 us (OUTN leaves its
+   rail), while every microsecond of ramp adds about 1.3 us to the fast wake: a longer ramp alone
+   cannot meet both rows. Not adopted; the row stays pending with the design's figures. What might:
+   a ramp that ends on the potential rather than on time (the CA's drive, not an RC), or a shorter
+   bias slot to give READY the room.
 2. **The reset's peak cell current exceeds what the parking path allows** (reset bench,
    i_reset_peak_ua: typ 42.4, slow 36.6, slow_cold 39.8, fast 47.8, fast_hot_low 44.3; the bound is
    1.003 V over 27.8 kOhm = 36.1 uA). Cause (typ, nodes saved): as RUN falls, the stage-2 sinks turn
