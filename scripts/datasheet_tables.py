@@ -122,7 +122,7 @@ def table(rows, values):
             elif absolute:
                 mtxt = "%s %s at %s" % (fmt(room), unit, c) if room > 0 else "met"
             else:
-                mtxt = "%.0f %% at %s" % (100 * key, c)
+                mtxt = ("%.0f %% at %s" if key >= 0.1 else "%.1f %% at %s") % (100 * key, c)
         lines.append("| %s | %s | %s | %s | %s |" % (name, limit, " | ".join(cells), mtxt, ", ".join(sorted(kinds))))
     return "\n".join(lines)
 

@@ -3,8 +3,8 @@
 usage: python3 scripts/plot_datasheet.py RUN_SPEC_DIR OUT_DIR
 RUN_SPEC_DIR: build/signoff/odepot/spec of the run. Writes, all from the schematic, at the five
 corners: dc_error.png (potential error against command, dummy cell), readout.png (readout
-deviation from its line, 100 kOhm cell), loop.png (differential loop gain into the dummy cell at
-vcmd = 0). Fails on a missing or garbled table.
+deviation from its line, 100 kOhm cell), loop.png (gain and phase of both loops into the dummy cell
+at vcmd = 0). Fails on a missing or garbled table.
 """
 import os
 import sys
@@ -53,19 +53,22 @@ def main(argv):
         single("readout.png", "cell current (uA)", "deviation from line (% FS)",
                "readout transfer, 100 kOhm cell (schematic, bench lin)", series)
 
-        fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 4.4), dpi=90, sharex=True)
-        for c in CORNERS:
-            t = meas.read_table(os.path.join(spec, "loop", f"{c}_vcmd_0.0", "loop_diff.txt"),
-                                ["frequency", "tmag", "tph"])
-            a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=c)
-            a2.semilogx(t["frequency"], t["tph"], label=c)
-        a1.axhline(0, color="grey", lw=0.6)
-        a1.set_ylabel("|T| (dB)")
-        a1.set_ylim(-60, 100)
-        a1.set_title("differential loop gain into the dummy cell, vcmd = 0 (schematic, bench loop)", fontsize=9)
-        a1.legend(fontsize=8)
-        a2.set_ylabel("phase of T (deg)")
-        a2.set_xlabel("frequency (Hz)")
+        fig, axes = plt.subplots(2, 2, figsize=(7.6, 4.6), dpi=90, sharex=True)
+        for col, (name, title) in enumerate((("diff", "differential loop"), ("cm", "common-mode loop"))):
+            a1, a2 = axes[0][col], axes[1][col]
+            for c in CORNERS:
+                t = meas.read_table(os.path.join(spec, "loop", f"{c}_vcmd_0.0", f"loop_{name}.txt"),
+                                    ["frequency", "tmag", "tph"])
+                a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=c)
+                a2.semilogx(t["frequency"], t["tph"], label=c)
+            a1.axhline(0, color="grey", lw=0.6)
+            a1.set_ylim(-60, 100)
+            a1.set_title(f"{title}, dummy cell, vcmd = 0", fontsize=9)
+            a2.set_xlabel("frequency (Hz)")
+        axes[0][0].set_ylabel("|T| (dB)")
+        axes[1][0].set_ylabel("phase of T (deg)")
+        axes[0][0].legend(fontsize=7)
+        fig.suptitle("loop gain of both loops (schematic, bench loop, five corners)", fontsize=9)
         fig.tight_layout()
         fig.savefig(os.path.join(out, "loop.png"))
     except meas.MeasError as exc:
