@@ -15,18 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "benches", "post")
 sys.path.insert(0, POST)
 import meas  # noqa: E402
+from wrdata import write_table  # noqa: E402
 import meas_step  # noqa: E402
 
 
-def write_table(path, columns):
-    """Write {name: array} as wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[n], dtype=float) for n in names])
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<17s}" for n in names) + "\n")
-        for row in data:
-            fh.write(" " + " ".join(f"{v: .10e}" for v in row) + " \n")
-    return str(path)
 
 
 def run_script(name, *args):

@@ -17,6 +17,7 @@ Units: tables hold SI units (V, A, Hz, s); figures carry their unit in their nam
 """
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -28,6 +29,20 @@ class MeasError(Exception):
 
 # ------------------------------------------------------------------------------------------
 # input
+
+
+def logic_threshold(value):
+    """A logic threshold: the value given, or else half of $SIGNOFF_VDDD (the corner's VDDD)."""
+    if value is not None:
+        return value
+    vddd = os.environ.get("SIGNOFF_VDDD")
+    if vddd is None:
+        raise MeasError("no threshold given and SIGNOFF_VDDD is not set")
+    try:
+        return float(vddd) / 2.0
+    except ValueError as exc:
+        raise MeasError(f"SIGNOFF_VDDD is not a number: {vddd!r}") from exc
+
 
 def read_table(path, columns):
     """Read a wrdata table and return {name: np.ndarray} for the named columns.

@@ -15,24 +15,12 @@ import meas  # noqa: E402
 import meas_modes  # noqa: E402
 
 
-def _threshold(value):
-    if value is not None:
-        return value
-    vddd = os.environ.get("SIGNOFF_VDDD")
-    if vddd is None:
-        raise meas.MeasError("no threshold given and SIGNOFF_VDDD is not set")
-    try:
-        return float(vddd) / 2.0
-    except ValueError as exc:
-        raise meas.MeasError(f"SIGNOFF_VDDD is not a number: {vddd!r}") from exc
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("file")
     ap.add_argument("--thr", type=float, default=None)
     a = ap.parse_args(argv)
-    return meas.run_cli(lambda: meas_modes.reset(a.file, _threshold(a.thr)))
+    return meas.run_cli(lambda: meas_modes.reset(a.file, meas.logic_threshold(a.thr)))
 
 
 if __name__ == "__main__":

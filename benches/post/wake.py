@@ -14,18 +14,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas  # noqa: E402
 
 
-def _threshold(value):
-    if value is not None:
-        return value
-    vddd = os.environ.get("SIGNOFF_VDDD")
-    if vddd is None:
-        raise meas.MeasError("no threshold given and SIGNOFF_VDDD is not set")
-    try:
-        return float(vddd) / 2.0
-    except ValueError as exc:
-        raise meas.MeasError(f"SIGNOFF_VDDD is not a number: {vddd!r}") from exc
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("file")
@@ -35,8 +23,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
 
     def run():
-        return meas.wake(a.file, cmd=a.cmd, en_thr=_threshold(a.en_thr),
-                         ready_thr=_threshold(a.ready_thr))
+        return meas.wake(a.file, cmd=a.cmd, en_thr=meas.logic_threshold(a.en_thr),
+                         ready_thr=meas.logic_threshold(a.ready_thr))
     return meas.run_cli(run)
 
 
