@@ -16,7 +16,7 @@ POST = os.path.join(ROOT, "benches", "post")
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, POST)
 import meas  # noqa: E402
-from wrdata import write_table  # noqa: E402
+from wrdata import figures_of, write_table  # noqa: E402
 
 
 
@@ -28,15 +28,6 @@ def run_script(name, *args, env=None):
     full_env.update(env or {})
     return subprocess.run([sys.executable, os.path.join(POST, name), *map(str, args)],
                           capture_output=True, text=True, env=full_env)
-
-
-def figures_of(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if "=" in line:
-            k, v = line.split("=")
-            out[k.strip()] = float(v)
-    return out
 
 
 # ------------------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "benches", "post")
 sys.path.insert(0, POST)
 import meas  # noqa: E402
-from wrdata import write_table  # noqa: E402
+from wrdata import figures_of, write_table  # noqa: E402
 import meas_step  # noqa: E402
 
 
@@ -26,15 +26,6 @@ def run_script(name, *args):
     env.pop("SIGNOFF_DIR", None)
     return subprocess.run([sys.executable, os.path.join(POST, name), *map(str, args)],
                           capture_output=True, text=True, env=env)
-
-
-def figures_of(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if "=" in line:
-            k, v = line.split("=")
-            out[k.strip()] = float(v)
-    return out
 
 
 def decrement(zeta):

@@ -18,22 +18,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "benches", "post")
 sys.path.insert(0, POST)
 import meas  # noqa: E402
-from wrdata import write_table  # noqa: E402
+from wrdata import figures_of, write_table  # noqa: E402
 import meas_modes  # noqa: E402
 
 VDDD = 1.2
 AGND = 1.65
 
 
-
-
-def figures_of(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if "=" in line:
-            k, v = line.split("=")
-            out[k.strip()] = float(v)
-    return out
 
 
 def run_script(name, *args, env_extra=None):

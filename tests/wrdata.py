@@ -1,4 +1,5 @@
-"""The tests' writer of wrdata tables (wr_singlescale, wr_vecnames), as the benches' decks write them."""
+"""The tests' side of the post scripts' files: wrdata tables written as the benches' decks write
+them (wr_singlescale, wr_vecnames), and the figures a script prints read back."""
 import numpy as np
 
 
@@ -11,3 +12,13 @@ def write_table(path, columns):
         for row in data:
             fh.write(" " + " ".join(f"{v: .10e}" for v in row) + " \n")
     return str(path)
+
+
+def figures_of(stdout):
+    """{name: value} from the lines `name = number` that a post script prints."""
+    out = {}
+    for line in stdout.splitlines():
+        if "=" in line:
+            k, v = line.split("=")
+            out[k.strip()] = float(v)
+    return out

@@ -300,17 +300,24 @@ SETTLED_WINDOW_S = 50e-6
 SETTLED_MOVE_V = 0.2e-3
 
 
-def _first_rise(time, v, thr, after):
-    """Time of the first crossing of thr upward at or after time `after` (interpolated)."""
+def crossing(time, v, thr, after, rising):
+    """Time of the first crossing of thr (upward if rising, else downward) at or after time
+    `after` (interpolated); None if there is none."""
     for k in range(len(time) - 1):
         if time[k + 1] < after:
             continue
         a, b = v[k], v[k + 1]
-        if a < thr <= b:
+        hit = (a < thr <= b) if rising else (a > thr >= b)
+        if hit:
             tc = time[k] + (thr - a) / (b - a) * (time[k + 1] - time[k])
             if tc >= after:
                 return tc
     return None
+
+
+def _first_rise(time, v, thr, after):
+    """Time of the first crossing of thr upward at or after time `after` (interpolated)."""
+    return crossing(time, v, thr, after, rising=True)
 
 
 def _interp(time, v, t):

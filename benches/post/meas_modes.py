@@ -50,20 +50,6 @@ IVDD_WINDOW_S = 10e-6
 END_WINDOW_S = 2e-6
 
 
-def _crossing(time, v, thr, after, rising):
-    """Time of the first crossing of thr (upward if rising, else downward) after `after`."""
-    for k in range(len(time) - 1):
-        if time[k + 1] < after:
-            continue
-        a, b = v[k], v[k + 1]
-        hit = (a < thr <= b) if rising else (a > thr >= b)
-        if hit:
-            tc = time[k] + (thr - a) / (b - a) * (time[k + 1] - time[k])
-            if tc >= after:
-                return tc
-    return None
-
-
 def _check_time(time, what):
     if len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise MeasError(f"{what}: time must be increasing, with at least three points")
@@ -92,10 +78,10 @@ def reset(path, thr):
     t = meas.read_table(path, ["time", "rst_n", "ready", "we", "re", "vdl", "icell", "idl"])
     time = t["time"]
     _check_time(time, "reset")
-    t_up = _crossing(time, t["rst_n"], thr, time[0], rising=True)
+    t_up = meas.crossing(time, t["rst_n"], thr, time[0], rising=True)
     if t_up is None:
         raise MeasError("reset: RST_N never rises (released) through its threshold")
-    t_rst = _crossing(time, t["rst_n"], thr, t_up, rising=False)
+    t_rst = meas.crossing(time, t["rst_n"], thr, t_up, rising=False)
     if t_rst is None:
         raise MeasError("reset: RST_N never falls after its release")
     if meas._interp(time, t["ready"], t_rst) < thr:
@@ -133,10 +119,10 @@ def re_open(path):
     t = meas.read_table(path, ["time", "we", "re", "rec", "ce", "ivdd", "icell", "sw", "cmd"])
     time = t["time"]
     _check_time(time, "re_open")
-    t_open = _crossing(time, t["sw"], 0.5, time[0], rising=False)
+    t_open = meas.crossing(time, t["sw"], 0.5, time[0], rising=False)
     if t_open is None:
         raise MeasError("re_open: the lead never opens (sw never falls through 0.5)")
-    t_back = _crossing(time, t["sw"], 0.5, t_open, rising=True)
+    t_back = meas.crossing(time, t["sw"], 0.5, t_open, rising=True)
     if t_back is None:
         raise MeasError("re_open: the lead never comes back (sw never rises after the opening)")
     if t_open - time[0] < HOLD_WINDOW_S:
