@@ -7,9 +7,11 @@ re_open_low: the reference lead lost while the IP holds a command, 2 kOhm cell (
 * scale, the most that the IP holds in this cell in normal operation (+-1 V would ask 500 uA).
 * Start: ngspice found no operating point with this cell (typ -20 mV, slow, fast: gmin and source
 * stepping fail), so the run starts as the wake bench does, from the power-down state that the IP
-* reaches itself (benches/cells/bench_supplies_powerup.spice, uic), and the bench raises the
-* enables as the sequencer would, at VDDD through 50 Ohm with 5 ns edges: bias_en at 5 us, cm_en at
-* 11 us, diff_rel at 19 us. The lead opens at 400 us and comes back at 600 us; the record ends at
+* reaches itself (benches/cells/bench_supplies_powerup.spice, uic), and the sequencer wakes it
+* (READY near 100 us). Bench sources for the enables, with 5 ns edges through 50 Ohm, stopped
+* ngspice at the bias_en edge at some corners ('timestep too small' in a level shifter; the
+* sequencer's bridges drive the same edges without it: docs/failures.md, mode changes 4). The
+* lead opens at 400 us and comes back at 600 us; the record ends at
 * 1600 us. Into this resistive cell the IP settles slowly (the lead zero's tail where no cell pole
 * cancels it, as signoff/pending's drive_recovery): at typ, +20 mV, V(WE) - V(RE) is still 1.5 mV
 * short at 300 us and within 0.1 mV only after some 1 ms. benches/post/re_open.py gives no figure
@@ -21,13 +23,21 @@ re_open_low: the reference lead lost while the IP holds a command, 2 kOhm cell (
 .include benches/cells/bench_supplies_powerup.spice
 VCM   cmsrc agsrc {vcmd}
 RCM   cmsrc vcmd 1k
-* the enables, as the sequencer drives them (bench sources)
-VBE   be_s 0 PWL(0 0 5u 0 5.005u {vddd})
-RBE   be_s bias_en 50
-VCE   ce_s 0 PWL(0 0 11u 0 11.005u {vddd})
-RCE   ce_s cm_en 50
-VRL   rl_s 0 PWL(0 0 19u 0 19.005u {vddd})
-RRL   rl_s diff_rel 50
+.include benches/cells/odepot_seq_cosim.spice
+* the sequencer drives the enables, as in the wake and reset benches (rtl/odepot_seq.sv in d_cosim,
+* build/rtl/odepot_seq.vvp from `make rtl`): 1 MHz clock, RST_N released at 1.3 us, EN at 3.3 us,
+* each through 50 Ohm with 5 ns edges
+Vclk  clk_s 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk  clk_s clk 50
+Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd})
+Rrst  rst_s rst_n 50
+Ven   en_s 0 PWL(0 0 3.3u 0 3.305u {vddd})
+Ren   en_s en 50
+Cclk  clk 0 10f
+Crst  rst_n 0 10f
+Cen   en 0 10f
+Crdy  ready 0 50f
+Xseq  clk rst_n en bias_en cm_en diff_rel ready vddd 0 odepot_seq_cosim
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 * pads on the IP's side of the lead
 CPWE  we 0 2p
@@ -47,6 +57,11 @@ ILEAK 0 re PWL(0 0 400u 0 400.1u {ileak*sgn(vcmd)} 600u {ileak*sgn(vcmd)} 600.1u
 set wr_singlescale
 set wr_vecnames
 save v(we) v(re) v(rec) v(ce) i(vdd) i(viwe) v(sw) v(cmsrc) v(agsrc)
+shell test -f $ROOT/build/rtl/odepot_seq.vvp
+if $shellstatus <> 0
+  echo "Error: build/rtl/odepot_seq.vvp not found under the ROOT folder (make rtl)"
+  quit 1
+end
 tran 0.1u 1600u 0 20n uic
 let ivdd = -i(vdd)
 let icell = i(viwe)

@@ -3,7 +3,8 @@
 *   CMD = REL ? VCMD : AGND   (hv transmission gates; CMD only drives the CA's input gates, so
 *                             the gates' resistance carries no DC current and makes no error),
 *                             through a 6 us RC that ramps the released command
-*   WE, CE parked at AGND while RUN is low, each through 10 kOhm of rppd in series with its gate:
+*   WE, CE parked at AGND while RUN is low, each through 10 kOhm of rppd in series with its gate
+*   (the gates driven through an RC of 0.5 us, so that they close slowly):
 *   the double layer is discharged at no more than about 100 uA (1 V across the two parking paths
 *   and the cell's 10 kOhm), and nothing floats or drifts in power-down (design review DR5, DR7).
 * Gate sizes: W 2 / L 0.5 (n) and W 4 / L 0.4 (p): a few kOhm on, against gate loads of tens of fF
@@ -24,12 +25,23 @@ XRCMD CMDS CMD  VSS rppd w=0.5u l=1150u b=0 m=1
 XCCMD CMD  AGND cap_cmim w=82u l=82u
 * parking WE: WE -- 10 kOhm -- gate -- AGND while RUN is low (rppd w 1 l 38: 38 sq)
 XRPW  WE   NPW  VSS rppd w=1u l=38u b=0 m=1
-XMPWN NPW  RUNB AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMPWP NPW  RUN  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMPWN NPW  PKN  AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMPWP NPW  PKP  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
 * parking CE
 XRPC  CE   NPC  VSS rppd w=1u l=38u b=0 m=1
-XMPCN NPC  RUNB AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XMPCP NPC  RUN  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMPCN NPC  PKN  AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMPCP NPC  PKP  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* the parking gates close slowly (design review DR7, docs/failures.md mode changes 2): with a fast
+* gate, WE's switch closes within some 10 ns, before the cell's 10 kOhm and CE's parking path can
+* carry the current, so the double layer's charge first flows into the RE and CE pads (2 pF each plus
+* gates) and the cell current peaks at 1 V over WE's path alone (42 to 48 uA). Each gate pair is
+* fed through 125 kOhm of rppd (w 0.5 l 240: 480 sq) onto 4 pF of MIM (52 x 52 um): a 0.5 us
+* ramp, so the switches close over some 100 ns and the pads draw a few uA; the discharge ends
+* about 1 us later (reset_discharge). No DC path: the caps hold the gates at the rails.
+XRGN  RUNB PKN  VSS rppd w=0.5u l=240u b=0 m=1
+XCGN  PKN  VSS  cap_cmim w=52u l=52u
+XRGP  RUN  PKP  VSS rppd w=0.5u l=240u b=0 m=1
+XCGP  PKP  VSS  cap_cmim w=52u l=52u
 * wire loads
 XW1 CMDS VSS cparasitic c=30f
 XW2 NPW VSS cparasitic c=10f

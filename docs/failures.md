@@ -409,11 +409,34 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
    bias slot to give READY the room.
 2. **The reset's peak cell current exceeds what the parking path allows** (reset bench,
    i_reset_peak_ua: typ 42.4, slow 36.6, slow_cold 39.8, fast 47.8, fast_hot_low 44.3; the bound is
-   1.003 V over 27.8 kOhm = 36.1 uA). Cause (typ, nodes saved): as RUN falls, the stage-2 sinks turn
-   off at once (N1D and N2D reach 0 V within 3 ns). The X nodes take about 100 ns to reach VDD
-   through the 0.5/0.5 pull-ups, so the output sources keep delivering about 11 uA each into WE and
-   CE during the spike. Proposal, not tried yet: stronger X pull-ups, or the sinks released after
-   the X nodes. The discharge itself meets its bound: t_reset_10mv_us is 133 to 166 us against 170.
+   1.003 V over 27.8 kOhm = 36.1 uA). First reading (typ, nodes saved): as RUN falls, the stage-2
+   sinks turn off at once and the X nodes take about 100 ns to reach VDD, so the output sources
+   deliver about 11 uA each into WE and CE for that time. A second reading (fast, the same deck with
+   WE, RE, CE, RUN, RUNB and the parking nodes saved, lead.rst_fast): WE's parking node reaches
+   1.63 V within 2 ns of RUN's fall while WE is still at 0.80 V; the double layer passes the pull
+   on at once, RE rises 0.55 V in 90 ns above AGND with CE still near AGND, so the current first
+   charges the RE and CE pads (2 pF each and the gates) instead of flowing through the cell's
+   10 kOhm and CE's parking path: for some 100 ns only WE's path (8.9 kOhm at bcs) bounds it. Fix
+   (attempt 1, adopted): the parking gates are driven through an RC (odepot_sw: 125 kOhm of rppd
+   onto 4 pF of MIM per gate pair, 0.5 us), so the switches close over some 100 ns and the pads
+   take little. `signoff sim signoff/odepot.toml reset --corner C`, schematic, i_reset_peak_ua with
+   a 1 us RC (rppd l 480 um): typ 28.4, slow 24.6, slow_cold 25.8, fast 31.7, fast_hot_low 29.5;
+   with 0.5 us (l 240 um): fast 32.5, slow 25.5. t_reset_10mv_us at slow: 168.3 us with 1 us, 167.2
+   with 0.5 us (limit 170; the slow closure delays the discharge by about 1 us), so 0.5 us is kept.
+   The figures of every corner with it are those of the full run (signoff/pending, datasheet).
+   The slow gates cost convergence (`signoff run signoff/odepot.toml`, lead.full_sw): the loop
+   bench at slow_cold, +1 V and the disturb bench at fast, +1 V found no operating point (singular
+   matrix while ngspice stepped gmin and the sources, then 'timestep too small' in its transient
+   start), and re_open_low stopped at its bench-driven bias_en edge at three of its ten runs. A cap
+   to VDD on the PMOS gate, or half the resistor with twice the cap, did not help (lead.wt6, wt7).
+   rshunt=1e12 for every bench (lead.full_sw2) cured those two but stopped the ctl bench at typ
+   and re_open_low at fast, +20 mV; the KLU solver alone left loop at slow_cold, +1 V without an
+   operating point. Adopted: `.option rshunt=1e12` in benches/loop.sp and disturb.sp only (1 TOhm
+   from every node to ground; loop at slow_cold, +1 V gives 73.588 deg, disturb at fast, +1 V
+   21.941 %, against 73.587 deg and 21.94 % without it where both converged), and re_open_low
+   driven by the sequencer in d_cosim, as the wake and reset benches, instead of bench sources for
+   the enables (entry 4). All fifteen loop and disturb runs and all ten re_open_low runs then give
+   figures (lead.bc_*).
 3. **The CMC clamp bounds no voltage across the cell with RE open** (re_open bench, 1 nA into the
    floating pin in the direction of the command). cell_open_v is 2.35 to 2.77 V and ifc_open_v is
    2.32 to 2.74 V over the five corners at +-1 V. With the lead lost and no leakage (typ, +1 V), and
@@ -422,11 +445,37 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
    are unequal, so OUTN runs to a rail. The IP needs the electrode-fault detector (listed as later
    work) or a different bound. The supply rises to 106 to 176 uA at +1 V and fast_hot_low (limit
    130). The return takes 46 to 169 us (limit 100).
+   Three attempts (`signoff sim signoff/odepot.toml re_open --corner typ --at vcmd=+-1` and
+   `re_open_low ... --at vcmd=+-0.02`, schematic, on scratch copies of ip/odepot.spice, run
+   folders lead.wt2 and lead.wt3, not kept):
+   A. A passive clamp from WE to OUTN (two PMOS diodes W 4 L 1 in series each way, bodies on their
+      sources): OUTN - WE bounds |V(CE) - V(WE)| (the cell current's drop across the sense resistor
+      only lowers it). cell_open_v 2.10 V at -1 V and 2.30 V at +1 V; the bridge drives some 280 uA
+      into the clamp (i_vdd_open_ua 238 and 376 uA): class AB has no current limit, so no clamp of
+      a sane size holds it, and the supply row fails worse.
+   B. The same clamp weaker (W 1 L 4 each): 2.52 and 2.47 V, supply 103 and 152 uA; into the
+      2 kOhm cell, supply 149 to 155 uA and t_back_us 399 to 400 us.
+   C. The RE pin held near AGND by 10 MOhm of rhigh, so that the floating pin cannot drift: 1 nA
+      of leakage still puts 10 mV on the common-mode OTA's input, whose gain sends CMC to a clamp
+      as before: 2.55 and 2.45 V, supply 88 and 138 uA, t_back_us 51 and 68 us (the return is
+      faster: less drift to undo); 2 kOhm cell: supply 146 uA, t_back_us 385 to 394 us.
+   Why nothing local holds it: into the 1 MOhm cell the bound asks a common-mode imbalance under
+   0.5 uA at CMC's clamps, while the mirrors' 1:5.5 against 5 leaves 1.1 uA at the floor on
+   purpose (the common-mode loop's authority at slow_cold, -1 V: entries 23 and 26); and a clamp
+   across the outputs meets a bridge that delivers hundreds of uA. What bounds the cell is the
+   electrode-fault detector of DR6 (CMC at a clamp beyond about 10 us, then power-down): later
+   work, listed in signoff/pending. The four re_open rows and re_open_low_supply/_return stay
+   pending with their figures.
+
 4. **Into a 2 kOhm cell ngspice finds no operating point** (typ -20 mV, slow, fast: gmin and source
    stepping fail; a .nodeset and a dc sweep first did not help). re_open_low therefore starts from
    power-up with uic. Once at slow, -20 mV, it stopped at the bias_en edge ('timestep too small' at
-   xdut.xctl.vlost). Into this cell the settle after a return takes 306 to 492 us: the lead zero's
-   tail, as drive_recovery.
+   xdut.xctl.vlost), and with the slow parking gates of entry 2 the same edge stopped it at
+   three other runs (trouble in a level shifter's latch node). Fix: the sequencer (rtl/odepot_seq.sv
+   in d_cosim) drives the enables, as in the wake and reset benches; all ten runs then complete
+   (slow, -20 mV: cell_open_v 0.157 V, i_open_ua 52.3, i_vdd_open_ua 138.5, t_back_us 495.8;
+   lead.bc_re_open_low_slow). Into this cell the settle after a return takes 306.5 to 495.8 us (lead.full_sw3):
+   the lead zero's tail, as drive_recovery.
 
 ## The model (benches/model/, model/odepot_model.sv)
 

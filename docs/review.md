@@ -31,8 +31,8 @@ test that will show it.
 | DR3 | The common-mode loop's sign was fixed on one side only: a usual folded-cascode CMC input made the loop positive, RE and OUTN latched to a rail at cm_en | high | A rising CMC raises both outputs, written into ip/odepot_ca.spice and ip/odepot_cmota.spice | bench dc prints re_err_max_mv (RE against AGND); row error_systematic: first cut 0.30 to 1.46 mV | met on the first cut; five-corner run owed (#6) |
 | DR4 | The command's step at release overdrove the cell: at slow_cold a 1 V step drove OUTN to its rail, CMC wound up, and the potential overshot by 0.1 to 0.2 V | high | CMC clamped in odepot_cmota; the release ramps the command (odepot_sw: 600 kOhm and 10 pF, 6 us); project row wake_overshoot (10 %) | bench wake, row wake_overshoot at +0.5 V: at most 7.6 %; bench release (-1 V), row release_overshoot_neg: typ 10.3, slow 21.1, slow_cold 23.5, fast 9.5, fast_hot_low 20.8 % (`signoff sim ... release`, schematic, five corners) | met at +0.5 V; missed at -1 V: the 6 us ramp asks more double-layer current than OUTN can push, and CMC's upper clamp sits near 2 V at ss, 0 C (docs/failures.md, mode changes 1; a 12 us ramp gave 0 % on a copy, costs the fast wake); open, signoff/pending (release_overshoot_neg) |
 | DR5 | Both loops closed on a drifted cell: electrodes floating on 6 pF in power-down drifted, and the loops pulled them back through the double layer, tens to hundreds of mV in the slot meant to hold 0 V | medium | odepot_sw parks WE and CE at AGND through 10 kOhm while RUN is low | bench wake prints cm_slot_cell_mv; project row cm_slot_cell_potential (5 mV): first cut 1.43 to 2.74 mV | met on the first cut; five-corner run owed (#6) |
-| DR6 | An open reference electrode put the supply across the cell: RE open, CMC rails, CE goes to a rail while WE holds the command, up to 2.5 to 3 V and about 100 uA of electrolysis | high | The CMC clamp in odepot_cmota bounds CE; an electrode-fault detector is the first mode beyond the specification | benches re_open (dummy cell, +-1 V) and re_open_low (2 kOhm cell, +-20 mV), a bench switch opening RE with 1 nA into the floating pin: |V(CE)-V(WE)| 2.35 to 2.77 V, interface 2.32 to 2.74 V, supply up to 176 uA, return 46 to 169 us; 2 kOhm cell 0.15 to 0.23 V, 52 to 78 uA (schematic, five corners) | missed: the CMC clamp bounds CMC, not the outputs' common mode (docs/failures.md, mode changes 3); rows re_open_* in signoff/pending; the detector stays later work (electrode_fault) |
-| DR7 | A reset in operation skipped the ordered power-down: RST_N at -1 V drops every enable and the electrodes float with 1 nC on the double layer | medium | Parking through 10 kOhm or more (odepot_sw) discharges the double layer at most 100 uA; RST_N asynchronous in rtl/odepot_seq.sv | bench reset (RST_N at -1 V held on the dummy cell): back within 10 mV in 133 to 166 us (row reset_discharge, 170 us from the parking path's worst tau, met); peak cell current 36.6 to 47.8 uA against 36.1 (row reset_peak_current); reset test seq_reset; seq_bench's reset at -1 V on the model | discharge met; the peak missed: a 100 ns spike from the CA's sources as RUN falls (docs/failures.md, mode changes 2); open, signoff/pending (reset_peak_current) |
+| DR6 | An open reference electrode put the supply across the cell: RE open, CMC rails, CE goes to a rail while WE holds the command, up to 2.5 to 3 V and about 100 uA of electrolysis | high | The CMC clamp in odepot_cmota bounds CE; an electrode-fault detector is the first mode beyond the specification | benches re_open (dummy cell, +-1 V) and re_open_low (2 kOhm cell, +-20 mV, enables from the sequencer in d_cosim), a bench switch opening RE with 1 nA into the floating pin, `signoff run signoff/odepot.toml` (lead.full_sw3), schematic, five corners: \|V(CE)-V(WE)\| 2.35 to 2.77 V, interface 2.32 to 2.74 V, supply 72.6 to 176.1 uA, return 46.1 to 169.0 us; 2 kOhm cell 0.155 to 0.233 V and 51.6 to 77.5 uA (met), supply 123.9 to 178.2 uA, return 306.5 to 495.8 us | missed: the CMC clamp bounds CMC, not the outputs' common mode; three attempts (a WE-OUTN clamp, a weaker one, RE held by 10 MOhm) did not bound it (docs/failures.md, mode changes 3); rows re_open_* in signoff/pending; the detector stays later work (electrode_fault) |
+| DR7 | A reset in operation skipped the ordered power-down: RST_N at -1 V drops every enable and the electrodes float with 1 nC on the double layer | medium | Parking through 10 kOhm or more (odepot_sw) discharges the double layer at most 100 uA; the parking gates close through a 0.5 us RC (125 kOhm rppd, 4 pF MIM), so the charge flows through the cell and both parking paths instead of into the RE and CE pads; RST_N asynchronous in rtl/odepot_seq.sv | bench reset (RST_N at -1 V held on the dummy cell), `signoff run signoff/odepot.toml` (lead.full_sw3), schematic: back within 10 mV in 134.0 to 167.2 us (row reset_discharge, 170 us from the parking path's worst tau); peak cell current 25.5 to 32.5 uA against 36.1 (row reset_peak_current; 36.6 to 47.8 uA with fast gates); reset test seq_reset; seq_bench's reset at -1 V on the model | met (docs/failures.md, mode changes 2) |
 | DR8 | The level shifters had no defined state while VDDD was absent: the analog could stay on (about 100 uA against 100 nA) or release the command with no common-mode slot | high | odepot_ctl chains the enables on the 3.3 V side and holds BIAS, RUN and REL low while VDDD is absent | bench ctl, row control_levels: 0 wrong levels over 39 checks; bench pd, row powerdown_vddd_absent: first cut at most 2.54 nA at 85 C | met on the first cut; fast_hot_low owed (#6) |
 | DR9 | The settling slot ignored the cell's pole: a 50 kHz loop with the cell's pole inside it left a slow doublet tail, 60 to 100 us for 0.5 V at slow against a 45 us slot | high | With DR1's structure, a lead zero near the cell's pole and crossovers of 30 to 100 kHz | bench loop crossovers; bench wake, row wake_time: first cut 55.3 to 97.9 us, read before the tail ended (R1: 116.9 us at fast) | open: the tail and READY's count are R2 and P5 (#6 item 2) |
 | DR10 | The readout's divider loaded AGND: its current returned through the AGND pin's 1 kOhm, 0.8 to 2 mV of RE shift at +1 V on the dummy cell, 8 mV on the resistive cell | medium | The divider's foot returns to an on-chip follower of AGND (odepot_dda) | bench lin prints agnd_pin_ua; project row agnd_pin_current (0.1 uA): first cut at most 1.7 pA | met on the first cut; five-corner run owed (#6) |
@@ -71,7 +71,7 @@ window that the resistor's corners allow. Remove it.
 | Id | Finding and failing case | Severity | Fix | Shown by | Status |
 |---|---|---|---|---|---|
 | P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model (parameters from block benches alone; the whole circuit's readout sweep into 100 kOhm), row model_agreement 0.026 to 0.276 % FS over five corners; row readout_transimpedance 71.13 to 87.91 kOhm in the 70.9 to 88.1 window; fault model_dda_on_re (the DDA reading RE, not CE): 50.6 % and 119.2 kOhm at typ (by hand), caught by the faults check | fixed (#7) |
-| P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \| rows re_open_cell_voltage, re_open_interface (dummy cell) and re_open_low_cell_voltage, re_open_low_current (2 kOhm cell), bound 1.5 V (the command range and half again: the clamp sets none) | the rows can fail and do: 2.3 to 2.8 V into the dummy cell (signoff/pending); the 2 kOhm cell's met except no figure at slow, -20 mV | the RE-open row | open (#7 item 6) |
+| P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \| rows re_open_cell_voltage, re_open_interface (dummy cell) and re_open_low_cell_voltage, re_open_low_current (2 kOhm cell), bound 1.5 V (the command range and half again: the clamp sets none) | the rows can fail and do: 2.3 to 2.8 V into the dummy cell (signoff/pending); the 2 kOhm cell's voltage and current met at every corner (lead.full_sw3) | the RE-open row | the rows built; the dummy cell's misses pending after three attempts (docs/failures.md, mode changes 3) |
 | P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the final design: the crossover into the dummy cell stayed near 25 to 35 kHz, the resistive-cell loop rolls off through 0.3 pF across Rz (docs/failures.md, 25): both margins met, settle at most 82.5 us | fixed (#6 items 2 and 3) |
 | P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze (issue 6, "How to split it") | scripts/layout_core.py reads every size from ip/*.spice; four CA redesigns of issue 6 drew and passed DRC and LVS without an edit (signoff/odepot_core.toml, SIGNOFF PASS on commit 8637a50's circuit) | fixed (#6 items 8 to 12); every row extracted still open (signoff/pending, layout) |
 | P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; row t_ready (at most 100 us): 96.2 us at every corner with the count of 80 cycles by the rule | fixed (#6 item 2) |
