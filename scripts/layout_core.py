@@ -16,7 +16,8 @@
 # a Metal2 stub (Metal4 for the MIMs) into its row's channel, where each net of the row has one
 # Metal3 track; a net met in more than one channel, and every port, has one Metal4 trunk at the
 # left of the rows (tracks run only from the trunk to the net's last terminal, which keeps the
-# long parallel runs, and their coupling, short). NMOS rows sit in a ring of substrate ties
+# long parallel runs, and their coupling, short; the halves of a matched pair run equally far,
+# with a free pitch on each side: MATCHED). NMOS rows sit in a ring of substrate ties
 # (ptap1), PMOS rows in one NWell with a ring of well ties (ntap1); both rings are tied to their
 # rail. Long resistors are drawn as straight segments in series (LVS adds series lengths), joined
 # by Metal1 straps; the MIMs are 58 x 58 um at most (MIM.g).
@@ -72,6 +73,19 @@ ROWS = {
         ("r", []),
         ("c", []),
     ],
+}
+# Matched nets: the two halves of each pair get tracks of equal length in every channel that holds
+# both (the shorter one runs on, open-ended, to the longer one's extent), and an empty track or
+# trunk on each side (tracks() below), so that their wiring capacitance and what they couple to
+# match. The stage-1 gm is about 1.4 uS, so a few nA that a moving node couples into one X or
+# folding node more than into the other reads as mV at the input: with adjacent trunks X1 took
+# 31 fF from VTP against X2's 13 fF, and VTP falls 1.2 V as the loops start, which put 6.0 mV on the
+# cell in the common-mode slot (extracted, typ; 4.4 mV with this; docs/failures.md, layout 8).
+MATCHED = {
+    "odepot_ca": [("S1N1", "S1N2"), ("S2N1", "S2N2"), ("S1P1", "S1P2"), ("S2P1", "S2P2"),
+                  ("RT1N1", "RT1N2"), ("RT2N1", "RT2N2"), ("RT1P1", "RT1P2"), ("RT2P1", "RT2P2"),
+                  ("FB1", "FB2"), ("FT1", "FT2"), ("X1", "X2"), ("NZ1", "NZ2")],
+    "odepot_cmota": [("S1", "S2")],
 }
 MAXW = 620.0      # um, a row wraps beyond this width
 SEG = 100.0       # um, longest resistor segment
@@ -466,7 +480,7 @@ def draw_block(subs, name, end):
             y_ch = y_dev + height + (1.5 if kind == "r" else 0.5)
         nets = sorted({t[0] for t in terms})
         channels.append((y_ch, terms, nets))
-        y = y_ch + len(nets) * PITCH + 3.5
+        y = y_ch + (max(tracks(nets).values()) + 1) * PITCH + 3.5
     return CUR, route(channels, subs[name]["ports"], end)
 
 
@@ -474,6 +488,21 @@ def spread(names):
     """Every other name first, then the rest: the two halves of a pair (X1, X2; FT1, FT2), next
     to each other by name, get tracks far apart, which keeps their coupling small."""
     return names[0::2] + names[1::2]
+
+
+def tracks(nets):
+    """Track index of each net in a channel, in spread() order; a matched net has an empty track
+    on each side (shared between neighbours), so that what it couples to is mostly its own row's
+    devices, not a neighbour's long track (2.1 um to the next track instead of 0.9)."""
+    matched = {n for pair in MATCHED.get(CUR.name, []) for n in pair}
+    idx, i, last_matched = {}, 0, False
+    for n in spread(nets):
+        if n in matched and i > 0 and not last_matched:
+            i += 1
+        idx[n] = i
+        i += 2 if n in matched else 1
+        last_matched = n in matched
+    return idx
 
 
 def route(channels, ports, end):
@@ -487,15 +516,20 @@ def route(channels, ports, end):
     missing = [p for p in ports if p not in count]
     if missing:
         raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
-    trunk_nets = spread(sorted(n for n, c in count.items() if c > 1 or n in ports))
-    tx = {n: -3.0 - i * PITCH for i, n in enumerate(trunk_nets)}
-    y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + len(channels[-1][2]) * PITCH + 2.0
+    trunk_nets = sorted(n for n, c in count.items() if c > 1 or n in ports)
+    tx = {n: -3.0 - i * PITCH for n, i in tracks(trunk_nets).items()}
+    y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + (max(tracks(channels[-1][2]).values()) + 1) * PITCH + 2.0
     span = {n: (y_end, y_end) for n in ports}
     labelled = set()
+    mate = {}
+    for a, b in MATCHED.get(CUR.name, []):
+        mate[a], mate[b] = b, a
     for y_ch, terms, nets in channels:
-        ty = {n: y_ch + 0.5 + i * PITCH for i, n in enumerate(spread(nets))}
+        ty = {n: y_ch + 0.5 + i * PITCH for n, i in tracks(nets).items()}
         for n in nets:
             xs = [t[1] for t in terms if t[0] == n]
+            if mate.get(n) in nets and (n in tx) == (mate[n] in tx):
+                xs += [t[1] for t in terms if t[0] == mate[n]]
             x1, x2 = min(xs) - 0.15, max(xs) + 0.15
             if n in tx:
                 x1 = tx[n] - 0.15

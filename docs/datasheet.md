@@ -150,7 +150,7 @@ in the same CI); '(open)': a miss listed in signoff/pending.
 | RE lead lost: voltage across the cell (dummy cell, +-1 V) | 2.62 V | 2.77 V at fast (open) | 1.5 V | re_open |
 | RE lead lost: supply current | 138 uA | 176 uA at fast_hot_low (open) | 130 uA | re_open |
 | Core alone, systematic error, extracted | 0.59 mV | 1.53 mV at fast_hot_low | 3 mV | core_dc (odepot_core.toml) |
-| Drawn core's area (bounding box, from the layout) | 0.81 mm2 (CA 0.59 mm2, CM OTA 0.031 mm2) | | | odepot_core.toml |
+| Drawn core's area (bounding box, from the layout) | 0.95 mm2 (CA 0.72 mm2, CM OTA 0.034 mm2) | | | odepot_core.toml |
 
 ## Curves
 
@@ -201,8 +201,8 @@ the 250 to the 10 mV/s peak 4.997; tests/test_rs_cell.py drives the cell alone i
 
 ## Area
 
-The drawn core (CA and CM OTA): 920.9 x 878.6 um bounding box, 0.81 mm2 (CA 920.9 x 643.8 um,
-0.59 mm2; CM OTA 141.8 x 222.0 um, 0.031 mm2), from scripts/layout_core.py (`make layout-gds`).
+The drawn core (CA and CM OTA): 960.5 x 989.0 um bounding box, 0.95 mm2 (CA 960.5 x 747.0 um,
+0.72 mm2; CM OTA 146.6 x 229.2 um, 0.034 mm2), from scripts/layout_core.py (`make layout-gds`).
 The bias, switches, level shifters, control, sense resistor and DDA are not drawn yet.
 
 ## What is not characterised

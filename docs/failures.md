@@ -255,6 +255,27 @@ figure says it is extracted.
    read 15 mV against the circuit's 2.1 mV at slow_cold. Fix: it uses odepot_bias; on the schematic
    it now gives the whole circuit's dc figure (0.339 mV at typ, both).
 
+8. **The extracted core put 6 mV on the cell in the common-mode slot** (row cm_slot_cell_potential,
+   max 5 mV, a project row; wake bench on the extracted CA and CM OTA, `signoff run` of the
+   configuration with their layout keys, lead.xfull: typ 6.04, slow 3.88, slow_cold 1.43, fast 4.27,
+   fast_hot_low 3.15 mV, against 1.26 to 2.52 mV on the schematic, lead.full_sw3). Cause (typ,
+   nodes saved in both netlists, lead.probe): as the loops start, VTP (the X common-mode loop's
+   slow node) falls 1.2 V in some 5 us and the common mode of WE and RE swings 0.9 V; X1 - X2 sat at
+   -25 mV (schematic -1 mV), and the cell potential drifted to -5.8 mV, which the lead zero's tail
+   then undoes slowly. The stage-1 gm is about 1.4 uS, so a few nA coupled into one X or folding
+   node more than into the other reads as mV: X1 had 31 fF to VTP against X2's 13 fF, their
+   trunks being neighbours in the spread order, and pair 2's source nodes 180 against 162 fF.
+   Attempts (scripts/layout_core.py, MATCHED; `signoff sim ... wake --corner typ`, extracted,
+   scratch copy lead.wt5): (1) the halves of each matched pair (the pairs' sources, tails, folding
+   nodes, X, the lead-zero nodes) run equally far in every channel: S2N1 - S2N2 18.0 to 15.8 fF,
+   X1 - X2 10.8 fF the other way; not simulated, the imbalance hardly moved. (2) and a free track
+   on each side of a matched net: S2N1 - S2N2 4.2 fF, X1 - X2 2.0, NZ1 - NZ2 1.2 fF; 5.91 mV at typ:
+   the source nodes were not the cause. (3) and a free pitch beside matched trunks too: X1 - VTP 16.3
+   against X2 - VTP 8.2 fF; typ 4.44, slow 3.09, slow_cold 1.36, fast 2.58, fast_hot_low 1.93 mV
+   (lead.xwake_m3), wake_time 54.0 to 82.8 us as before. Adopted; the CA grows from 920.9 x 643.8 to
+   960.5 x 747.0 um. Left alone: CMD, held at AGND through its 6 us RC (600 kOhm), moves +-20 mV in
+   the slot in both netlists, coupled from the CA's input pair; the loop does not follow it there.
+
 ## Switches (odepot_sw)
 
 9. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
