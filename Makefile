@@ -4,6 +4,7 @@
 #   make wake                     power-down to ready into the dummy cell, plotted to docs/wake.png
 #   make test                     the measurement scripts' tests
 #   make signoff                  the whole sign-off run (as CI runs it)
+#   make extracted BENCHES="dc lin"  benches on the drawn core's extracted netlists (not in CI)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/odepot.toml
@@ -38,6 +39,16 @@ test: pydeps
 
 signoff: rtl pydeps
 	signoff run $(CONFIG)
+
+# The IP's benches with the drawn core (CA and CM OTA) extracted, every corner of each row; the
+# other blocks are schematics. Not in CI: extracted, a bench takes two to ten times as long (the
+# CA's netlist holds 3445 capacitors and its long resistors as 100 um segments), and the whole set
+# would not fit CI's time (signoff/pending, layout).
+BENCHES ?= dc lin loop loop_res wake pd model
+.PHONY: extracted
+extracted: rtl pydeps layout-gds
+	$(PYTHON) scripts/extracted_config.py $(CONFIG) build/odepot_extracted.toml
+	signoff sim build/odepot_extracted.toml $(BENCHES) --samples 0 -j $(or $(JOBS),4) --out build/signoff/extracted
 
 # make cv RATE=100: cyclic voltammetry on the model. model/cv_tb.sv wakes the model
 # (model/odepot_model.sv, CELL = "external") with the sequencer, then drives VCMD with one

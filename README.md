@@ -12,8 +12,9 @@ command, then READY.
 Every analog block is on transistors, the sequencer in RTL, with a bench for every transistor row
 at the specification's five corners. The core (the control amplifier and the common-mode OTA) is
 drawn: DRC clean, LVS matched, and its own row held on its extracted netlist
-([signoff/odepot_core.toml](signoff/odepot_core.toml)); the whole IP's rows below are still from
-the schematic. What is not met or not built yet is listed, with its best figure, in
+([signoff/odepot_core.toml](signoff/odepot_core.toml)); the whole IP's rows below are from the
+schematic. `make extracted` runs the IP's benches with the core extracted (not in CI: too slow for
+its time); what it gave is in signoff/pending (layout) and the datasheet. What is not met or not built yet is listed, with its best figure, in
 [signoff/pending](signoff/pending).
 
 ## Block diagram

@@ -276,6 +276,11 @@ figure says it is extracted.
    960.5 x 747.0 um. Left alone: CMD, held at AGND through its 6 us RC (600 kOhm), moves +-20 mV in
    the slot in both netlists, coupled from the CA's input pair; the loop does not follow it there.
 
+9. **The model bench's CA block stopped on the extracted CA at fast_hot_low** (`make extracted`,
+   lead.xsim_m3: blk_ca.sp, 'timestep too small' at the first time point, node agnd), and at slow
+   it had not finished after 70 min; typ, slow_cold and fast gave model_agreement 0.026 to 0.149 %.
+   Not looked into yet: listed in signoff/pending (layout).
+
 ## Switches (odepot_sw)
 
 9. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
