@@ -50,7 +50,7 @@ Issue 6 fixed R1 to R6 on the schematic: each row gives the fix and the figures 
 | R2 | The slow tail is the compensation's doublet: after the fast part the error decays with a time constant near 40 us (the lead zero's 4.1 kHz); the plant pole it should cancel moves with the output stage's conductance, so tuning Rz moves the miss from corner to corner; 1 V steps into 100 kOhm leave 8 to 13 mV after 100 us | high | Output transconductors at L 2 (Zout some 6 kOhm, a steadier share of the cell's series resistance), Rz of rppd tracking the sense resistor and gm1, the X nodes' quiescent level from a replica (docs/failures.md, 21 to 25); READY after 80 cycles (slowest settle from diff_rel plus 20 %); project row t_ready | bench wake: settle at most 82.5 us (fast; the plan's 80 us missed there by 2.5 us, met at the four other corners); row t_ready 96.2 us at every corner (limit 100); supply 93.5 uA at typ (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)) | fixed, but for the plan's 80 us at fast (#6 item 2) |
 | R3 | The loops ring into the resistive cell: a 0.5 uA, 20 ns step into WE of the 100 kOhm cell at fast, -1 V, swings V(WE) - V(RE) by +11 then -18 mV and rings for 4 us; RE against AGND rings too; margins 36.5 and 27.2 deg from loop_res | high | 0.3 pF across Rz (the CA integrates again above 150 kHz, so the resistive-cell loop rolls off before the output poles); the X common-mode loop, which rang near 0.5 MHz, compensated by 1.2 pF from each X node to VTP; the disturbance bench and its row (docs/failures.md, 25) | bench loop_res: differential 55.6 to 108.8 deg, common mode 50.8 to 76.0 deg (rows met); bench disturb (row disturb_ringing, at most 20 %): 1.6 to 21.9 %, three of 15 over (21.9 at fast, +1 V; 21.4 at slow_cold, -1 V; 20.3 at fast_hot_low, -1 V) (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); tests tests/test_meas_step.py | margins fixed; disturb_ringing open, in signoff/pending (#6 item 3) |
 | R4 | A legal corner misses by 39 mV: at ff, 3.0 V, 85 C with low passives the potential was 39.4 mV off at -1 V into 100 kOhm and the wake-up took 107 us (crossings); the X nodes' common-mode sense degeneration is rhigh, 25 % low at bcs, and sets the reach | high | The lock's fifth corner fast_hot_low (commit b34f5b1); the X nodes' level held at a replica of the output sources (a ratio of the bias current, no resistor's absolute value), and the reach no longer bounded by the sense (minimum-current class AB, docs/failures.md, 24, 25) | every row at fast_hot_low: readout_potential_follows 1.35 mV there (schematic, `signoff sim ... lin --corner fast_hot_low`), wake 68.9 us (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); docs/crossings.md rerun | fixed (#6 item 4) |
-| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | Folding sources at 3 uA with more area, tails and their resistors at four times the area, PMOS tails out of triode at +1 V, inputs W 14 (docs/failures.md, 27) | bench dc_point, row error_sigma, 30 fixed-seed samples: 3.59 mV at +1 V, 2.22 to 3.59 mV over the three commands (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); the plan's 3.4 mV missed; a helper's run with another seed found an outlier sample on an earlier design (not looked at); with the same CA, other draws at +1 V: 3.92 mV (clean-clone CI of commit 7390280: the switch block's four new devices shift every later draw), 3.45 mV (`signoff sim ... dc_point --seed 2`, same commit), 3.21 mV extracted (`make extracted`, lead.xsig_m3): the 30-sample figure spreads about +-0.4 mV, so the margin to 4 mV is thin | met against the limit, the 3.4 mV target open (#6 item 5) |
+| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | Folding sources at 3 uA with more area, tails and their resistors at four times the area, PMOS tails out of triode at +1 V, inputs W 14 (docs/failures.md, 27) | bench dc_point, row error_sigma, 30 fixed-seed samples: 3.59 mV at +1 V, 2.22 to 3.59 mV over the three commands (`signoff run signoff/odepot.toml` on the design of commit 568e29d's circuit (schematic, five corners)); the plan's 3.4 mV missed; a helper's run with another seed found an outlier sample on an earlier design (not looked at); with the same CA, other draws at +1 V: 3.92 mV (clean-clone CI of commit 7390280; the CA is unchanged, and the switch block's four new devices presumably change the draw: not checked), 3.45 mV (`signoff sim ... dc_point --seed 2`, same commit), 3.21 mV extracted (`make extracted`, lead.xsig_m3): the 30-sample figure spreads about +-0.4 mV, so the margin to 4 mV is thin | met against the limit, the 3.4 mV target open (#6 item 5) |
 | R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | The X common-mode loop holds the higher X node at a replica's level, so the driving side is free (minimum-current class AB); mirrors 1:5.5 and steal devices W 1.2 keep the common-mode loop in range (docs/failures.md, 22, 24, 26) | bench drive: reach 186 uA at typ, 196 uA at slow_cold (row i_drive_min_ua met); recovery 85.7 to 100.3 us (row drive_recovery, 50 us): the lead zero's doublet into a resistive cell, not a windup; three attempts (docs/failures.md, 28, 29: 93.8, 82.2, 71.0 us, the last at 49.97 deg of resistive margin) | drive fixed; recovery out of reach with this compensation, printed unmet in signoff/pending |
 | R7 | Two review tables and configurations that CI never runs: docs/review.md and doc/design_review.rst both held findings, neither with a severity; signoff/wip-*.toml and benches/probe.sp sat in the tree and ran nowhere | low | This table, with severities, holds every finding; doc/design_review.rst folded in (S1, S2 below) and removed; signoff/wip-bias.toml, wip-dda.toml, wip-seq.toml and benches/probe.sp removed, and the .gitignore line that hid signoff/wip-*.toml (below) | this file; `git log` of the removal | fixed (#6 item 7) |
 
