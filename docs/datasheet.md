@@ -212,8 +212,9 @@ The bias, switches, level shifters, control, sense resistor and DDA are not draw
   CA and CM OTA extracted (runs lead.xsim_m3, xwake_m3, xsig_m3, layout of commit e95bab7); their
   rows met wherever they gave a value: error_systematic 0.498 to 1.528 mV, pm_differential 56.4 to
   75.0 deg, pm_common_mode 59.9 to 88.1 deg, wake_time 54.0 to 82.8 us, cm_slot_cell_potential
-  1.36 to 4.44 mV, error_sigma 3.21 mV at +1 V. The resistive-cell margins ran at 5 of 15 points
-  (63.2 deg and more; not at fast, where the schematic's margin is least); model_agreement at three
+  1.36 to 4.44 mV, error_sigma 3.21 mV at +1 V. The resistive-cell margins ran at 7 of 15 points,
+  met with almost no margin at fast (differential 50.54 deg at -1 V, 55.6 on the schematic; common
+  mode 50.47 deg at +1 V, 50.8 on the schematic; lead.xlr_fast); model_agreement at three
   corners (no value at fast_hot_low, not finished at slow); the disturbance, release and reset
   benches at their worst schematic points only, with the schematic's verdicts (disturb_ringing
   21.8 % at fast, +1 V and release_overshoot_neg 24.1 % at slow_cold missed; reset met); the drive
