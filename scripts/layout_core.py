@@ -451,7 +451,7 @@ def draw_block(subs, name, end):
     devs = {d["name"]: d for d in flatten(subs, name)}
     rows = plan(devs, ROWS[name])
     y = 0.0
-    channels = []        # (y0, terms, nets)
+    channels = []        # (y0, terms, {net: track index})
     for kind, groups in rows:
         terms = []
         x0 = 0.0
@@ -478,9 +478,9 @@ def draw_block(subs, name, end):
             y_ch = y_top + 2.0
         else:
             y_ch = y_dev + height + (1.5 if kind == "r" else 0.5)
-        nets = sorted({t[0] for t in terms})
-        channels.append((y_ch, terms, nets))
-        y = y_ch + (max(tracks(nets).values()) + 1) * PITCH + 3.5
+        track = tracks(sorted({t[0] for t in terms}))
+        channels.append((y_ch, terms, track))
+        y = y_ch + (max(track.values()) + 1) * PITCH + 3.5
     return CUR, route(channels, subs[name]["ports"], end)
 
 
@@ -518,17 +518,17 @@ def route(channels, ports, end):
         raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
     trunk_nets = sorted(n for n, c in count.items() if c > 1 or n in ports)
     tx = {n: -3.0 - i * PITCH for n, i in tracks(trunk_nets).items()}
-    y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + (max(tracks(channels[-1][2]).values()) + 1) * PITCH + 2.0
+    y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + (max(channels[-1][2].values()) + 1) * PITCH + 2.0
     span = {n: (y_end, y_end) for n in ports}
     labelled = set()
     mate = {}
     for a, b in MATCHED.get(CUR.name, []):
         mate[a], mate[b] = b, a
-    for y_ch, terms, nets in channels:
-        ty = {n: y_ch + 0.5 + i * PITCH for n, i in tracks(nets).items()}
-        for n in nets:
+    for y_ch, terms, track in channels:
+        ty = {n: y_ch + 0.5 + i * PITCH for n, i in track.items()}
+        for n in sorted(track):
             xs = [t[1] for t in terms if t[0] == n]
-            if mate.get(n) in nets and (n in tx) == (mate[n] in tx):
+            if mate.get(n) in track and (n in tx) == (mate[n] in tx):
                 xs += [t[1] for t in terms if t[0] == mate[n]]
             x1, x2 = min(xs) - 0.15, max(xs) + 0.15
             if n in tx:
