@@ -47,7 +47,7 @@ signoff: rtl pydeps
 BENCHES ?= dc lin loop loop_res wake pd model
 .PHONY: extracted
 extracted: rtl pydeps layout-gds
-	$(PYTHON) scripts/extracted_config.py $(CONFIG) build/odepot_extracted.toml
+	$(PYTHON) scripts/extracted_config.py $(CONFIG) signoff/odepot_core.toml build/odepot_extracted.toml
 	signoff sim build/odepot_extracted.toml $(BENCHES) --samples 0 -j $(or $(JOBS),4) --out build/signoff/extracted
 
 # make cv RATE=100: cyclic voltammetry on the model. model/cv_tb.sv wakes the model
