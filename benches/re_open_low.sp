@@ -23,21 +23,11 @@ re_open_low: the reference lead lost while the IP holds a command, 2 kOhm cell (
 .include benches/cells/bench_supplies_powerup.spice
 VCM   cmsrc agsrc {vcmd}
 RCM   cmsrc vcmd 1k
-.include benches/cells/odepot_seq_cosim.spice
-* the sequencer drives the enables, as in the wake and reset benches (rtl/odepot_seq.sv in d_cosim,
-* build/rtl/odepot_seq.vvp from `make rtl`): 1 MHz clock, RST_N released at 1.3 us, EN at 3.3 us,
-* each through 50 Ohm with 5 ns edges
-Vclk  clk_s 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk  clk_s clk 50
+.include benches/cells/seq_drive.spice
+* the sequencer drives the enables, as in the wake and reset benches (benches/cells/seq_drive.spice);
+* RST_N released at 1.3 us
 Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd})
 Rrst  rst_s rst_n 50
-Ven   en_s 0 PWL(0 0 3.3u 0 3.305u {vddd})
-Ren   en_s en 50
-Cclk  clk 0 10f
-Crst  rst_n 0 10f
-Cen   en 0 10f
-Crdy  ready 0 50f
-Xseq  clk rst_n en bias_en cm_en diff_rel ready vddd 0 odepot_seq_cosim
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 * pads on the IP's side of the lead
 CPWE  we 0 2p

@@ -18,20 +18,11 @@ release: the whole circuit with the sequencer, from power-down to holding -1 V o
 .include benches/cells/odepot_top.spice
 .include benches/cells/dummy_cell.spice
 .include benches/cells/bench_supplies_powerup.spice
-.include benches/cells/odepot_seq_cosim.spice
+.include benches/cells/seq_drive.spice
 VCM   cmsrc agsrc -1
 RCM   cmsrc vcmd 1k
-Vclk  clk_s 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk  clk_s clk 50
 Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd})
 Rrst  rst_s rst_n 50
-Ven   en_s 0 PWL(0 0 3.3u 0 3.305u {vddd})
-Ren   en_s en 50
-Cclk  clk 0 10f
-Crst  rst_n 0 10f
-Cen   en 0 10f
-Crdy  ready 0 50f
-Xseq  clk rst_n en bias_en cm_en diff_rel ready vddd 0 odepot_seq_cosim
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
 .control

@@ -21,20 +21,11 @@ reset: RST_N falls while the IP holds -1 V on the dummy cell (design review DR7)
 * t_ready_us.
 .include benches/cells/odepot_top.spice
 .include benches/cells/bench_supplies_powerup.spice
-.include benches/cells/odepot_seq_cosim.spice
+.include benches/cells/seq_drive.spice
 VCM   cmsrc agsrc -1
 RCM   cmsrc vcmd 1k
-Vclk  clk_s 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk  clk_s clk 50
 Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd} 130u {vddd} 130.005u 0)
 Rrst  rst_s rst_n 50
-Ven   en_s 0 PWL(0 0 3.3u 0 3.305u {vddd})
-Ren   en_s en 50
-Cclk  clk 0 10f
-Crst  rst_n 0 10f
-Cen   en 0 10f
-Crdy  ready 0 50f
-Xseq  clk rst_n en bias_en cm_en diff_rel ready vddd 0 odepot_seq_cosim
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 * the dummy cell (bench elements): CE -- 10 kOhm -- RE -- (1 MOhm || 1 nF) -- WE, 2 pF pads
 VIWE  we wec 0
