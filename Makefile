@@ -4,7 +4,6 @@
 #   make wake                     power-down to ready into the dummy cell, plotted to docs/wake.png
 #   make test                     the measurement scripts' tests
 #   make signoff                  the whole sign-off run (as CI runs it)
-#   make extracted BENCHES="dc lin"  benches on the drawn core's extracted netlists (not in CI)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/odepot.toml
@@ -25,30 +24,30 @@ pydeps:
 plotdeps: pydeps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
-sim: rtl pydeps
+sim: rtl pydeps extracted-nets
 	@[ -n "$(filter $(CORNER),$(CORNERS))" ] || { echo "make sim: unknown corner '$(CORNER)' (the corners are those of signoff/odepot.limits.toml)" >&2; exit 2; }
 	@set -e; for b in $(SPICE_BENCHES); do signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0; done
 
-wake: rtl plotdeps
+wake: rtl plotdeps extracted-nets
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
 	$(PYTHON) scripts/plot_wake.py build/signoff/odepot.sim.wake/spec/wake/$(CORNER)$(if $(TEMP),_temp_$(TEMP),)/wake.txt docs/wake.png \
-	  --title "wake-up at $(CORNER), schematic (signoff sim wake --corner $(CORNER))"
+	  --title "wake-up at $(CORNER), extracted core (signoff sim wake --corner $(CORNER))"
 
 test: pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl pydeps
+signoff: rtl pydeps extracted-nets
 	signoff run $(CONFIG)
 
-# The IP's benches with the drawn core (CA and CM OTA) extracted, every corner of each row; the
-# other blocks are schematics. Not in CI: extracted, a bench takes two to ten times as long (the
-# CA's netlist holds 3445 capacitors and its long resistors as 100 um segments), and the whole set
-# would not fit CI's time (signoff/pending, layout).
-BENCHES ?= dc lin loop loop_res wake pd model
-.PHONY: extracted
-extracted: rtl pydeps layout-gds
-	$(PYTHON) scripts/extracted_config.py $(CONFIG) signoff/odepot_core.toml build/odepot_extracted.toml
-	signoff sim build/odepot_extracted.toml $(BENCHES) --samples 0 -j $(or $(JOBS),4) --out build/signoff/extracted
+# The drawn core's blocks as the benches simulate them (signoff/odepot.toml's [[cell]] entries):
+# Magic's extraction of each (signoff extract, build/extracted/), then the project's own with its
+# rppd segments merged (scripts/merge_rppd.py, build/merged/).
+DRAWN := odepot_ca odepot_cmota
+.PHONY: extracted-nets
+extracted-nets: layout-gds
+	signoff extract signoff/odepot_core.toml $(DRAWN)
+	@mkdir -p build/merged
+	@set -e; for c in $(DRAWN); do $(PYTHON) scripts/merge_rppd.py build/extracted/$$c.spice build/merged/$$c.spice; done
 
 # make cv RATE=100: cyclic voltammetry on the model. model/cv_tb.sv wakes the model
 # (model/odepot_model.sv, CELL = "external") with the sequencer, then drives VCMD with one
@@ -111,7 +110,7 @@ layout-png: layout-gds
 CROSSINGS := fast_hot_low slow_passives_low fast_passives_high
 CROSS_BENCHES := dc lin bias_start dda_loop ctl loop pd wake
 .PHONY: crossings
-crossings: rtl pydeps
+crossings: rtl pydeps extracted-nets
 	@bad=""; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim benches/crossings/crossings.toml $$b --corner $$c --samples 0 || bad="$$bad $$b@$$c"; done; done; \
 	  [ -z "$$bad" ] || { echo "make crossings: failed or no figure:$$bad" >&2; exit 1; }
