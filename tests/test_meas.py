@@ -187,28 +187,6 @@ def test_phase_margin_notch_below_crossing_fails():
         meas.phase_margin(f, mag, ph)
 
 
-def test_loop_cli(tmp_path):
-    f = np.logspace(0, 8, 801)
-    mag, ph = two_pole(f)
-    p = write_table(tmp_path / "loop_diff.txt", {"frequency": f, "tmag": mag, "tph": ph})
-    r = run_script("loop.py", p, "diff")
-    assert r.returncode == 0, r.stderr
-    got = figures_of(r.stdout)
-    pm_ref, fc_ref = two_pole_answer()
-    assert set(got) == {"diff_pm_deg", "diff_fc_khz"}
-    assert got["diff_pm_deg"] == pytest.approx(pm_ref, abs=0.2)
-    assert got["diff_fc_khz"] == pytest.approx(fc_ref / 1e3, rel=0.005)
-
-
-def test_loop_cli_garbled_and_missing(tmp_path):
-    p = tmp_path / "loop_cm.txt"
-    p.write_text(" frequency tmag tph\n 1.0 10.0 -90\n 10.0 x.0 -90\n")
-    r = run_script("loop.py", p, "cm")
-    assert r.returncode != 0 and r.stdout == ""
-    r = run_script("loop.py", tmp_path / "absent.txt", "cm")
-    assert r.returncode != 0 and r.stdout == ""
-
-
 def test_dda_loop_cli(tmp_path):
     f = np.logspace(0, 8, 401)
     worst = None

@@ -196,13 +196,6 @@ def phase_margin(freq, mag, phase_deg, db=False):
     return best
 
 
-def loop(path, prefix, db=False):
-    """Figures PREFIX_pm_deg and PREFIX_fc_khz from a table of frequency, tmag, tph."""
-    t = read_table(path, ["frequency", "tmag", "tph"])
-    pm, fc = phase_margin(t["frequency"], t["tmag"], t["tph"], db=db)
-    return {f"{prefix}_pm_deg": pm, f"{prefix}_fc_khz": fc / 1e3}
-
-
 # ------------------------------------------------------------------------------------------
 # readout linearity
 
