@@ -19,7 +19,7 @@ rm -f model_params.txt seq_bench.vvp seq_bench.log
 t0=$SECONDS
 bash "$root/benches/model/params.sh" model_params.txt
 echo "seq_bench: block benches and parameter file in $((SECONDS - t0)) s"
-iverilog -g2012 -Wall -s seq_bench_tb -o seq_bench.vvp \
+iverilog -g2012 -Wall -I "$root/tests" -s seq_bench_tb -o seq_bench.vvp \
   "$root/rtl/odepot_seq.sv" "$root/model/odepot_model.sv" "$root/tests/seq_bench_tb.sv" \
   2> >(grep -v 'timescale' >&2)
 vvp -n seq_bench.vvp +odepot_params=model_params.txt > seq_bench.log 2>&1 || {

@@ -11,7 +11,7 @@ for tool in iverilog vvp; do
 done
 out=build/seq_reset
 mkdir -p "$out"
-iverilog -g2012 -Wall -s seq_reset_tb -o "$out/seq_reset.vvp" \
+iverilog -g2012 -Wall -I tests -s seq_reset_tb -o "$out/seq_reset.vvp" \
   rtl/odepot_seq.sv tests/seq_reset_tb.sv
 vvp -n "$out/seq_reset.vvp" | tee "$out/seq_reset.log"
 unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$out/seq_reset.log")

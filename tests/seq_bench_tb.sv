@@ -80,12 +80,7 @@ module seq_bench_tb;
     if (!ok) fail(what);
   endtask
 
-  function automatic real rand_ns(input int max_ns);
-    int r;
-    r = $random(seed);
-    if (r < 0) r = -r;
-    return (r % (max_ns * 1000)) / 1000.0;
-  endfunction
+  `include "rand_ns.svh"
 
   function automatic real absr(input real x);
     return x < 0.0 ? -x : x;

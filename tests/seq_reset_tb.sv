@@ -49,13 +49,8 @@ module seq_reset_tb;
     end
   endtask
 
-  // A random delay in ps-resolution, from 0 to max_ns.
-  function automatic real rand_ns(input int max_ns);
-    int r;
-    r = $random(seed);
-    if (r < 0) r = -r;
-    return (r % (max_ns * 1000)) / 1000.0;
-  endfunction
+  // A random delay in ps-resolution, from 0 to max_ns (the benches' shared function).
+  `include "rand_ns.svh"
 
   // Assert reset now, check at once, hold it for `cycles` clock edges with `en_during` on EN
   // (checked at each edge and at one random instant), then release with EN at `en_after` at an
