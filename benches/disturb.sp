@@ -24,8 +24,8 @@ XCELL we re ce res_cell
 * the disturbances: current into the node from ground (bench stimulus)
 IDWE  0 we PWL(0 0 5u 0 5.02u 0.5u)
 IDRE  0 re PWL(0 0 65u 0 65.02u 0.5u)
-* numerics: rshunt, as benches/loop.sp (the operating point at fast, +1 V; docs/failures.md, mode
-* changes 2); 21.941 % with it at fast, +1 V, 21.94 % without it where both converge
+* numerics: rshunt, as benches/loop.sp (the operating point at fast, +1 V; docs/failures.md,
+* 61); 21.941 % with it at fast, +1 V, 21.94 % without it where both converge
 .option rshunt=1e12
 .control
 set wr_singlescale

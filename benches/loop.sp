@@ -6,7 +6,7 @@ loop: phase margins of the differential and common-mode loops into the dummy cel
 XCELL we re ce dummy_cell
 * numerics: 1 TOhm from every node to ground (rshunt), so that no matrix is singular while ngspice
 * steps gmin and the sources: without it the operating point at slow_cold, +1 V failed once the
-* switch block's parking gates got their RC (docs/failures.md, mode changes 2); figures agree with
+* switch block's parking gates got their RC (docs/failures.md, 61); figures agree with
 * the runs without it to 0.001 deg where both converge
 .option rshunt=1e12
 .include benches/cells/ca_loop_control.spice

@@ -10,7 +10,7 @@ re_open_low: the reference lead lost while the IP holds a command, 2 kOhm cell (
 * reaches itself (benches/cells/bench_supplies_powerup.spice, uic), and the sequencer wakes it
 * (READY near 100 us). Bench sources for the enables, with 5 ns edges through 50 Ohm, stopped
 * ngspice at the bias_en edge at some corners ('timestep too small' in a level shifter; the
-* sequencer's bridges drive the same edges without it: docs/failures.md, mode changes 4). The
+* sequencer's bridges drive the same edges without it: docs/failures.md, 63). The
 * lead opens at 400 us and comes back at 600 us; the record ends at
 * 1600 us. Into this resistive cell the IP settles slowly (the lead zero's tail where no cell pole
 * cancels it, as signoff/pending's drive_recovery): at typ, +20 mV, V(WE) - V(RE) is still 1.5 mV

@@ -1,4 +1,6 @@
-* odepot: the potentiostat front end, top level.
+* ------------------------------------------------------------------------------
+* odepot: the potentiostat front end, top level
+* ------------------------------------------------------------------------------
 * Ports: VDD VSS VDDD AGND VCMD WE RE CE IOUT BIAS_EN CM_EN DIFF_REL
 *   VDD 3.0 to 3.6 V; VDDD 1.2 V (the sequencer's domain); AGND = VDD/2 from the chip
 *   VCMD       the command, AGND +- 1 V: V(WE) - V(RE) = V(VCMD) - V(AGND) once released

@@ -1,4 +1,7 @@
-* odepot_core: the drawn core, the control amplifier (odepot_ca) with the common-mode OTA
+* ------------------------------------------------------------------------------
+* odepot_core: the drawn core, the CA with the common-mode OTA
+* ------------------------------------------------------------------------------
+* The drawn core, the control amplifier (odepot_ca) with the common-mode OTA
 * (odepot_cmota). The CA's OUTP is the WE pin; CMC stays inside.
 * Ports: VDD VSS CMD AGND WE RE OUTN IB_CA IB_CM RUN RUNB
 * The common-mode loop: RE (INN) against AGND (INP) -> CMC -> both CA outputs (a rising CMC raises

@@ -1,4 +1,6 @@
-* odepot_ctl: the enables from the VDDD sequencer to the 3.3 V blocks.
+* ------------------------------------------------------------------------------
+* odepot_ctl: level-shifted enables from the VDDD sequencer
+* ------------------------------------------------------------------------------
 * Three level shifters; on the 3.3 V side BIAS = bias_en and VDDD present, RUN = BIAS and cm_en,
 * REL = RUN and diff_rel, each with its complement. All static CMOS: no static current in power-down.
 *

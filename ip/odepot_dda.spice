@@ -1,4 +1,7 @@
-* odepot_dda: readout differential difference amplifier (DDA), gain G = 1 + R2/R1 = 4.
+* ------------------------------------------------------------------------------
+* odepot_dda: readout differential difference amplifier (DDA), gain 4
+* ------------------------------------------------------------------------------
+* Gain G = 1 + R2/R1 = 4.
 *
 *   OUT - FOOT = G * (V(SP) - V(SN)),  FOOT = follower of REF (AGND)
 *
@@ -45,12 +48,12 @@ XRB2  SB   SB2  VDD rppd w=0.5u l=73u b=1
 XB1   Y    FP   SB1 SB1 sg13_hv_pmos w=40u l=4u ng=4
 XB2   X    FN   SB2 SB2 sg13_hv_pmos w=40u l=4u ng=4
 * nMOS mirror, 4 uA a side: long and narrow (W/L 0.25, 64 um2) so that its gm and its
-* flicker noise stay small against the degenerated pairs' Gm (at W/L 1 it gave 57 uV rms
-* at the input); L = 16 um gives the first stage its gain without a cascode
+* flicker noise stay small against the degenerated pairs' Gm (docs/failures.md, 41);
+* L = 16 um gives the first stage its gain without a cascode
 XN1   X    X    VSS VSS sg13_hv_nmos w=4u  l=16u ng=1
 XN2   Y    X    VSS VSS sg13_hv_nmos w=4u  l=16u ng=1
 * output stage: nMOS, 12 uA, L = 8 um so that Y (its Vgs) keeps the mirror's output device
-* 0.3 V out of triode at ss 85 C (the first-stage gain fell by 10 dB with L = 4 um)
+* 0.3 V out of triode at ss 85 C (docs/failures.md, 42)
 XN3   OUT  Y    VSS VSS sg13_hv_nmos w=12u l=8u ng=2
 * pMOS source 6 units = 12 uA: 2.2 V/us into 5.5 pF; 0.6 V from VDD at AGND + 0.9 V
 XP3   OUT  IB   VDD VDD sg13_hv_pmos w=30u l=3u ng=6

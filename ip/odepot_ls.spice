@@ -1,4 +1,7 @@
-* odepot_ls: 1.2 V (VDDD, 1.08 to 1.32 V) to 3.3 V level shifter. OUT = IN at VDD level, OUTB its
+* ------------------------------------------------------------------------------
+* odepot_ls: 1.2 V to 3.3 V level shifter, static-current free
+* ------------------------------------------------------------------------------
+* 1.2 V (VDDD, 1.08 to 1.32 V) to 3.3 V level shifter. OUT = IN at VDD level, OUTB its
 * complement. Cross-coupled PMOS latch set and reset by hv NMOS pull-downs driven from IN and
 * from its VDDD-side complement INB: no static current in either state.
 * With VDDD absent (IN = INB = 0) the latch keeps its state: odepot_ctl handles that case.

@@ -1,4 +1,6 @@
-* odepot_sw: the command switch and the electrode parking switches.
+* ------------------------------------------------------------------------------
+* odepot_sw: command switch and electrode parking switches
+* ------------------------------------------------------------------------------
 * Ports: VDD VSS VCMD AGND CMD WE CE REL RELB RUN RUNB
 *   CMD = REL ? VCMD : AGND   (hv transmission gates; CMD only drives the CA's input gates, so
 *                             the gates' resistance carries no DC current and makes no error),
@@ -31,10 +33,10 @@ XMPWP NPW  PKP  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XRPC  CE   NPC  VSS rppd w=1u l=38u b=0 m=1
 XMPCN NPC  PKN  AGND VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMPCP NPC  PKP  AGND VDD sg13_hv_pmos w=4u l=0.4u ng=1
-* the parking gates close slowly (design review DR7, docs/failures.md mode changes 2): with a fast
-* gate, WE's switch closes within some 10 ns, before the cell's 10 kOhm and CE's parking path can
-* carry the current, so the double layer's charge first flows into the RE and CE pads (2 pF each plus
-* gates) and the cell current peaks at 1 V over WE's path alone (42 to 48 uA). Each gate pair is
+* the parking gates close slowly (design review DR7; docs/failures.md, 61): a switch that closed
+* before the cell's 10 kOhm and CE's parking path carry the current would let the double layer's
+* charge flow into the RE and CE pads (2 pF each plus gates), and the cell current peak at 1 V
+* over WE's path alone. Each gate pair is
 * fed through 125 kOhm of rppd (w 0.5 l 240: 480 sq) onto 4 pF of MIM (52 x 52 um): a 0.5 us
 * ramp, so the switches close over some 100 ns and the pads draw a few uA; the discharge ends
 * about 1 us later (reset_discharge). No DC path: the caps hold the gates at the rails.

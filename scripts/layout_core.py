@@ -80,7 +80,7 @@ ROWS = {
 # match. The stage-1 gm is about 1.4 uS, so a few nA that a moving node couples into one X or
 # folding node more than into the other reads as mV at the input: with adjacent trunks X1 took
 # 31 fF from VTP against X2's 13 fF, and VTP falls 1.2 V as the loops start, which put 6.0 mV on the
-# cell in the common-mode slot (extracted, typ; 4.4 mV with this; docs/failures.md, layout 8).
+# cell in the common-mode slot (extracted, typ; 4.4 mV with this; docs/failures.md, 34).
 MATCHED = {
     "odepot_ca": [("S1N1", "S1N2"), ("S2N1", "S2N2"), ("S1P1", "S1P2"), ("S2P1", "S2P2"),
                   ("RT1N1", "RT1N2"), ("RT2N1", "RT2N2"), ("RT1P1", "RT1P2"), ("RT2P1", "RT2P2"),

@@ -3,7 +3,7 @@
 * T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook), positive at low frequency for negative feedback.
 * Tables loop_diff.txt and loop_cm.txt: frequency, |T| (linear), continuous phase of T (deg).
 * 500 points a decade: the differential loop gain has a notch near 500 kHz (|T| about 0.002) whose
-* phase turns by 165 deg within one step at 100 points a decade (docs/failures.md, 16).
+* phase turns by 165 deg within one step at 100 points a decade (docs/failures.md, 13).
 .control
 set wr_singlescale
 set wr_vecnames

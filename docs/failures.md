@@ -2,7 +2,8 @@
 
 Each failure met while building the IP, by block. Figures are from the schematic, at the corner
 named, from hand ngspice runs or `signoff sim` runs of the bench named, except where a layout
-figure says it is extracted.
+figure says it is extracted. Each failure has one number across this file; netlists and other
+docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copies and not kept.
 
 ## Control amplifier (odepot_ca) and common-mode OTA (odepot_cmota)
 
@@ -45,58 +46,58 @@ figure says it is extracted.
    up to 9 mV off AGND, which through the input pairs' transition region gave 3.1 mV of systematic
    error at vcmd = 0.8 V (dc, typ). Fix: mirror at L = 16 um: 1.34 mV, RE within 4.6 mV.
 
-12. **Degeneration with a tail per device made 34 mV of offset sigma.** Each input half had two
-    1 uA tails with 1.4 MOhm of rppd between the sources; the tails' mismatch (3 % at 4 um^2) flows
-    through the resistor: 34 mV sigma at vcmd +1 V (dc_point, 30 samples, typ). A shared tail with a
-    resistor in each leg removes that term (15 mV) but drops half the linear range across each
-    resistor at rest, and at 3.0 V no half was left working around AGND for +-1 V: 6.5 mV of
-    systematic error at +1 V, typ. Kept per-device tails, made long (NMOS W 8 L 32, PMOS W 6 L 18)
-    with 150 kOhm of rppd in each source (12.3 then 7.8 mV). Open, see signoff/pending.
-13. **The folding sources, not the pairs, set the offset.** A run with mismatch on one group of
+9. **Degeneration with a tail per device made 34 mV of offset sigma.** Each input half had two
+   1 uA tails with 1.4 MOhm of rppd between the sources; the tails' mismatch (3 % at 4 um^2) flows
+   through the resistor: 34 mV sigma at vcmd +1 V (dc_point, 30 samples, typ). A shared tail with a
+   resistor in each leg removes that term (15 mV) but drops half the linear range across each
+   resistor at rest, and at 3.0 V no half was left working around AGND for +-1 V: 6.5 mV of
+   systematic error at +1 V, typ. Kept per-device tails, made long (NMOS W 8 L 32, PMOS W 6 L 18)
+   with 150 kOhm of rppd in each source (12.3 then 7.8 mV). Open, see signoff/pending.
+10. **The folding sources, not the pairs, set the offset.** A run with mismatch on one group of
     devices at a time (mm_ok=0 on the others, 15 samples, vcmd 0, in a scratch copy) gave: top
     folding sources 6.5 mV, tails 3.7, bottom folding sources 3.6, input devices 1.1, cascodes and
     bias 0.9, stage 2 and the X loop's sense devices nothing. The input stage's gm is 1 to 2 uS,
     so a few nA of folding current is mV. Fix so far: folding sources W 12 L 30 (top) and W 8 L 60
     (bottom), strongly inverted: 4.75 mV at vcmd 0, 7.8 at +1 V.
-14. **The common-mode clamp loaded the OTA at 85 C.** Two W 2 L 1 diodes from CMC conducted near
+11. **The common-mode clamp loaded the OTA at 85 C.** Two W 2 L 1 diodes from CMC conducted near
     1.1 V at 85 C, where CMC sits when the bridge needs more steal current; RE sat 16 mV off AGND at
     +1 V and the potential error was 13 mV (dc, slow). Fix: W 1 L 4 diodes (clamp near 1.6 V) and
     500 kOhm of degeneration in the OTA for more gain: 2.3 mV.
-15. **The lead zero's tail changed sign with the corner.** With the release ramped, the pole-zero
+12. **The lead zero's tail changed sign with the corner.** With the release ramped, the pole-zero
     pair left a slow tail of a few mV: 5 MOhm held fast (0.5 mV) but not slow_cold (4.2 mV), 3.5 MOhm
     the reverse (2.1 and 1.8 mV but fast settled at 100 us). 3.85 MOhm: 2.74 mV at slow_cold, 95 us
     at fast. A 3x wider output stage (more g2, less spread of the cell's pole) was tried and
     dropped: 118 to 136 uA of supply and a common-mode loop near 1 MHz with 47 deg.
-16. **A notch in the loop gain read as a phase jump.** At 20 points a decade the differential loop
+13. **A notch in the loop gain read as a phase jump.** At 20 points a decade the differential loop
     gain's notch near 400 kHz (|T| of 0.003) made the phase step by 96 deg between two points, and
-    benches/post/loop.py refused the table (pm_differential gave no value at typ, -1 V). Fix: 50
-    points a decade, later 100. With the replica-held X nodes (24) the notch sits near 510 kHz with
+    the loop script of the time (benches/post/loop.py, since removed) refused the table (pm_differential gave no value at typ, -1 V). Fix: 50
+    points a decade, later 100. With the replica-held X nodes (21) the notch sits near 510 kHz with
     |T| of 0.002 and turned the phase by 165 deg within one step at 100 points a decade (no value
     at typ, -1 V, in `signoff run`); at 500 points a decade the phase is continuous and the margins
     read 78.1 and 79.9 deg there (`signoff sim ... loop --corner typ --at vcmd=-1`). With the
-    feedforward of 25 the differential loop gain has a zero pair on the axis near 229 kHz at fast,
+    feedforward of 22 the differential loop gain has a zero pair on the axis near 229 kHz at fast,
     -1 V (|T| 5e-5, the phase flips by 166 deg at any resolution), seven times above the crossing:
     benches/post/meas.py now refuses a jump only at or below a crossing (tests both ways).
 
-17. **Long folding sources ate the headroom at a crossing.** Folding sources made long against
+14. **Long folding sources ate the headroom at a crossing.** Folding sources made long against
     mismatch (W 12 L 30 top, Vov 0.75 V) left no room for the top cascode above X at 3.0 V: at
     ff, 3.0 V, 85 C (make crossings) the loop gain collapsed and the potential missed by up to
     128 mV into 100 kOhm; at slow it missed by 5.2 mV. Fix: the same area made wide rather than
     long (W 24 L 30 top, W 16 L 60 bottom), which keeps the mismatch and lowers Vov, and the
     cascode biases moved with it: slow 1.7 mV, error sigma 4.7 mV at +1 V. At ff, 3.0 V, 85 C the
     sweep still misses by 39 mV at -1 V (docs/crossings.md): open.
-18. **A loop gain negative at 10 Hz was read as a margin of 430 deg.** Into 100 kOhm at slow,
+15. **A loop gain negative at 10 Hz was read as a margin of 430 deg.** Into 100 kOhm at slow,
     -1 V, the common-mode branch's return ratio starts at 178 deg; the phase was shifted by a turn
     and the margin read 430 deg, a pass. Fix: benches/post/meas.py refuses a loop gain whose phase
     is beyond +-135 deg at the lowest frequency (test added); the row now gives no value there.
-19. **The common-mode OTA's degeneration traded slow against the resistive cell.** 1 MOhm held the
+16. **The common-mode OTA's degeneration traded slow against the resistive cell.** 1 MOhm held the
     common-mode margin into 100 kOhm at -1 V (70 deg at fast) but left RE 3.4 mV off at slow and
     the release overshooting 11.7 % at slow_cold; 500 kOhm the reverse (35.8 deg). 750 kOhm gave
     44 deg. Kept 500 kOhm (the locked rows pass); the resistive-cell rows stay in signoff/pending.
     The wake bench's co-simulation once stopped with 'time reversal in Icarus Shim VPI' after a
     rejected step near the release; a maximum step of 20 ns (benches/wake.sp) avoids it.
 
-20. **Twice the area in the top folding sources made the X loop ring.** Their gate capacitance
+17. **Twice the area in the top folding sources made the X loop ring.** Their gate capacitance
     (some 14 pF at W 34 L 42) sits on VTP, the slow node of the X common-mode loop, whose diode
     carries 1 uA: the common-mode loop into the dummy cell fell to 31 deg at fast, vcmd 0.
     Doubling the VTP diode's current against it made the X loop unstable (negative margins).
@@ -104,12 +105,12 @@ figure says it is extracted.
     hang on fixed bias lines, and the input halves' degeneration lowered to 1.25 MOhm (gm1 up 12 %):
     error sigma 2.4 / 3.2 / 3.95 mV at vcmd 0 / -1 / +1 V, all under 4 mV, but with no margin.
 
-21. **The wake-up's slow tail: the output stage and the lead zero (issue 6, review R1, R2).** With
+18. **The wake-up's slow tail: the output stage and the lead zero (review R1, R2).** With
     the 400 us record and the 0.2 mV rule, the first cut settled in 116.9 us at fast: the lead
     zero (Rz of rhigh, 25 % low at bcs) sat far above the plant's pole, which moved with the output
     stage's conductance. Candidates, schematic, `signoff sim signoff/odepot.toml wake|loop|loop_res
-    --corner C` (settle in us at typ / fast / slow_cold / slow / fast_hot_low; run folders
-    build/signoff/lead.TAG.*, not kept):
+    --corner C` (settle in us at typ / fast / slow_cold / slow / fast_hot_low; scratch
+    runs):
     - A, output sources W 40 L 2 and mirrors 1:12 (four times the transconductance, Rz rhigh):
       26 uA an output, 126 uA of supply at typ, common-mode margin 34 to 40 deg (crossover
       1.7 MHz); settle 102 / 47 / 151 (28 % overshoot) / 135 / 80. Dropped.
@@ -134,7 +135,9 @@ figure says it is extracted.
     Kept: D with Rz 3.8 MOhm of rppd (K1): settle at most 92 us over the five corners, overshoot
     at most 5.7 %, 96 uA of supply at typ. The plan's 80 us is missed at fast (81) and
     fast_hot_low (92), and the margin into the resistive cell is not met (signoff/pending).
-22. **The class-AB reach is the X common-mode sense's.** When one X node rises until its sense
+    The output transconductors were L 4 on the first cut; the rhigh Rz left a tail of some 40 us at
+    fast.
+19. **The class-AB reach is the X common-mode sense's.** When one X node rises until its sense
     device turns off, the other may fall only by half the sense current times its 2.6 MOhm (about
     0.25 V), which multiplies the output current by about four in moderate inversion. Drive into
     2 kOhm (benches/drive.sp): first cut 26.7 uA at typ and 39.2 at slow_cold; sources at L 2
@@ -142,18 +145,19 @@ figure says it is extracted.
     supply and 34 deg of common-mode margin. 100 uA at typ needs a different class-AB control (a
     minimum selector of the two output currents, or a larger sense swing with its own reference):
     open, signoff/pending.
-23. **Stiffer outputs moved the potential at +1 V.** With the sources at L 2 (21) the outputs carry
+20. **Stiffer outputs moved the potential at +1 V.** With the sources at L 2 (18) the outputs carry
     about 20 uA at +1 V at slow (the X common-mode level falls as an input half turns off), and
     with the mirrors at 1:6 the steal devices needed a sixth of it: CMC rose near its clamp at
     85 C, RE sat 16 mV under AGND and the potential 12.6 mV off (dc at slow; error_sigma 4.69 mV
     at typ, +1 V; `signoff run` in a clone). Fix: mirrors 1:5.5 (steal an eleventh) and steal
-    devices W 0.7: dc 1.22 mV at slow and 0.88 mV at fast_hot_low (`signoff sim ... dc`).
-24. **The X common-mode sense bounded the reach and the quiescent current (review R4, R6).** The
+    devices W 0.7 (W 0.5 on the first cut): dc 1.22 mV at slow and 0.88 mV at fast_hot_low
+    (`signoff sim ... dc`).
+21. **The X common-mode sense bounded the reach and the quiescent current (review R4, R6).** The
     rhigh-degenerated PMOS sense devices set the outputs' gate voltage from rhigh's absolute value
-    and let a falling X node move only about 0.25 V (22). Replaced by two NMOS pairs that compare X1
+    and let a falling X node move only about 0.25 V (19). Replaced by two NMOS pairs that compare X1
     and X2 with VREF, a replica of the output sources at the bias current: a pair fully steered by a
-    falling X node stops sensing it. Attempts (schematic, `signoff sim`, run folders
-    build/signoff/lead.N*, not kept): replica W 3, pairs at 500 kOhm, mirrors 1:6: 12.9 mV held
+    falling X node stops sensing it. Attempts (schematic, `signoff sim`, scratch runs
+    N1 to N10): replica W 3, pairs at 500 kOhm, mirrors 1:6: 12.9 mV held
     error at fast_hot_low (X 40 mV under VREF: the pairs' gain too low against the folding nodes'
     common-mode currents); pairs at 200 kOhm, mirrors 1:5.5 (N2): settle 43 / 54 / 70 us at typ /
     slow / fast_hot_low and 84 uA of drive at typ, but dc 13.2 mV at fast_hot_low; pairs at 50 kOhm:
@@ -164,32 +168,32 @@ figure says it is extracted.
     deg at fast, 0 V, settle 72 / 42 us at fast_hot_low / slow. The drive stays at 71 uA at typ: RE
     leaves AGND by more than the 3 mV window once the outputs pass about 75 uA one way (the steal
     devices' range), while the other way reaches 159 uA (open, signoff/pending).
-25. **The X common-mode loop rang near 0.5 MHz, and the resistive cell saw no roll-off (review R3).**
+22. **The X common-mode loop rang near 0.5 MHz, and the resistive cell saw no roll-off (review R3).**
     Bench disturb (0.5 uA steps into WE and RE on 100 kOhm) read 17 to 79 % with a ring at 0.3 to
     1 MHz in every -1 and +1 V window, also after the differential margin into 100 kOhm was 67 deg:
     the X common-mode loop (integrating at X, a second pole at VTP, where 4 pF of top-source gate
     sits on a 2 uA diode, near 290 kHz) was not compensated; the notch in the differential loop
-    gain near 510 kHz (16) is the same mode. Attempts (schematic, `signoff sim ... disturb --corner
-    fast --at vcmd=-1`, run folders build/signoff/lead.Q*, not kept): C2 1.5 pF: 44 % at 352 kHz;
+    gain near 510 kHz (13) is the same mode. Attempts (schematic, `signoff sim ... disturb --corner
+    fast --at vcmd=-1`, scratch runs): C2 1.5 pF: 44 % at 352 kHz;
     the pair's degeneration 800 kOhm with C2 1.5 pF: 31 % at typ, +1 V, but 11.6 % release
     overshoot at slow_cold and an unsettled common-mode tail; 400 kOhm with C2 1 pF: 39.7 % at
     fast, -1 V. Fix: 1.2 pF from each X node to VTP (feedforward: above some 200 kHz VTP follows
     X, and the loop is one integrator): 6.3 % at fast, -1 V and 13.4 % at typ, +1 V. The margin
     into 100 kOhm at fast, -1 V (28.9 deg) came with 0.3 pF across Rz (66 deg); with the
     replica-held X nodes this no longer overshoots at slow_cold (4 to 5 %, against 11 to 40 % with
-    the rhigh sense, 21), and Rz went to 3.5 MOhm (6700 um) to centre the tails again (slowest
+    the rhigh sense, 18), and Rz went to 3.5 MOhm (6700 um) to centre the tails again (slowest
     settle 72.7 us at fast).
-26. **The common-mode loop's range against its speed (steal devices, mirror ratio).** With the
+23. **The common-mode loop's range against its speed (steal devices, mirror ratio).** With the
     mirrors at 1:5.25 the disturbance bench gave no figure at slow_cold, -1 V: after 0.5 uA into RE,
     RE moved 230 mV and stayed (the steal devices already off: channel-length modulation with WE
     near VSS wants less steal than none). 1:5.5 with steal W 0.85: 9.8 % there, but dc 4.0 mV at
     fast_hot_low (CMC near its clamp at +1 V); steal W 1.2: 1.28 mV, but the common-mode margin
     fell to 47.7 deg at fast, +1 V (35.7 deg into 100 kOhm). Kept: steal W 1.2 with the OTA's Rz at
-    450 kOhm: 63.7 and 54.0 deg there, 10.1 % at slow_cold, -1 V (`signoff sim`, run folders
-    build/signoff/lead.Q8 to Q10, not kept).
-27. **Error sigma at +1 V (review R5).** With the new output stage the 30-sample sigma at typ, +1 V
+    450 kOhm: 63.7 and 54.0 deg there, 10.1 % at slow_cold, -1 V (`signoff sim`, scratch
+    runs).
+24. **Error sigma at +1 V (review R5).** With the new output stage the 30-sample sigma at typ, +1 V
     read 4.74 mV (4.35 before the X loop's feedforward; 3.95 on the first cut). A sensitivity
-    breakdown (a helper's scratch script, agreeing with signoff's samples to about 10 %) put 58 %
+    breakdown (a scratch script, agreeing with signoff's samples to about 10 %) put 58 %
     of it in the folding sources, 14 % in the NMOS tails and 11 % in the common-mode OTA: at +-1 V
     one half of each input pair is out of range, so gm halves and every current error at the
     folding nodes counts twice; and the off half's tail goes into triode, so RE - AGND (the OTA's
@@ -200,10 +204,16 @@ figure says it is extracted.
     signoff/odepot.toml dc_point --corner typ --at vcmd=1`), the plan's 3.4 mV missed. Costs seen:
     fast settle 72.7 -> 82.5 us, the crossover at typ 30 -> 25 kHz, disturbance 21.4 % at
     slow_cold, -1 V. Not done: the common-mode OTA's pair and mirror at larger area (checked for
-    sigma only, on an older design: slow, +1 V 6.59 -> 5.21 mV). A helper's run with another seed
+    sigma only, on an older design: slow, +1 V 6.59 -> 5.21 mV). A run with another seed
     found a sample 40 mV off and one without an operating point on the design before these sizes:
-    not looked at (signoff/pending notes it).
-28. **The recovery after an overload is the lead zero's doublet, not a windup (review R6, row
+    not looked at (signoff/pending notes it). With these sizes the folding sources went from 2 to
+    3 uA; the input devices kept their W/L, so the halves' gm and the loop's crossover stayed; the
+    PMOS tails had been W 8.5 L 25 (Vdsat 0.38 V), in triode at +1 V and 3.0 V, where their
+    current followed RE - AGND; the bias lines' diodes grew with the devices they feed, at about
+    the same current per um^2 of gate, and the lines settle within 10 mV 11 to 13 us after RUN
+    (bench wake, typ; 9 to 25 us with the smaller devices). The top folding sources tried again at
+    W 34 L 42 left the common-mode loop 32 deg at fast (as in 17), so they stay W 21 L 35.
+25. **The recovery after an overload is the lead zero's doublet, not a windup (review R6, row
     drive_recovery; attempt 1 of 3).** benches/drive.sp at typ, +40 mV, with every CA node written
     out (a probe copy of the deck in a scratch clone, `signoff sim ... drive --corner typ --at
     vcmd=0.04`): during the 100 Ohm shunt nothing reaches a rail (X2 falls 240 mV, OUTP's current
@@ -213,89 +223,89 @@ figure says it is extracted.
     50 us, X2 20 mV) and in CMC (10 mV): the charge that Cz took through Rz during the overload
     comes back through Rz, and in a resistive cell no cell pole cancels the lead zero. Attempt 1:
     Rz halved (l 3350 um, the zero at 9 kHz): 93.8 us against 96.8 (typ, +40 mV), and the wake
-    into the dummy cell 99.2 us against 54.0 (the zero off the cell's pole brings back 21's tail).
+    into the dummy cell 99.2 us against 54.0 (the zero off the cell's pole brings back 18's tail).
     Not kept.
-29. **drive_recovery, attempts 2 and 3: more loop gain at the zero.** The slow pole's residue falls
+26. **drive_recovery, attempts 2 and 3: more loop gain at the zero.** The slow pole's residue falls
     as the loop gain at the lead zero rises; with the zero held (Rz Cz fixed) the flat gain into a
     resistive cell is gm1 Rz fp, so Rz up and Cz down by the same factor raises it. Attempt 2, Rz
     x 1.5 (l 10050 um) and Cz / 1.5 (2 x 47.4 um MIMs): 82.2 us (typ, +40 mV) against 96.8, and
     pm_differential_resistive 52.2 deg at fast, -1 V against 55.6. Attempt 3, Rz x 2 (l 13400 um)
     and Cz / 2 (2 x 41 um): 71.0 us, and 49.97 deg there: the margin row missed. Runs: `signoff sim
     signoff/odepot.toml drive --corner typ --at vcmd=0.04` and `loop_res --corner fast --at
-    vcmd=-1`, schematic, scratch clone (run folders lead.drvA2/A3, lead.lrA2/A3, not kept). The
+    vcmd=-1`, schematic, scratch clone, not kept. The
     recovery falls about 12 us for each step that costs 3 deg of the resistive margin: 50 us would
     need Rz about four times, far under 50 deg. Analysis: with a lead zero that must sit on the
-    dummy cell's pole (21), a resistive cell leaves a doublet whose tail is set by the charge Cz
+    dummy cell's pole (18), a resistive cell leaves a doublet whose tail is set by the charge Cz
     took during the overload. Out of reach with this compensation; the row stays pending, unmet, with
     the design's figures (85.7 to 100.3 us). What would reach it is another compensation (a zero that
     follows the load, or a switched Rz during an overload): later work.
 
 ## Layout of the core (scripts/layout_core.py)
 
-1. **No GDS, yet the target passed.** KLayout exits 0 when a `-r` script raises. Fix: the script
-   catches the error, prints it and exits 2 (scripts/plot_layout.py too).
-2. **LU.b was too generous.** Growing the ties by sizing reached 28 um diagonally from a tie's
-   corner. Fix: ties grown by a 64-sided polygon inside the 20 um circle, with diagonal test cases
-   (19.8 um passes, 21.2 um fails; tests/test_rule_scripts.py).
-3. **Too much wiring capacitance.** Every track ran to trunks at the far right: 11.5 pF of wiring
-   and 204 fF between X1 and X2 (20 fF estimated). Fix: trunks on the left, each track only as long
-   as its last terminal, pair halves on tracks far apart at 1.2 um pitch, the X-node, output and
-   lead-zero devices first in their rows: 7.0 pF, X1-X2 under 0.1 fF (extraction of signoff run
-   signoff/odepot_core.toml, on an earlier CA).
-4. **One drawn core hid the loop's break points** (OUTP-WE and CMC, which
-   benches/cells/ca_loop_fixture.spice opens). Fix: the CA and the CM OTA are two cells, joined in
-   the core; only the core's own ports are labelled there.
-5. **Devices dropped after a redesign.** A floorplan group whose device had left the netlist
-   dropped its other devices (LVS: x1 unmatched). Fix: the rest of such a group is drawn whole, and
-   the script checks that every netlist device is drawn exactly once.
-6. **Splitting narrow devices changed the circuit.** 1 um devices split into 0.5 um fingers moved
-   the whole circuit's dc error from 0.534 to 0.793 mV (the CM OTA's mirror), and split X-loop tails
-   left the extracted dc without an operating point. Fix: no device under 2 um is split.
-7. **The core's fixture did not match the circuit.** With ideal 2 uA bias sinks benches/core_dc.sp
-   read 15 mV against the circuit's 2.1 mV at slow_cold. Fix: it uses odepot_bias; on the schematic
-   it now gives the whole circuit's dc figure (0.339 mV at typ, both).
+27. **No GDS, yet the target passed.** KLayout exits 0 when a `-r` script raises. Fix: the script
+    catches the error, prints it and exits 2 (scripts/plot_layout.py too).
+28. **LU.b was too generous.** Growing the ties by sizing reached 28 um diagonally from a tie's
+    corner. Fix: ties grown by a 64-sided polygon inside the 20 um circle, with diagonal test cases
+    (19.8 um passes, 21.2 um fails; tests/test_rule_scripts.py).
+29. **Too much wiring capacitance.** Every track ran to trunks at the far right: 11.5 pF of wiring
+    and 204 fF between X1 and X2 (20 fF estimated). Fix: trunks on the left, each track only as long
+    as its last terminal, pair halves on tracks far apart at 1.2 um pitch, the X-node, output and
+    lead-zero devices first in their rows: 7.0 pF, X1-X2 under 0.1 fF (extraction of signoff run
+    signoff/odepot_core.toml, on an earlier CA).
+30. **One drawn core hid the loop's break points** (OUTP-WE and CMC, which
+    benches/cells/ca_loop_fixture.spice opens). Fix: the CA and the CM OTA are two cells, joined in
+    the core; only the core's own ports are labelled there.
+31. **Devices dropped after a redesign.** A floorplan group whose device had left the netlist
+    dropped its other devices (LVS: x1 unmatched). Fix: the rest of such a group is drawn whole, and
+    the script checks that every netlist device is drawn exactly once.
+32. **Splitting narrow devices changed the circuit.** 1 um devices split into 0.5 um fingers moved
+    the whole circuit's dc error from 0.534 to 0.793 mV (the CM OTA's mirror), and split X-loop tails
+    left the extracted dc without an operating point. Fix: no device under 2 um is split.
+33. **The core's fixture did not match the circuit.** With ideal 2 uA bias sinks benches/core_dc.sp
+    read 15 mV against the circuit's 2.1 mV at slow_cold. Fix: it uses odepot_bias; on the schematic
+    it now gives the whole circuit's dc figure (0.339 mV at typ, both).
 
-8. **The extracted core put 6 mV on the cell in the common-mode slot** (row cm_slot_cell_potential,
-   max 5 mV, a project row; wake bench on the extracted CA and CM OTA, `signoff run` of the
-   configuration with their layout keys, lead.xfull: typ 6.04, slow 3.88, slow_cold 1.43, fast 4.27,
-   fast_hot_low 3.15 mV, against 1.26 to 2.52 mV on the schematic, lead.full_sw3). Cause (typ,
-   nodes saved in both netlists, lead.probe): as the loops start, VTP (the X common-mode loop's
-   slow node) falls 1.2 V in some 5 us and the common mode of WE and RE swings 0.9 V; X1 - X2 sat at
-   -25 mV (schematic -1 mV), and the cell potential drifted to -5.8 mV, which the lead zero's tail
-   then undoes slowly. The stage-1 gm is about 1.4 uS, so a few nA coupled into one X or folding
-   node more than into the other reads as mV: X1 had 31 fF to VTP against X2's 13 fF, their
-   trunks being neighbours in the spread order, and pair 2's source nodes 180 against 162 fF.
-   Attempts (scripts/layout_core.py, MATCHED; `signoff sim ... wake --corner typ`, extracted,
-   scratch copy lead.wt5): (1) the halves of each matched pair (the pairs' sources, tails, folding
-   nodes, X, the lead-zero nodes) run equally far in every channel: S2N1 - S2N2 18.0 to 15.8 fF,
-   X1 - X2 10.8 fF the other way; not simulated, the imbalance hardly moved. (2) and a free track
-   on each side of a matched net: S2N1 - S2N2 4.2 fF, X1 - X2 2.0, NZ1 - NZ2 1.2 fF; 5.91 mV at typ:
-   the source nodes were not the cause. (3) and a free pitch beside matched trunks too: X1 - VTP 16.3
-   against X2 - VTP 8.2 fF; typ 4.44, slow 3.09, slow_cold 1.36, fast 2.58, fast_hot_low 1.93 mV
-   (lead.xwake_m3), wake_time 54.0 to 82.8 us as before. Adopted; the CA grows from 920.9 x 643.8 to
-   960.5 x 747.0 um. Left alone: CMD, held at AGND through its 6 us RC (600 kOhm), moves +-20 mV in
-   the slot in both netlists, coupled from the CA's input pair; the loop does not follow it there.
+34. **The extracted core put 6 mV on the cell in the common-mode slot** (row cm_slot_cell_potential,
+    max 5 mV, a project row; wake bench on the extracted CA and CM OTA, `signoff run` of the
+    configuration with their layout keys, layout before commit e95bab7: typ 6.04, slow 3.88, slow_cold 1.43, fast 4.27,
+    fast_hot_low 3.15 mV, against 1.26 to 2.52 mV on the schematic, `signoff run signoff/odepot.toml`
+    on commit d778111). Cause (typ, a copy of the wake deck with more nodes saved, both netlists): as the loops start, VTP (the X common-mode loop's
+    slow node) falls 1.2 V in some 5 us and the common mode of WE and RE swings 0.9 V; X1 - X2 sat at
+    -25 mV (schematic -1 mV), and the cell potential drifted to -5.8 mV, which the lead zero's tail
+    then undoes slowly. The stage-1 gm is about 1.4 uS, so a few nA coupled into one X or folding
+    node more than into the other reads as mV: X1 had 31 fF to VTP against X2's 13 fF, their
+    trunks being neighbours in the spread order, and pair 2's source nodes 180 against 162 fF.
+    Attempts (scripts/layout_core.py, MATCHED; `signoff sim ... wake --corner typ`, extracted,
+    scratch copy): (1) the halves of each matched pair (the pairs' sources, tails, folding
+    nodes, X, the lead-zero nodes) run equally far in every channel: S2N1 - S2N2 18.0 to 15.8 fF,
+    X1 - X2 10.8 fF the other way; not simulated, the imbalance hardly moved. (2) and a free track
+    on each side of a matched net: S2N1 - S2N2 4.2 fF, X1 - X2 2.0, NZ1 - NZ2 1.2 fF; 5.91 mV at typ:
+    the source nodes were not the cause. (3) and a free pitch beside matched trunks too: X1 - VTP 16.3
+    against X2 - VTP 8.2 fF; typ 4.44, slow 3.09, slow_cold 1.36, fast 2.58, fast_hot_low 1.93 mV
+    (`make extracted` on commit e95bab7), wake_time 54.0 to 82.8 us as before. Adopted; the CA grows from 920.9 x 643.8 to
+    960.5 x 747.0 um. Left alone: CMD, held at AGND through its 6 us RC (600 kOhm), moves +-20 mV in
+    the slot in both netlists, coupled from the CA's input pair; the loop does not follow it there.
 
-9. **The model bench's CA block stopped on the extracted CA at fast_hot_low** (`make extracted`,
-   lead.xsim_m3: blk_ca.sp, 'timestep too small' at the first time point, node agnd), and at slow
-   it had not finished after 70 min; typ, slow_cold and fast gave model_agreement 0.026 to 0.149 %.
-   Not looked into yet: listed in signoff/pending (layout).
+35. **The model bench's CA block stopped on the extracted CA at fast_hot_low** (`make extracted`
+    on the layout of commit e95bab7: blk_ca.sp, 'timestep too small' at the first time point, node agnd), and at slow
+    it had not finished after 70 min; typ, slow_cold and fast gave model_agreement 0.026 to 0.149 %.
+    Not looked into yet: listed in signoff/pending (layout).
 
 ## Switches (odepot_sw)
 
-9. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
-   d g s b: CMD sat at 0 V, the loop railed and 0.47 mA flowed (dc, typ). Fix: terminal order.
+36. **Gate and source swapped.** The transmission gates were written d s g b instead of the kit's
+    d g s b: CMD sat at 0 V, the loop railed and 0.47 mA flowed (dc, typ). Fix: terminal order.
 
 ## Benches
 
-10. **ngspice found no power-down operating point.** With every gate at a rail, nodes between off
+37. **ngspice found no power-down operating point.** With every gate at a rail, nodes between off
     devices have only leakage to set them: pd failed with 'timestep too small' at typ, wake at
     slow_cold. Fix: more operating-point iterations (itl1=500 itl6=500) for pd; the wake bench
     ramps the supplies from 0 with the enables low (uic), so it starts from the power-down state
     that the IP reaches by itself.
-11. **'>' in a .control expression is a redirection.** `let cmon = (v(cm_en) > half)` wrote a file;
+38. **'>' in a .control expression is a redirection.** `let cmon = (v(cm_en) > half)` wrote a file;
     ngspice's comparison is `gt`.
-12. **The ringing measure read a ring on a tail anywhere from 0 to 115 %.** The first disturbance
+39. **The ringing measure read a ring on a tail anywhere from 0 to 115 %.** The first disturbance
     measure compared each half-cycle's swing with the one before; when the ring rides on the
     common-mode loop's slow tail it read 0 to 115 % for a true 18 to 53 %. Fix:
     benches/post/meas_step.py fits damped exponentials to the response (a matrix pencil) and gives
@@ -305,214 +315,214 @@ figure says it is extracted.
 ## Readout DDA (odepot_dda) and its loop bench
 
 
-1. **Input pairs fully steered at full scale.** First cut: undegenerated pMOS pairs
-   (40/4 um at 2 uA a side, gm/ID about 14) steer their whole tail current well before the
-   200 mV that full scale puts across them (10 uA in 20 kOhm). dda_loop at typ showed the DDA's
-   loop gain falling from 68 dB at AGND to 57 dB at AGND +- 0.8 V (open-loop 69 dB, under the
-   70 dB asked at ss, 3.0 V), and the crossover falling from 500 to 134 kHz as the pairs' Gm
-   collapsed. Fix: 75 kOhm rppd degeneration per leg (Gm = 1/(2 Rs + 2/gm), about 4.5 uS and
-   within about 10% at 0.2 V) and, for gain, a first stage with a high-impedance load; loop
-   gain then flat within 1.5 dB over the three levels.
-2. **The nMOS mirror dominated the noise.** With the degenerated pairs (Gm 4.5 uS) a square
-   4/4 um cascode mirror (gm about 40 uS) referred its flicker noise to the input nine times
-   amplified: .noise at typ gave 57 uV rms at SP - SN over 1 Hz to 1 kHz, 40 uV of it from the
-   two mirror devices. Fix: a long, narrow mirror (4/16 um, no cascode): 20 uV rms. The
-   stretch goal (1.9 uV) stays unmet: the 160 um2 pMOS inputs alone give about 4 uV each.
-3. **A long mirror without cascode lost gain at ss, 85 C.** With a 4/40 um mirror and the
-   output nMOS at L = 4 um, Y (the output device's Vgs, 0.87 V) left the mirror's output
-   device about 0.3 V from triode; at slow the DDA's loop gain fell to 55 dB (open-loop
-   67 dB) and the output offset grew to -9 mV. Fix: mirror 4/16 um (lower Vdsat) and output
-   nMOS L = 8 um (higher Vgs at Y): loop gain 68 dB at slow (open-loop about 80 dB).
-4. **Follower margin at the low output level.** At OUT = AGND - 0.8 V the follower sources the
-   divider's 1.3 uA, which starved its class-A nMOS (2.5 uA bias): 53.6 deg at typ. Fix:
-   3 uA output bias and 1.5 pF Miller capacitor: 65 to 71 deg over the corners run.
-5. **Bench: a loop inside one subcircuit can't be broken from a deck.** The divider and the
-   follower sit inside odepot_dda, whose ports are fixed. Fix: ip/odepot_dda.spice holds three
-   subcircuits (amplifier, follower, divider) and odepot_dda wires them; dda_loop wires the
-   same parts with probes between them, and instantiates odepot_dda itself once to show
-   the same output level (out_blk_mv = out_hi_mv). signoff includes a cell's whole file only
-   when the deck instantiates the listed cell by name, so that fourth copy is also what
-   brings the parts in.
+40. **Input pairs fully steered at full scale.** First cut: undegenerated pMOS pairs
+    (40/4 um at 2 uA a side, gm/ID about 14) steer their whole tail current well before the
+    200 mV that full scale puts across them (10 uA in 20 kOhm). dda_loop at typ showed the DDA's
+    loop gain falling from 68 dB at AGND to 57 dB at AGND +- 0.8 V (open-loop 69 dB, under the
+    70 dB asked at ss, 3.0 V), and the crossover falling from 500 to 134 kHz as the pairs' Gm
+    collapsed. Fix: 75 kOhm rppd degeneration per leg (Gm = 1/(2 Rs + 2/gm), about 4.5 uS and
+    within about 10% at 0.2 V) and, for gain, a first stage with a high-impedance load; loop
+    gain then flat within 1.5 dB over the three levels.
+41. **The nMOS mirror dominated the noise.** With the degenerated pairs (Gm 4.5 uS) a square
+    4/4 um cascode mirror (gm about 40 uS) referred its flicker noise to the input nine times
+    amplified: .noise at typ gave 57 uV rms at SP - SN over 1 Hz to 1 kHz, 40 uV of it from the
+    two mirror devices. Fix: a long, narrow mirror (4/16 um, no cascode): 20 uV rms. The
+    stretch goal (1.9 uV) stays unmet: the 160 um2 pMOS inputs alone give about 4 uV each.
+42. **A long mirror without cascode lost gain at ss, 85 C.** With a 4/40 um mirror and the
+    output nMOS at L = 4 um, Y (the output device's Vgs, 0.87 V) left the mirror's output
+    device about 0.3 V from triode; at slow the DDA's loop gain fell to 55 dB (open-loop
+    67 dB) and the output offset grew to -9 mV. Fix: mirror 4/16 um (lower Vdsat) and output
+    nMOS L = 8 um (higher Vgs at Y): loop gain 68 dB at slow (open-loop about 80 dB).
+43. **Follower margin at the low output level.** At OUT = AGND - 0.8 V the follower sources the
+    divider's 1.3 uA, which starved its class-A nMOS (2.5 uA bias): 53.6 deg at typ. Fix:
+    3 uA output bias and 1.5 pF Miller capacitor: 65 to 71 deg over the corners run.
+44. **Bench: a loop inside one subcircuit can't be broken from a deck.** The divider and the
+    follower sit inside odepot_dda, whose ports are fixed. Fix: ip/odepot_dda.spice holds three
+    subcircuits (amplifier, follower, divider) and odepot_dda wires them; dda_loop wires the
+    same parts with probes between them, and instantiates odepot_dda itself once to show
+    the same output level (out_blk_mv = out_hi_mv). signoff includes a cell's whole file only
+    when the deck instantiates the listed cell by name, so that fourth copy is also what
+    brings the parts in.
 
 ## Sequencer, its co-simulation and its reset test
 
-- **d_cosim bit order differed from the note in hand.** A probe module (dout = {1'b1, din}, one
-  input high at a time) on this ngspice-45 with ivlng showed the first node of BOTH lists on the
-  vector's MSB (the note said the output list starts at the LSB). Cause: the order belongs to the
-  installed shim, not to a rule. Fix: the subcircuit wires [EN RST_N CLK] and
-  [READY DIFF_REL CM_EN BIAS_EN] from the probe, and benches/seq_cosim.sp counts any wrong order
-  (a copy with the output list reversed gave seq_errors = 303).
-- **A missing .vvp hung ngspice.** With ROOT unset, `cd $ROOT` went to the home folder, Icarus
-  could not open build/rtl/odepot_seq.vvp and the transient never ended (stopped by a timeout).
-  Fix: the deck tests the file with `shell test -f` and `quit 1` before `tran`.
-- **Intermediate crossing times printed as figures.** `meas` in .control prints `name = value`,
-  which signoff reads as figures (t_en1, t_b1, ...). Fix: each meas is redirected to /dev/null;
-  only the bench's figures are echoed.
-- **seq_errors printed 4.4e-16.** Counts taken as mean(x)*length(x) are not integers. Fix:
-  floor(... + 0.5).
-- **Reset test blind to an output left out of the reset.** The first test asserted RST_N only after
-  three clock edges; by then the FSM's case default had turned the unknown power-up state into
-  OFF (RTL X-optimism), so a copy with `ready` missing from the reset branch passed. Fix: a reset
-  asserted before the first clock edge with EN unknown; that copy now gives unknown_outputs = 7.
-- **Two Icarus versions.** /usr/bin/iverilog is 12.0 (no `break` in a task), /usr/local/bin is
-  13.0 (whose libvvp ivlng loads). Fix: the test avoids `break`; build the d_cosim file with the
-  iverilog first in PATH here (/usr/local/bin, 13.0) so that it matches libvvp.
+45. **d_cosim bit order differed from the note in hand.** A probe module (dout = {1'b1, din}, one
+    input high at a time) on this ngspice-45 with ivlng showed the first node of BOTH lists on the
+    vector's MSB (the note said the output list starts at the LSB). Cause: the order belongs to the
+    installed shim, not to a rule. Fix: the subcircuit wires [EN RST_N CLK] and
+    [READY DIFF_REL CM_EN BIAS_EN] from the probe, and benches/seq_cosim.sp counts any wrong order
+    (a copy with the output list reversed gave seq_errors = 303).
+46. **A missing .vvp hung ngspice.** With ROOT unset, `cd $ROOT` went to the home folder, Icarus
+    could not open build/rtl/odepot_seq.vvp and the transient never ended (stopped by a timeout).
+    Fix: the deck tests the file with `shell test -f` and `quit 1` before `tran`.
+47. **Intermediate crossing times printed as figures.** `meas` in .control prints `name = value`,
+    which signoff reads as figures (t_en1, t_b1, ...). Fix: each meas is redirected to /dev/null;
+    only the bench's figures are echoed.
+48. **seq_errors printed 4.4e-16.** Counts taken as mean(x)*length(x) are not integers. Fix:
+    floor(... + 0.5).
+49. **Reset test blind to an output left out of the reset.** The first test asserted RST_N only after
+    three clock edges; by then the FSM's case default had turned the unknown power-up state into
+    OFF (RTL X-optimism), so a copy with `ready` missing from the reset branch passed. Fix: a reset
+    asserted before the first clock edge with EN unknown; that copy now gives unknown_outputs = 7.
+50. **Two Icarus versions.** /usr/bin/iverilog is 12.0 (no `break` in a task), /usr/local/bin is
+    13.0 (whose libvvp ivlng loads). Fix: the test avoids `break`; build the d_cosim file with the
+    iverilog first in PATH here (/usr/local/bin, 13.0) so that it matches libvvp.
 
 ## Bias, level shifters and enable control
 
 
-- Level shifter, first cut: a cross-coupled PMOS latch with NMOS pull-downs only. With VDDD at 0
-  (IN = INB = 0) the latch's low node had nothing holding it: at power-up it floated at 1.4 V and
-  the three output inverters drew about 290 uA from VDD (ctl bench, typ, VDDD absent). A perfectly
-  symmetric latch also came up half-way between its states in simulation. Cause: the 'low' side of
-  a PMOS-only latch is held only by the VDDD-driven pull-down. Fix: the latch is two cross-coupled
-  hv inverters (weak NMOS keepers that never oppose a pull-down), and a 13 fF cap_cmim from XA to
-  VDD makes it come up 'off' when VDD ramps with VDDD absent. Now 0.2 nA at typ in that state.
-- Bias start-up, first cut: start-up injector MPS of 0.5u/3u started the core in 25 ns but the
-  outputs overshot to 7.5 times their final current for about 0.1 us. Cause: a kick of tens of uA
-  into the NMOS gate line. Fix: 0.3u/10u; overshoot about 2x, start-up 0.08 to 0.22 us.
-- Bias, first cut of RB (17 kOhm from the strong-inversion formula) gave 7.5 uA: the core runs in
-  moderate inversion, where the formula overestimates the resistor's effect. Fix: RB from
-  simulation, 41 kOhm (2.05 uA at typ).
-- ctl bench: comparisons written with '>' inside .control were taken as output redirections
-  ('ambiguous output redirect') and the error count stayed at 0 while nothing was checked. Cause:
-  ngspice's control language. Fix: gt/lt/and/or, every check preset to 'failed', and a run that
-  stops before its end fails all 39 checks and prints no current (shown with a deliberately broken
-  copy: 39 errors).
-- ctl bench: the static current read 1.5 nA at typ shortly after VDDD moved: a tail of tens of us
-  from the long guard devices (W/L 1/670), not a static path. Fix: each state is held longer and
-  its current taken 30 us after the last change.
-- Unmet: the VDDD-loss guard in odepot_ctl draws 29 to 74 nA (over the corners) while the bias is
-  on and VDDD is present, against 'a few nA in every state'. A pull-up that turns on when VDDD
-  goes to 0 and draws no current while it is present needs an intermediate voltage; every static
-  way to make it is either strong inversion (tens of nA with W/L 1/670) or subthreshold (a spread
-  of 1000x over the corners, too weak to act at slow_cold). The guard is enabled only while the
-  bias level shifter holds 'on', so every power-down state draws leakage only (0.2 to 0.3 nA at
-  the four corners, 1.2 nA at ff, 3.6 V, 85 C).
+51. **Level shifter, first cut:** a cross-coupled PMOS latch with NMOS pull-downs only. With VDDD at 0
+    (IN = INB = 0) the latch's low node had nothing holding it: at power-up it floated at 1.4 V and
+    the three output inverters drew about 290 uA from VDD (ctl bench, typ, VDDD absent). A perfectly
+    symmetric latch also came up half-way between its states in simulation. Cause: the 'low' side of
+    a PMOS-only latch is held only by the VDDD-driven pull-down. Fix: the latch is two cross-coupled
+    hv inverters (weak NMOS keepers that never oppose a pull-down), and a 13 fF cap_cmim from XA to
+    VDD makes it come up 'off' when VDD ramps with VDDD absent. Now 0.2 nA at typ in that state.
+52. **Bias start-up, first cut:** start-up injector MPS of 0.5u/3u started the core in 25 ns but the
+    outputs overshot to 7.5 times their final current for about 0.1 us. Cause: a kick of tens of uA
+    into the NMOS gate line. Fix: 0.3u/10u; overshoot about 2x, start-up 0.08 to 0.22 us.
+53. **Bias, first cut of RB (17 kOhm from the strong-inversion formula) gave 7.5 uA:** the core runs in
+    moderate inversion, where the formula overestimates the resistor's effect. Fix: RB from
+    simulation, 41 kOhm (2.05 uA at typ).
+54. **ctl bench:** comparisons written with '>' inside .control were taken as output redirections
+    ('ambiguous output redirect') and the error count stayed at 0 while nothing was checked. Cause:
+    ngspice's control language. Fix: gt/lt/and/or, every check preset to 'failed', and a run that
+    stops before its end fails all 39 checks and prints no current (shown with a deliberately broken
+    copy: 39 errors).
+55. **ctl bench:** the static current read 1.5 nA at typ shortly after VDDD moved: a tail of tens of us
+    from the long guard devices (W/L 1/670), not a static path. Fix: each state is held longer and
+    its current taken 30 us after the last change.
+56. **Unmet:** the VDDD-loss guard in odepot_ctl draws 29 to 74 nA (over the corners) while the bias is
+    on and VDDD is present, against 'a few nA in every state'. A pull-up that turns on when VDDD
+    goes to 0 and draws no current while it is present needs an intermediate voltage; every static
+    way to make it is either strong inversion (tens of nA with W/L 1/670) or subthreshold (a spread
+    of 1000x over the corners, too weak to act at slow_cold). The guard is enabled only while the
+    bias level shifter holds 'on', so every power-down state draws leakage only (0.2 to 0.3 nA at
+    the four corners, 1.2 nA at ff, 3.6 V, 85 C).
 
 ## Randles-Sevcik cell and make cv (model/rs_cell.sv, model/cv_tb.sv)
 
-1. **The CV bench in Icarus would not finish.** The IP's model steps every 20 ns; one cycle at
-   10 mV/s (120 s) is 6e9 steps. A trial of model/cv_tb.sv in Icarus (vvp, scratch parameter file)
-   covered 0.19 s of the cycle in 60 s of run time: about 10 hours for 10 mV/s. Fix: make cv
-   builds the same sources with Verilator 5 (--binary --timing): 24 s at 250 mV/s, 73 s at
-   100 mV/s, 246 s at 25 mV/s (typ parameters). On the first 182 samples at 250 mV/s the two
-   simulators' records agreed to 1e-19 A. The sequencer's 1 MHz clock is also stopped once READY
-   has risen, since it would add 2.4e8 events a cycle at 10 mV/s and change nothing.
-2. **A record with a simulator's message at its end.** The first cell bench ended with `$finish`,
-   whose message Icarus prints on standard output after the data; numpy refused the last line.
-   Fix: the benches end with `$finish(0)` and print a closing `# end rows=K` line, which
-   scripts/cv.py requires (with the count), so a record cut short or with a stray line fails; the
-   CV bench writes its record to its own file, away from Verilator's closing report.
-3. **Verilator stops on the model's string comparisons.** `CELL != "resistive"` with CELL =
-   "external" compares 64 with 72 bits (WIDTHEXPAND), an error by default. The comparison is
-   right (both sides zero-extended); make cv passes -Wno-WIDTHEXPAND for it alone.
+57. **The CV bench in Icarus would not finish.** The IP's model steps every 20 ns; one cycle at
+    10 mV/s (120 s) is 6e9 steps. A trial of model/cv_tb.sv in Icarus (vvp, scratch parameter file)
+    covered 0.19 s of the cycle in 60 s of run time: about 10 hours for 10 mV/s. Fix: make cv
+    builds the same sources with Verilator 5 (--binary --timing): 24 s at 250 mV/s, 73 s at
+    100 mV/s, 246 s at 25 mV/s (typ parameters). On the first 182 samples at 250 mV/s the two
+    simulators' records agreed to 1e-19 A. The sequencer's 1 MHz clock is also stopped once READY
+    has risen, since it would add 2.4e8 events a cycle at 10 mV/s and change nothing.
+58. **A record with a simulator's message at its end.** The first cell bench ended with `$finish`,
+    whose message Icarus prints on standard output after the data; numpy refused the last line.
+    Fix: the benches end with `$finish(0)` and print a closing `# end rows=K` line, which
+    scripts/cv.py requires (with the count), so a record cut short or with a stray line fails; the
+    CV bench writes its record to its own file, away from Verilator's closing report.
+59. **Verilator stops on the model's string comparisons.** `CELL != "resistive"` with CELL =
+    "external" compares 64 with 72 bits (WIDTHEXPAND), an error by default. The comparison is
+    right (both sides zero-extended); make cv passes -Wno-WIDTHEXPAND for it alone.
 
 ## Mode changes: release and reset at -1 V, RE lead lost (benches/release.sp, reset.sp, re_open.sp, re_open_low.sp)
 
 All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --corner C`, 2026-12-24).
-1. **A -1 V release overshoots by 9.5 to 23.5 %** (release bench, overshoot_pct: typ 10.3, slow 21.1,
-   slow_cold 23.5, fast 9.5, fast_hot_low 20.8; limit 10). The -1 V hold is also late at the slow
-   corners: 4.6 to 8.2 mV off at READY + 20 us, and settles 167 to 173 us after EN. Cause (the same
-   deck with more nodes saved, slow_cold): the 6 us release ramp asks more double-layer current than
-   OUTN can push through 30 kOhm. OUTN sits at 2.89 V (VDD 3.0 V) and WE falls to 0.07 V. RE falls
-   1 V with WE, and CMC rises to 2.01 V: at ss, 0 C the upper clamp (two W 1 L 4 NMOS diodes) sits
-   near 2 V, not 1.6 V. The potential reaches -1.22 V at 45 us. Attempt 1 (a copy of odepot_sw,
-   ramp rppd l 1150 -> 2300 um, 12 us): overshoot 0 % at slow and slow_cold. The +0.5 V wake at fast
-   then settles in 85.5 us from EN (71.0 before, row 100 us); that is 69.3 us from diff_rel, so
-   READY's count rule would give 83 cycles against 80. This is not adopted (odepot_sw is not this
-   work's file): a proposal.
-   Attempts 2 and 3 (the ramp's rppd on a scratch copy; `signoff sim signoff/odepot.toml release
-   --corner C` and `wake --corner fast`, schematic, run folders lead.relA2 to A6, lead.wkA2 to A4,
-   not kept): l 1725 um (9 us): 0 % at slow_cold, but the +0.5 V wake at fast 88.6 us (82.5 with
-   6 us), so READY's count rule asks 87 cycles and EN to READY 104 us, over the t_ready row.
-   l 1440 um (7.5 us): 0 % at slow_cold, 1.3 % at slow, 12.7 % at fast_hot_low (still over), and
-   the fast wake 85.9 us: 84 cycles, EN to READY 100.2 us, over by 0.2 us. l 1300 um (6.8 us):
-   19.1 % at slow_cold. The overshoot falls off a cliff between 6.8 and 7.5 us (OUTN leaves its
-   rail), while every microsecond of ramp adds about 1.3 us to the fast wake: a longer ramp alone
-   cannot meet both rows. Not adopted; the row stays pending with the design's figures. What might:
-   a ramp that ends on the potential rather than on time (the CA's drive, not an RC), or a shorter
-   bias slot to give READY the room.
-2. **The reset's peak cell current exceeds what the parking path allows** (reset bench,
-   i_reset_peak_ua: typ 42.4, slow 36.6, slow_cold 39.8, fast 47.8, fast_hot_low 44.3; the bound is
-   1.003 V over 27.8 kOhm = 36.1 uA). First reading (typ, nodes saved): as RUN falls, the stage-2
-   sinks turn off at once and the X nodes take about 100 ns to reach VDD, so the output sources
-   deliver about 11 uA each into WE and CE for that time. A second reading (fast, the same deck with
-   WE, RE, CE, RUN, RUNB and the parking nodes saved, lead.rst_fast): WE's parking node reaches
-   1.63 V within 2 ns of RUN's fall while WE is still at 0.80 V; the double layer passes the pull
-   on at once, RE rises 0.55 V in 90 ns above AGND with CE still near AGND, so the current first
-   charges the RE and CE pads (2 pF each and the gates) instead of flowing through the cell's
-   10 kOhm and CE's parking path: for some 100 ns only WE's path (8.9 kOhm at bcs) bounds it. Fix
-   (attempt 1, adopted): the parking gates are driven through an RC (odepot_sw: 125 kOhm of rppd
-   onto 4 pF of MIM per gate pair, 0.5 us), so the switches close over some 100 ns and the pads
-   take little. `signoff sim signoff/odepot.toml reset --corner C`, schematic, i_reset_peak_ua with
-   a 1 us RC (rppd l 480 um): typ 28.4, slow 24.6, slow_cold 25.8, fast 31.7, fast_hot_low 29.5;
-   with 0.5 us (l 240 um): fast 32.5, slow 25.5. t_reset_10mv_us at slow: 168.3 us with 1 us, 167.2
-   with 0.5 us (limit 170; the slow closure delays the discharge by about 1 us), so 0.5 us is kept.
-   The figures of every corner with it are those of the full run (signoff/pending, datasheet).
-   The slow gates cost convergence (`signoff run signoff/odepot.toml`, lead.full_sw): the loop
-   bench at slow_cold, +1 V and the disturb bench at fast, +1 V found no operating point (singular
-   matrix while ngspice stepped gmin and the sources, then 'timestep too small' in its transient
-   start), and re_open_low stopped at its bench-driven bias_en edge at three of its ten runs. A cap
-   to VDD on the PMOS gate, or half the resistor with twice the cap, did not help (lead.wt6, wt7).
-   rshunt=1e12 for every bench (lead.full_sw2) cured those two but stopped the ctl bench at typ
-   and re_open_low at fast, +20 mV; the KLU solver alone left loop at slow_cold, +1 V without an
-   operating point. Adopted: `.option rshunt=1e12` in benches/loop.sp and disturb.sp only (1 TOhm
-   from every node to ground; loop at slow_cold, +1 V gives 73.588 deg, disturb at fast, +1 V
-   21.941 %, against 73.587 deg and 21.94 % without it where both converged), and re_open_low
-   driven by the sequencer in d_cosim, as the wake and reset benches, instead of bench sources for
-   the enables (entry 4). All fifteen loop and disturb runs and all ten re_open_low runs then give
-   figures (lead.bc_*).
-3. **The CMC clamp bounds no voltage across the cell with RE open** (re_open bench, 1 nA into the
-   floating pin in the direction of the command). cell_open_v is 2.35 to 2.77 V and ifc_open_v is
-   2.32 to 2.74 V over the five corners at +-1 V. With the lead lost and no leakage (typ, +1 V), and
-   with a 10 MOhm off resistance, nothing moves: the loops keep holding. With the leakage, the pin
-   drifts and WE follows it. CMC goes to a clamp, and at either clamp the output sinks and sources
-   are unequal, so OUTN runs to a rail. The IP needs the electrode-fault detector (listed as later
-   work) or a different bound. The supply rises to 106 to 176 uA at +1 V and fast_hot_low (limit
-   130). The return takes 46 to 169 us (limit 100).
-   Three attempts (`signoff sim signoff/odepot.toml re_open --corner typ --at vcmd=+-1` and
-   `re_open_low ... --at vcmd=+-0.02`, schematic, on scratch copies of ip/odepot.spice, run
-   folders lead.wt2 and lead.wt3, not kept):
-   A. A passive clamp from WE to OUTN (two PMOS diodes W 4 L 1 in series each way, bodies on their
+60. **A -1 V release overshoots by 9.5 to 23.5 %** (release bench, overshoot_pct: typ 10.3, slow 21.1,
+    slow_cold 23.5, fast 9.5, fast_hot_low 20.8; limit 10). The -1 V hold is also late at the slow
+    corners: 4.6 to 8.2 mV off at READY + 20 us, and settles 167 to 173 us after EN. Cause (the same
+    deck with more nodes saved, slow_cold): the 6 us release ramp asks more double-layer current than
+    OUTN can push through 30 kOhm. OUTN sits at 2.89 V (VDD 3.0 V) and WE falls to 0.07 V. RE falls
+    1 V with WE, and CMC rises to 2.01 V: at ss, 0 C the upper clamp (two W 1 L 4 NMOS diodes) sits
+    near 2 V, not 1.6 V. The potential reaches -1.22 V at 45 us. Attempt 1 (a copy of odepot_sw,
+    ramp rppd l 1150 -> 2300 um, 12 us): overshoot 0 % at slow and slow_cold. The +0.5 V wake at fast
+    then settles in 85.5 us from EN (71.0 before, row 100 us); that is 69.3 us from diff_rel, so
+    READY's count rule would give 83 cycles against 80. This is not adopted (odepot_sw is not this
+    work's file): a proposal.
+    Attempts 2 and 3 (the ramp's rppd on a scratch copy; `signoff sim signoff/odepot.toml release
+    --corner C` and `wake --corner fast`, schematic, scratch runs, not kept): l 1725 um (9 us): 0 % at slow_cold, but the +0.5 V wake at fast 88.6 us (82.5 with
+    6 us), so READY's count rule asks 87 cycles and EN to READY 104 us, over the t_ready row.
+    l 1440 um (7.5 us): 0 % at slow_cold, 1.3 % at slow, 12.7 % at fast_hot_low (still over), and
+    the fast wake 85.9 us: 84 cycles, EN to READY 100.2 us, over by 0.2 us. l 1300 um (6.8 us):
+    19.1 % at slow_cold. The overshoot falls off a cliff between 6.8 and 7.5 us (OUTN leaves its
+    rail), while every microsecond of ramp adds about 1.3 us to the fast wake: a longer ramp alone
+    cannot meet both rows. Not adopted; the row stays pending with the design's figures. What might:
+    a ramp that ends on the potential rather than on time (the CA's drive, not an RC), or a shorter
+    bias slot to give READY the room.
+61. **The reset's peak cell current exceeds what the parking path allows** (reset bench,
+    i_reset_peak_ua: typ 42.4, slow 36.6, slow_cold 39.8, fast 47.8, fast_hot_low 44.3; the bound is
+    1.003 V over 27.8 kOhm = 36.1 uA). First reading (typ, nodes saved): as RUN falls, the stage-2
+    sinks turn off at once and the X nodes take about 100 ns to reach VDD, so the output sources
+    deliver about 11 uA each into WE and CE for that time. A second reading (fast, the same deck with
+    WE, RE, CE, RUN, RUNB and the parking nodes saved): WE's parking node reaches
+    1.63 V within 2 ns of RUN's fall while WE is still at 0.80 V; the double layer passes the pull
+    on at once, RE rises 0.55 V in 90 ns above AGND with CE still near AGND, so the current first
+    charges the RE and CE pads (2 pF each and the gates) instead of flowing through the cell's
+    10 kOhm and CE's parking path: for some 100 ns only WE's path (8.9 kOhm at bcs) bounds it. Fix
+    (attempt 1, adopted): the parking gates are driven through an RC (odepot_sw: 125 kOhm of rppd
+    onto 4 pF of MIM per gate pair, 0.5 us), so the switches close over some 100 ns and the pads
+    take little. `signoff sim signoff/odepot.toml reset --corner C`, schematic, i_reset_peak_ua with
+    a 1 us RC (rppd l 480 um): typ 28.4, slow 24.6, slow_cold 25.8, fast 31.7, fast_hot_low 29.5;
+    with 0.5 us (l 240 um): fast 32.5, slow 25.5. t_reset_10mv_us at slow: 168.3 us with 1 us, 167.2
+    with 0.5 us (limit 170; the slow closure delays the discharge by about 1 us), so 0.5 us is kept.
+    The figures of every corner with it are those of the full run (signoff/pending, datasheet).
+    The slow gates cost convergence (`signoff run signoff/odepot.toml` with them): the loop
+    bench at slow_cold, +1 V and the disturb bench at fast, +1 V found no operating point (singular
+    matrix while ngspice stepped gmin and the sources, then 'timestep too small' in its transient
+    start), and re_open_low stopped at its bench-driven bias_en edge at three of its ten runs. A cap
+    to VDD on the PMOS gate, or half the resistor with twice the cap, did not help (scratch copies).
+    rshunt=1e12 for every bench (a whole `signoff run` with it) cured those two but stopped the ctl bench at typ
+    and re_open_low at fast, +20 mV; the KLU solver alone left loop at slow_cold, +1 V without an
+    operating point. Adopted: `.option rshunt=1e12` in benches/loop.sp and disturb.sp only (1 TOhm
+    from every node to ground; loop at slow_cold, +1 V gives 73.588 deg, disturb at fast, +1 V
+    21.941 %, against 73.587 deg and 21.94 % without it where both converged), and re_open_low
+    driven by the sequencer in d_cosim, as the wake and reset benches, instead of bench sources for
+    the enables (63). All fifteen loop and disturb runs and all ten re_open_low runs then give
+    figures (`signoff sim` of each bench at its corners and commands).
+62. **The CMC clamp bounds no voltage across the cell with RE open** (re_open bench, 1 nA into the
+    floating pin in the direction of the command). cell_open_v is 2.35 to 2.77 V and ifc_open_v is
+    2.32 to 2.74 V over the five corners at +-1 V. With the lead lost and no leakage (typ, +1 V), and
+    with a 10 MOhm off resistance, nothing moves: the loops keep holding. With the leakage, the pin
+    drifts and WE follows it. CMC goes to a clamp, and at either clamp the output sinks and sources
+    are unequal, so OUTN runs to a rail. The IP needs the electrode-fault detector (listed as later
+    work) or a different bound. The supply rises to 106 to 176 uA at +1 V and fast_hot_low (limit
+    130). The return takes 46 to 169 us (limit 100).
+    Three attempts (`signoff sim signoff/odepot.toml re_open --corner typ --at vcmd=+-1` and
+    `re_open_low ... --at vcmd=+-0.02`, schematic, on scratch copies of ip/odepot.spice, not
+    kept):
+    A. A passive clamp from WE to OUTN (two PMOS diodes W 4 L 1 in series each way, bodies on their
       sources): OUTN - WE bounds |V(CE) - V(WE)| (the cell current's drop across the sense resistor
       only lowers it). cell_open_v 2.10 V at -1 V and 2.30 V at +1 V; the bridge drives some 280 uA
       into the clamp (i_vdd_open_ua 238 and 376 uA): class AB has no current limit, so no clamp of
       a sane size holds it, and the supply row fails worse.
-   B. The same clamp weaker (W 1 L 4 each): 2.52 and 2.47 V, supply 103 and 152 uA; into the
+    B. The same clamp weaker (W 1 L 4 each): 2.52 and 2.47 V, supply 103 and 152 uA; into the
       2 kOhm cell, supply 149 to 155 uA and t_back_us 399 to 400 us.
-   C. The RE pin held near AGND by 10 MOhm of rhigh, so that the floating pin cannot drift: 1 nA
+    C. The RE pin held near AGND by 10 MOhm of rhigh, so that the floating pin cannot drift: 1 nA
       of leakage still puts 10 mV on the common-mode OTA's input, whose gain sends CMC to a clamp
       as before: 2.55 and 2.45 V, supply 88 and 138 uA, t_back_us 51 and 68 us (the return is
       faster: less drift to undo); 2 kOhm cell: supply 146 uA, t_back_us 385 to 394 us.
-   Why nothing local holds it: into the 1 MOhm cell the bound asks a common-mode imbalance under
-   0.5 uA at CMC's clamps, while the mirrors' 1:5.5 against 5 leaves 1.1 uA at the floor on
-   purpose (the common-mode loop's authority at slow_cold, -1 V: entries 23 and 26); and a clamp
-   across the outputs meets a bridge that delivers hundreds of uA. What bounds the cell is the
-   electrode-fault detector of DR6 (CMC at a clamp beyond about 10 us, then power-down): later
-   work, listed in signoff/pending. The four re_open rows and re_open_low_supply/_return stay
-   pending with their figures.
+    Why nothing local holds it: into the 1 MOhm cell the bound asks a common-mode imbalance under
+    0.5 uA at CMC's clamps, while the mirrors' 1:5.5 against 5 leaves 1.1 uA at the floor on
+    purpose (the common-mode loop's authority at slow_cold, -1 V: 20 and 23); and a clamp
+    across the outputs meets a bridge that delivers hundreds of uA. What bounds the cell is the
+    electrode-fault detector of DR6 (CMC at a clamp beyond about 10 us, then power-down): later
+    work, listed in signoff/pending. The four re_open rows and re_open_low_supply/_return stay
+    pending with their figures.
 
-4. **Into a 2 kOhm cell ngspice finds no operating point** (typ -20 mV, slow, fast: gmin and source
-   stepping fail; a .nodeset and a dc sweep first did not help). re_open_low therefore starts from
-   power-up with uic. Once at slow, -20 mV, it stopped at the bias_en edge ('timestep too small' at
-   xdut.xctl.vlost), and with the slow parking gates of entry 2 the same edge stopped it at
-   three other runs (trouble in a level shifter's latch node). Fix: the sequencer (rtl/odepot_seq.sv
-   in d_cosim) drives the enables, as in the wake and reset benches; all ten runs then complete
-   (slow, -20 mV: cell_open_v 0.157 V, i_open_ua 52.3, i_vdd_open_ua 138.5, t_back_us 495.8;
-   lead.bc_re_open_low_slow). Into this cell the settle after a return takes 306.5 to 495.8 us (lead.full_sw3):
-   the lead zero's tail, as drive_recovery.
+63. **Into a 2 kOhm cell ngspice finds no operating point** (typ -20 mV, slow, fast: gmin and source
+    stepping fail; a .nodeset and a dc sweep first did not help). re_open_low therefore starts from
+    power-up with uic. Once at slow, -20 mV, it stopped at the bias_en edge ('timestep too small' at
+    xdut.xctl.vlost), and with the slow parking gates of 61 the same edge stopped it at
+    three other runs (trouble in a level shifter's latch node). Fix: the sequencer (rtl/odepot_seq.sv
+    in d_cosim) drives the enables, as in the wake and reset benches; all ten runs then complete
+    (slow, -20 mV: cell_open_v 0.157 V, i_open_ua 52.3, i_vdd_open_ua 138.5, t_back_us 495.8;
+    `signoff sim signoff/odepot.toml re_open_low --corner slow`). Into this cell the settle after a return takes 306.5 to 495.8 us
+    (`signoff run signoff/odepot.toml` on commit d778111):
+    the lead zero's tail, as drive_recovery.
 
 ## The model (benches/model/, model/odepot_model.sv)
 
-1. **One real pole and a slow part do not follow the loop's step at the slow and fast corners**
-   (benches/post/model_params.py, CA loop fixture step of 0.5 V, `signoff sim ... model` at each
-   corner, schematic). The first fit (the release ramp, one dominant pole, a slow part behind it)
-   met the settling at typ within 0.58 mV but missed it by 10.3 mV at slow, 6.35 mV at
-   fast_hot_low and 3.35 mV at fast, with 122 to 132 mV during the slew: the fixture's step rings
-   there (overshoot, undershoot, a period of about 25 us), which a real pole cannot make. Cause:
-   the dominant part is a complex pole pair at those corners. Fix: the model's dominant part is a
-   pole pair (f_loop_hz, zeta_loop, updated exactly over each step); the fit then follows the
-   settling within 1.2 mV (slow), 1.72 (slow_cold), 0.29 (fast), 3.4 (fast_hot_low) and 2.7 mV
-   (typ, worse than before), and the slew within 10 to 36 mV. The readout row does not depend on
-   it (0.026 to 0.28 % FS both ways).
+64. **One real pole and a slow part do not follow the loop's step at the slow and fast corners**
+    (benches/post/model_params.py, CA loop fixture step of 0.5 V, `signoff sim ... model` at each
+    corner, schematic). The first fit (the release ramp, one dominant pole, a slow part behind it)
+    met the settling at typ within 0.58 mV but missed it by 10.3 mV at slow, 6.35 mV at
+    fast_hot_low and 3.35 mV at fast, with 122 to 132 mV during the slew: the fixture's step rings
+    there (overshoot, undershoot, a period of about 25 us), which a real pole cannot make. Cause:
+    the dominant part is a complex pole pair at those corners. Fix: the model's dominant part is a
+    pole pair (f_loop_hz, zeta_loop, updated exactly over each step); the fit then follows the
+    settling within 1.2 mV (slow), 1.72 (slow_cold), 0.29 (fast), 3.4 (fast_hot_low) and 2.7 mV
+    (typ, worse than before), and the slew within 10 to 36 mV. The readout row does not depend on
+    it (0.026 to 0.28 % FS both ways).
