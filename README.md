@@ -145,5 +145,5 @@ bench (tests/seq_bench_tb.sv, bench seq_bench) runs around it.
 - [signoff/](signoff/): `odepot.toml` (blocks, benches, the project's rows, planted faults), the
   locked copy `odepot.limits.toml`, and `pending`.
 - [docs/review.md](docs/review.md): the project's one review table: every finding of the design
-  reviews with its severity, fix and the run or test that shows it, or the issue that owes it;
+  reviews with its severity, fix and the run or test that shows it, or what is left open;
   [docs/failures.md](docs/failures.md): each design failure met, with its cause and fix.
