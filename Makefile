@@ -1,4 +1,7 @@
-# Odepot: build, simulate and test. Every target installs what it needs (Python packages into the
+# ------------------------------------------------------------------------------
+# Makefile: build, simulate, test and document Odepot
+# ------------------------------------------------------------------------------
+# Every target installs what it needs (Python packages into the
 # user's Python; the tools themselves -- ngspice, Icarus, OpenROAD, signoff -- are the machine's).
 #   make sim CORNER=slow TEMP=0   every SPICE bench at one corner (TEMP optional)
 #   make wake                     power-down to ready into the dummy cell, plotted to docs/wake.png

@@ -1,4 +1,6 @@
-bias_start: odepot_bias from its power-down state to running, into the blocks' diode loads
+* ------------------------------------------------------------------------------
+* bias_start.sp: bias start-up from power-down into the blocks' loads
+* ------------------------------------------------------------------------------
 * Supplies are up from t = 0. BIAS is low for 5 us, long enough for the power-down switches to
 * hold every gate at its rail (the state the IP rests in), then BIAS rises (BIASB falls) with
 * 5 ns edges through 50 Ohm. The run goes on for 40 us, four times the 10 us limit, and the

@@ -1,4 +1,6 @@
-core_dc: the drawn core alone (odepot_core), its systematic WE-RE error over +-1 V into the dummy cell
+* ------------------------------------------------------------------------------
+* core_dc.sp: the drawn core alone, WE-RE error over +-1 V
+* ------------------------------------------------------------------------------
 * The core as drawn (signoff gives it the extracted netlist of build/gds/odepot_core.gds), fed by
 * the IP's own bias block (ip/odepot_bias.spice, schematic, enabled), whose currents follow the
 * corner as they do in the whole circuit (an ideal 2 uA would not); its third output into the

@@ -1,4 +1,6 @@
-ctl: odepot_ctl logic levels, chaining, VDDD absent (from power-up and after operation), static current
+* ------------------------------------------------------------------------------
+* ctl.sp: odepot_ctl levels, chaining, VDDD loss and static current
+* ------------------------------------------------------------------------------
 * Inputs come from VDDD-level sources through 50 Ohm with 5 ns edges; each output drives 0.3 pF
 * (switch gates and wire). Timeline (us):
 *   0-10   VDD ramps up with VDDD = 0 and the inputs at 0           check at 18

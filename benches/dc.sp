@@ -1,4 +1,6 @@
-dc: systematic WE-RE error against the command over +-1 V into the dummy cell, enables on
+* ------------------------------------------------------------------------------
+* dc.sp: WE-RE error over +-1 V, dummy cell, enables on
+* ------------------------------------------------------------------------------
 * Figures (from benches/post/dc.py): err_max_mv = max |V(WE) - V(RE) - vcmd|, and the review
 * figure re_err_max_mv = max |V(RE) - V(AGND)| (design review DR3: the common-mode loop's sign).
 .include benches/cells/odepot_top.spice

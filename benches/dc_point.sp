@@ -1,4 +1,6 @@
-dc_point: the signed WE-RE error at one command vcmd, dummy cell, for the mismatch rows
+* ------------------------------------------------------------------------------
+* dc_point.sp: signed WE-RE error at one command, for mismatch rows
+* ------------------------------------------------------------------------------
 * Figure (from benches/post/dc_point.py): err_mv = V(WE) - V(RE) - vcmd, signed, in mV.
 .param vcmd=0
 .include benches/cells/odepot_top.spice

@@ -1,4 +1,6 @@
-dda_loop: loop gains of the readout DDA and of its REF follower, at three output levels
+* ------------------------------------------------------------------------------
+* dda_loop.sp: loop gains of the readout DDA and its follower
+* ------------------------------------------------------------------------------
 * Three copies of odepot_dda's own wiring (odepot_dda_amp, odepot_dda_fol, odepot_dda_div,
 * exactly as in ip/odepot_dda.spice) with the DDA's output at AGND - 0.8 V, AGND and AGND + 0.8 V,
 * set by the differential input (-0.2, 0, +0.2 V through 2 x 10 kOhm, the 20 kOhm of the sense

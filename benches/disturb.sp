@@ -1,4 +1,6 @@
-disturb: both loops' ringing after 0.5 uA steps into WE and into RE, 100 kOhm cell, at vcmd
+* ------------------------------------------------------------------------------
+* disturb.sp: both loops' ringing after current steps, 100 kOhm cell
+* ------------------------------------------------------------------------------
 * The whole IP, enables held on, holding vcmd on the resistive cell (CE - 10 kOhm - RE - 100 kOhm
 * - WE). A bench current source (a disturbance, not part of the IP) steps 0.5 uA into WE at 5 us
 * with 20 ns edges and stays on; a second one steps 0.5 uA into RE at 65 us, after the first

@@ -1,4 +1,6 @@
-drive: the class-AB bridge's drive into a low-impedance cell, and its recovery from an overload
+* ------------------------------------------------------------------------------
+* drive.sp: the bridge's drive into 2 kOhm and overload recovery
+* ------------------------------------------------------------------------------
 * The core (odepot_core: the CA with the common-mode OTA) with its bias and command switch, wired
 * as in odepot, enables at their 3.3 V levels from sources. The readout is left out: the CE path
 * of the planned +-100 uA range will switch a lower sense resistor (signoff/pending, range_switch),

@@ -1,4 +1,6 @@
-lin: readout transfer into the 100 kOhm resistive cell swept over +-1 V (+-10 uA), enables on
+* ------------------------------------------------------------------------------
+* lin.sp: readout transfer into the 100 kOhm cell, +-10 uA
+* ------------------------------------------------------------------------------
 * Figures (benches/post/lin.py): nl_pct_fs, the worst deviation of V(IOUT) - V(AGND) from its
 * least-squares line against the cell's own current, in % of the 10 uA full scale; and gain_kohm,
 * offset_mv, pot_err_max_mv, agnd_pin_ua (design review DR10), icell_max_ua, icell_min_ua.

@@ -1,4 +1,6 @@
-loop: phase margins of the differential and common-mode loops into the dummy cell, at vcmd
+* ------------------------------------------------------------------------------
+* loop.sp: phase margins of both loops into the dummy cell
+* ------------------------------------------------------------------------------
 * Each loop broken in turn with the other closed. Figures (benches/post/ca_loop.py): pm_diff_deg,
 * fc_diff_khz, pm_cm_deg, fc_cm_khz.
 .include benches/cells/dummy_cell.spice

@@ -1,4 +1,6 @@
-loop_res: phase margins of both loops into the 100 kOhm resistive cell, at vcmd
+* ------------------------------------------------------------------------------
+* loop_res.sp: phase margins of both loops, 100 kOhm resistive cell
+* ------------------------------------------------------------------------------
 * The lead zero has no cell pole to cancel here, so this load shows whether the differential
 * loop still rolls off in time (second design review, case 1). Figures (benches/post/ca_loop.py
 * --suffix _res): pm_diff_res_deg, fc_diff_res_khz, pm_cm_res_deg, fc_cm_res_khz.

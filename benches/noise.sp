@@ -1,4 +1,6 @@
-noise: input-referred current noise of the readout, 1 Hz to 1 kHz, from .noise, dummy cell, vcmd 0
+* ------------------------------------------------------------------------------
+* noise.sp: readout input current noise, 1 Hz to 1 kHz
+* ------------------------------------------------------------------------------
 * A 1 A AC current source across the cell (out of WE, into CE, as a cell current flows) is the
 * input; .noise at IOUT referred through the transimpedance gives the input current noise.
 * Figure: in_rms_pa. An estimate from .noise at the operating point: ngspice has no periodic noise

@@ -1,4 +1,6 @@
-pd: supply current in power-down, from a transient, three copies of the IP
+* ------------------------------------------------------------------------------
+* pd.sp: power-down supply current, from a transient
+* ------------------------------------------------------------------------------
 * All supplies rise from 0 over the first 1 us (uic), as in the wake bench, so that no latch is
 * left in an operating point's metastable state.
 *   copy 1: VDDD present, the three enables low throughout                    -> i_pd_na

@@ -1,4 +1,6 @@
-re_open: the reference lead lost while the IP holds a command, dummy cell (design review DR6)
+* ------------------------------------------------------------------------------
+* re_open.sp: RE lead lost while holding a command, dummy cell
+* ------------------------------------------------------------------------------
 * The whole IP, enables held on from the bench (benches/cells/bench_enables_on.spice), holding
 * vcmd on the dummy cell from the operating point. The RE lead is a bench switch (an ideal switch,
 * bench only, between the cell's RE node REC and the IP's RE pin): on 100 Ohm (a lead), off

@@ -1,4 +1,6 @@
-re_open_low: the reference lead lost while the IP holds a command, 2 kOhm cell (design review DR6)
+* ------------------------------------------------------------------------------
+* re_open_low.sp: RE lead lost while holding a command, 2 kOhm
+* ------------------------------------------------------------------------------
 * As benches/re_open.sp (read its header: the lead's switch, the pads, the 1 nA leakage into the
 * floating pin in the direction of the command), into a low-impedance resistive cell (bench
 * elements): CE -- 1 kOhm -- REC -- 2 kOhm -- WE, where whatever bounds the voltage across the

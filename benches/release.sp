@@ -1,4 +1,6 @@
-release: the whole circuit with the sequencer, from power-down to holding -1 V on the dummy cell
+* ------------------------------------------------------------------------------
+* release.sp: whole circuit waking to -1 V, dummy cell
+* ------------------------------------------------------------------------------
 * Design review DR4 at the far end of the range: the overshoot of V(WE) - V(RE) when a -1 V
 * command is released (diff_rel), within 10 % of the step. The wake bench does the same with
 * +0.5 V; -1 V is the largest step the specification allows, so the double layer asks the most

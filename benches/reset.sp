@@ -1,4 +1,6 @@
-reset: RST_N falls while the IP holds -1 V on the dummy cell (design review DR7)
+* ------------------------------------------------------------------------------
+* reset.sp: RST_N falling while -1 V is held, dummy cell
+* ------------------------------------------------------------------------------
 * The whole circuit with the sequencer, as benches/wake.sp: the sequencer (rtl/odepot_seq.sv,
 * build/rtl/odepot_seq.vvp from `make rtl`) in d_cosim (Icarus), 1 MHz clock, bridged at VDDD with
 * 5 ns edges through 50 Ohm; supplies rise over the first 1 us with every enable low (uic); RST_N

@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# seq_bench.sh: the command bench seq_bench (signoff/odepot.toml), the sequencer's self-checking
+# ------------------------------------------------------------------------------
+# seq_bench.sh: the sequencer's self-checking bench around the model
+# ------------------------------------------------------------------------------
+# The command bench seq_bench (signoff/odepot.toml), the sequencer's self-checking
 # bench around the IP's model (tests/seq_bench_tb.sv, rtl/odepot_seq.sv, model/odepot_model.sv).
 # 1. benches/model/params.sh: the model's parameter file from block simulations at the corner that
 #    signoff gives (the row is held at typ: the logic has no transistor corner, the model's

@@ -1,4 +1,6 @@
-seq_cosim: the wake-up sequencer alone in ngspice, through d_cosim and Icarus
+* ------------------------------------------------------------------------------
+* seq_cosim.sp: the sequencer alone in ngspice through d_cosim
+* ------------------------------------------------------------------------------
 * The sequencer (rtl/odepot_seq.sv, default slots 6, 8, 80, 40) runs from build/rtl/odepot_seq.vvp
 * (make -f rtl/rtl.mk rtl). CLK 1 MHz, RST_N and EN from PWL sources, all at VDDD levels with
 * 5 ns edges through 50 Ohm. Run it with `signoff sim signoff/odepot.toml seq_cosim --corner typ`,

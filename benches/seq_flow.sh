@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# seq_flow.sh: the kit's stock OpenROAD flow (ORFS) on the sequencer odepot_seq, at the kit's slow
+# ------------------------------------------------------------------------------
+# seq_flow.sh: the kit's stock OpenROAD flow on the sequencer
+# ------------------------------------------------------------------------------
+# The kit's stock OpenROAD flow (ORFS) on the sequencer odepot_seq, at the kit's slow
 # and fast libraries with a 5% derate and a 1 MHz clock (rtl/flow/config.mk, rtl/flow/odepot_seq.sdc).
 # Works in build/seq_flow (cleared first: every run computes what it prints). Prints
 #   route_violations = N   (detailed routing's DRC count)

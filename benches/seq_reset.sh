@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# seq_reset.sh: the sequencer's reset test in Icarus (tests/seq_reset_tb.sv).
+# ------------------------------------------------------------------------------
+# seq_reset.sh: the sequencer's reset test in Icarus
+# ------------------------------------------------------------------------------
+# Builds and runs tests/seq_reset_tb.sv.
 # Prints unknown_outputs = N and failures = N. Exits non-zero when it can't run (iverilog or vvp
 # missing, a compile error, a bench that ends without its figures) and when a figure is not 0.
 # Run from anywhere; works in build/seq_reset under the project root.

@@ -1,4 +1,6 @@
-wake: the whole circuit with the sequencer, from power-down to holding 0.5 V on the dummy cell
+* ------------------------------------------------------------------------------
+* wake.sp: whole circuit from power-down to 0.5 V held
+* ------------------------------------------------------------------------------
 * The sequencer (rtl/odepot_seq.sv, build/rtl/odepot_seq.vvp from `make rtl`) runs in d_cosim
 * (Icarus), clocked at 1 MHz, its outputs bridged at VDDD with 5 ns edges through 50 Ohm into the
 * IP's enables. The supplies rise over the first 1 us with every enable low (uic: no operating

@@ -1,5 +1,6 @@
-// odepot_seq: wake-up sequencer of the Odepot potentiostat (VDDD domain, 1 MHz clock).
-//
+// -----------------------------------------------------------------------------
+// odepot_seq.sv: wake-up sequencer, 1 MHz clock, VDDD domain
+// -----------------------------------------------------------------------------
 // Wake-up (EN high, after a two-stage synchroniser):
 //   bias_en                              for BIAS_CYCLES    (bias start-up)
 //   bias_en, cm_en                       for CM_CYCLES      (common-mode loop closes, CMD at AGND)

@@ -1,4 +1,7 @@
-// odepot_seq_cosim: the sequencer as ngspice's d_cosim sees it (Icarus, simulation="ivlng").
+// -----------------------------------------------------------------------------
+// odepot_seq_cosim.sv: the sequencer with vector ports for d_cosim
+// -----------------------------------------------------------------------------
+// The sequencer as ngspice's d_cosim sees it (Icarus, simulation="ivlng").
 // One input vector and one output vector, so that the node lists of the d_cosim instance map
 // onto known bits (checked in benches/seq_cosim.sp: see the note in
 // benches/cells/odepot_seq_cosim.spice on the order of the lists).

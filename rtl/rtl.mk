@@ -1,4 +1,7 @@
-# rtl.mk: builds the sequencer for ngspice's d_cosim (Icarus). Run from the project root:
+# ------------------------------------------------------------------------------
+# rtl.mk: builds the sequencer for ngspice's d_cosim
+# ------------------------------------------------------------------------------
+# Icarus, from the project's root:
 #   make -f rtl/rtl.mk rtl
 # (a fragment meant to be included by the top Makefile).
 IVERILOG ?= iverilog

@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# scripts/cv_params.sh: make cv's parameter run, the command of bench cv_params (signoff/odepot.toml).
+# ------------------------------------------------------------------------------
+# cv_params.sh: make cv's parameter run at one corner
+# ------------------------------------------------------------------------------
+# Make cv's parameter run, the command of bench cv_params (signoff/odepot.toml).
 # Under `signoff sim signoff/odepot.toml cv_params --corner CORNER`, signoff gives the corner's
 # header and the leaf cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR);
 # this runs the model's block simulations there (benches/model/params.sh) and leaves the model's

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# datasheet_tables.py: the datasheet's table of every row at every corner
+# ------------------------------------------------------------------------------
 """Write the datasheet's table of every row at every corner, with its margin, from one signoff run.
 
 usage: python3 scripts/datasheet_tables.py VALUES_CSV DATASHEET_MD "RUN DESCRIPTION" CONFIG.toml...

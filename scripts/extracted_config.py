@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# extracted_config.py: configuration for the IP on the extracted core
+# ------------------------------------------------------------------------------
 """Write the configuration that simulates the IP on the drawn core's extracted netlists.
 
 usage: python3 scripts/extracted_config.py signoff/odepot.toml signoff/odepot_core.toml OUT.toml

@@ -1,4 +1,7 @@
-# layout_core.py: draws odepot_core, the control amplifier odepot_ca and the common-mode OTA
+# ------------------------------------------------------------------------------
+# layout_core.py: draws the core, CA and CM OTA, from PCells
+# ------------------------------------------------------------------------------
+# Draws odepot_core, the control amplifier odepot_ca and the common-mode OTA
 # odepot_cmota, from the kit's PCells. Each block is its own cell; the core places the OTA above
 # the CA and joins their ports in a Metal5 channel between them. It writes
 #   build/gds/odepot_core.gds   the core (both blocks and the wires between them)

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# plot_datasheet.py: the datasheet's main curves from a run
+# ------------------------------------------------------------------------------
 """Plot the datasheet's main curves from the tables of one `signoff run signoff/odepot.toml`.
 
 usage: python3 scripts/plot_datasheet.py RUN_SPEC_DIR OUT_DIR

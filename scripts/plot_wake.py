@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# plot_wake.py: plots the wake bench's transient
+# ------------------------------------------------------------------------------
 """Plot the wake-up transient that benches/wake.sp wrote (schematic, one corner) to a small PNG.
 
 usage: python3 scripts/plot_wake.py WAKE_TXT OUT_PNG [--title TEXT]

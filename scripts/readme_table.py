@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# readme_table.py: signoff's results table into README.md
+# ------------------------------------------------------------------------------
 """Put signoff's table of results into README.md, between the two marker lines.
 
 usage: python3 scripts/readme_table.py build/signoff/odepot/spec/table.md "RUN DESCRIPTION"

@@ -1,4 +1,7 @@
-// rs_cell_tb: the Randles-Sevcik cell driven directly by an ideal triangle (a bench, so the ideal
+// -----------------------------------------------------------------------------
+// rs_cell_tb.sv: Icarus bench of the Randles-Sevcik cell
+// -----------------------------------------------------------------------------
+// The Randles-Sevcik cell driven directly by an ideal triangle (a bench, so the ideal
 // source is allowed), for tests/test_rs_cell.py. One cycle: E_START down to E_VERTEX at RATE_V_S,
 // and back, in steps of DE_V (the cell's time step is DE_V / RATE_V_S).
 // Prints one line a step: "k e_v i_we_a i_far_a e_int_v seg" (seg 1 forward, 2 return), after a

@@ -1,4 +1,7 @@
-// seq_bench_tb: the sequencer's self-checking bench, around rtl/odepot_seq.sv (its own default
+// -----------------------------------------------------------------------------
+// seq_bench_tb.sv: the sequencer's self-checking bench around the model
+// -----------------------------------------------------------------------------
+// The sequencer's self-checking bench, around rtl/odepot_seq.sv (its own default
 // slot counts, as the product has them) and the IP's real-number model (model/odepot_model.sv,
 // dummy cell, its parameters from the model bench's block simulations: benches/seq_bench.sh).
 //

@@ -1,4 +1,6 @@
-// seq_reset_tb: reset test of odepot_seq in Icarus.
+// -----------------------------------------------------------------------------
+// seq_reset_tb.sv: reset test of the sequencer in Icarus
+// -----------------------------------------------------------------------------
 // RST_N is asserted asynchronously at arbitrary instants (fixed seed): from power-up with EN
 // unknown, in each state of the sequence (BIAS, CM, SETTLE, READY, SHUTDOWN), right on a clock
 // edge, as a pulse shorter than a clock period, and after EN has gone unknown in READY (the state

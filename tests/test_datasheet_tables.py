@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_datasheet_tables.py: tests of scripts/datasheet_tables.py
+# ------------------------------------------------------------------------------
 """Tests of scripts/datasheet_tables.py: worst per corner in both orders, margins, failures."""
 import os
 import subprocess

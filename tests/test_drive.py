@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_drive.py: tests of the drive bench's measures
+# ------------------------------------------------------------------------------
 """Tests of the drive bench's measures (benches/post/meas_step.py: drive_reach, recovery, drive)
 and its script benches/post/drive.py.
 

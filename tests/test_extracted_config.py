@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_extracted_config.py: tests of scripts/extracted_config.py
+# ------------------------------------------------------------------------------
 """scripts/extracted_config.py: the drawn cells' layout keys go in before [spice]; no [spice], no file."""
 import pathlib
 import subprocess

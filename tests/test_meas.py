@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_meas.py: tests of benches/post/meas.py and its scripts
+# ------------------------------------------------------------------------------
 """Tests of benches/post/meas.py and its command-line scripts.
 
 Each function gets a signal with a known answer (tight enough to catch a factor of 2, a

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_meas_step.py: tests of the step-response measures
+# ------------------------------------------------------------------------------
 """Tests of benches/post/meas_step.py and its script disturb.py.
 
 Known answers from synthetic records: a damped ring of known damping (alone, after a jump, on a

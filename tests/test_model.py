@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_model.py: tests of the model bench's code and the model
+# ------------------------------------------------------------------------------
 """Tests of the model bench's measurement code (benches/post/model_compare.py, model_params.py)
 and of model/odepot_model.sv's DC answer and parameter reading (Icarus)."""
 import os

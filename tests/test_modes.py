@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_modes.py: tests of the mode-change measures
+# ------------------------------------------------------------------------------
 """Tests of the mode-change measures (benches/post/meas_modes.py: reset, re_open) and their
 scripts benches/post/reset.py and benches/post/re_open.py.
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_rs_cell.py: tests of the Randles-Sevcik cell and scripts/cv.py
+# ------------------------------------------------------------------------------
 """Tests of the Randles-Sevcik cell (model/rs_cell.sv) and of scripts/cv.py, which reads its
 records.
 

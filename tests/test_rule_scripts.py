@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_rule_scripts.py: tests of the layout rule scripts
+# ------------------------------------------------------------------------------
 """Tests of the project's layout rule scripts (scripts/rules/lu_b.py, scripts/rules/wide_metal.py)
 on small layouts written by tests/cases/make_rule_cases.py: each rule's passing case gives 0,
 its failing case is caught, and a missing or unreadable GDS fails with no figure.

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# wrdata.py: wrdata tables and figures for the tests
+# ------------------------------------------------------------------------------
 """The tests' side of the post scripts' files: wrdata tables written as the benches' decks write
 them (wr_singlescale, wr_vecnames), and the figures a script prints read back."""
 import numpy as np

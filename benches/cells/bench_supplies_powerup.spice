@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* bench_supplies_powerup.spice: the wake bench's supplies, ramped from 0 V
+* ------------------------------------------------------------------------------
 * Bench supplies of the wake bench: as bench_supplies.spice, but VDD, VDDD and AGND rise from 0
 * over the first microsecond, so the run starts from the power-down state that the IP itself
 * reaches (every enable low, electrodes parked at AGND) rather than from an operating point, which

@@ -1,4 +1,7 @@
-* bias_load: what the bias's outputs drive. Each receiving block takes its 2 uA reference into a
+* ------------------------------------------------------------------------------
+* bias_load.spice: the blocks' diode loads on the bias outputs
+* ------------------------------------------------------------------------------
+* What the bias's outputs drive. Each receiving block takes its 2 uA reference into a
 * diode-connected PMOS from VDD (4u/4u, the size the blocks use for their IB input), plus an
 * estimated 50 fF of wire from the bias to the block.
 .subckt bias_load VDD VSS IB_CA IB_CM IB_DDA

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* ca_loop_control.spice: the loop benches' analysis by Middlebrook's double injection
+* ------------------------------------------------------------------------------
 * The analysis of the loop benches: the operating point, then four AC runs. With the voltage
 * injected, Tv = -v(return)/v(forward); with the current injected, Ti = -i(return)/i(forward);
 * T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook), positive at low frequency for negative feedback.

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* ca_loop_fixture.spice: the IP's blocks wired so both loops can break
+* ------------------------------------------------------------------------------
 * The fixture of the loop benches: the IP's blocks wired as in odepot and odepot_core, but with the
 * CA and the CM OTA instantiated apart so that both loops can be broken, and with the enables at
 * their 3.3 V levels from sources (the control block is not in these loops). The cell (nodes we re

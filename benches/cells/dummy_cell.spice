@@ -1,4 +1,7 @@
-* dummy_cell: the specification's dummy electrochemical cell, with 2 pF of pad on each electrode.
+* ------------------------------------------------------------------------------
+* dummy_cell.spice: the specification's dummy electrochemical cell with pads
+* ------------------------------------------------------------------------------
+* The specification's dummy electrochemical cell, with 2 pF of pad on each electrode.
 * CE -- 10 kOhm solution -- RE -- (1 MOhm charge transfer || 1 nF double layer) -- WE
 * Bench element (ideal R and C stand for the electrolyte, not for anything on the chip).
 .subckt dummy_cell WE RE CE

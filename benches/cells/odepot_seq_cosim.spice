@@ -1,4 +1,7 @@
-* odepot_seq_cosim: the wake-up sequencer (rtl/odepot_seq.sv) in ngspice through d_cosim and Icarus.
+* ------------------------------------------------------------------------------
+* odepot_seq_cosim.spice: the sequencer in ngspice through d_cosim
+* ------------------------------------------------------------------------------
+* The wake-up sequencer (rtl/odepot_seq.sv) in ngspice through d_cosim and Icarus.
 * Bench side, not part of the IP. Build the simulation first: make -f rtl/rtl.mk rtl
 * (build/rtl/odepot_seq.vvp, top odepot_seq_cosim, din = {en, rst_n, clk},
 * dout = {ready, diff_rel, cm_en, bias_en}).

@@ -1,4 +1,7 @@
-* seq_drive: the sequencer wired into a whole-circuit bench (wake, release, reset, re_open_low).
+* ------------------------------------------------------------------------------
+* seq_drive.spice: the sequencer's clock, EN and d_cosim for benches
+* ------------------------------------------------------------------------------
+* The sequencer wired into a whole-circuit bench (wake, release, reset, re_open_low).
 * Bench side, not part of the IP. rtl/odepot_seq.sv in d_cosim (benches/cells/odepot_seq_cosim.spice,
 * build/rtl/odepot_seq.vvp from `make rtl`), clocked at 1 MHz, EN rising at 3.3 us; each source at
 * VDDD through 50 Ohm with 5 ns edges, 10 fF on each logic input and 50 fF on READY.

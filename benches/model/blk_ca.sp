@@ -1,4 +1,6 @@
-model block bench: the CA in its loop fixture (benches/cells/ca_loop_fixture.spice), dummy cell
+* ------------------------------------------------------------------------------
+* blk_ca.sp: the model's CA block in its loop fixture
+* ------------------------------------------------------------------------------
 * The fixture wires the CA, the CM OTA, the bias, the switch, the sense resistor and the DDA as the
 * IP does, with static enables and every probe at 0 (so both loops closed); the load is the
 * specification's dummy cell. Two runs:

@@ -1,4 +1,6 @@
-model block bench: odepot_dda alone (amplifier, AGND follower and divider), gain, offset and swing
+* ------------------------------------------------------------------------------
+* blk_dda.sp: the model's DDA block: gain, offset and swing
+* ------------------------------------------------------------------------------
 * For the model's readout, IOUT = AGND + G * Rsense * I + offset (benches/post/model_params.py).
 * The DDA is fed as the IP feeds it: IB from odepot_bias (BIAS on; the other two outputs into
 * PMOS diodes like the CA's and the CM OTA's inputs), REF from AGND through the bench's 1 kOhm,

@@ -1,4 +1,6 @@
-model block bench: odepot_rsense alone, its resistance at the corner
+* ------------------------------------------------------------------------------
+* blk_rsense.sp: the model's sense-resistor block at the corner
+* ------------------------------------------------------------------------------
 * A DC current of -12 to +12 uA (the full scale and a margin) flows from B (held at AGND = vdd/2,
 * where the CE pin sits) through the resistor to A, the direction of a positive cell current
 * (from the CE pin into OUTN). The body terminal is VSS, as in the IP. Table blk_rsense.txt:

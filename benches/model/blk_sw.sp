@@ -1,4 +1,6 @@
-model block bench: odepot_sw alone, the parking resistance and the release ramp
+* ------------------------------------------------------------------------------
+* blk_sw.sp: the model's switch block: parking and release ramp
+* ------------------------------------------------------------------------------
 * Two copies of the switch block, fed by ideal bench sources (AGND = vdd/2 directly):
 *   X1 parked (RUN and REL low): 10 uA is driven into its WE pin and -10 uA into its CE pin;
 *      r_park = (V(WE) - V(AGND)) / 10 uA, taken at the end of the run (the DC state)

@@ -1,4 +1,7 @@
-# benches/model/lib.sh: shared by params.sh and model.sh (sourced, not run).
+# ------------------------------------------------------------------------------
+# lib.sh: shared helpers of the model bench scripts
+# ------------------------------------------------------------------------------
+# Shared by params.sh and model.sh (sourced, not run).
 # run_deck NAME BODY: writes NAME.sp in the current folder -- a title line, .include of the
 # corner's header ($SIGNOFF_HEADER: .lib lines, .temp, .param vdd/vddd, options) and of the
 # cells ($SIGNOFF_NETLIST), then BODY's lines after its own title -- and runs it in ngspice

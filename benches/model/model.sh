@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# benches/model/model.sh: the command bench `model` (signoff/odepot.toml), one corner.
+# ------------------------------------------------------------------------------
+# model.sh: the model bench: model against transistors on the readout
+# ------------------------------------------------------------------------------
+# The command bench `model` (signoff/odepot.toml), one corner.
 # 1. benches/model/params.sh: the block benches at the corner (DDA, sense resistor, switch, bias,
 #    CA in its loop fixture) and the model's parameter file model_params.txt, from them alone;
 # 2. the whole circuit's readout sweep into the 100 kOhm cell over +-1 V: benches/lin.sp itself,

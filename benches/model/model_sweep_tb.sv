@@ -1,4 +1,7 @@
-// model_sweep_tb: the readout sweep of benches/lin.sp run on the model (model/odepot_model.sv,
+// -----------------------------------------------------------------------------
+// model_sweep_tb.sv: the readout sweep run on the model
+// -----------------------------------------------------------------------------
+// The readout sweep of benches/lin.sp run on the model (model/odepot_model.sv,
 // CELL = "resistive", the 100 kOhm cell), for the command bench model (benches/model/model.sh).
 // Plusargs: +odepot_params=FILE (the model's parameters), +points=FILE (one command, V, a line:
 // the whole circuit's sweep), +out=FILE, +vdd=V (the corner's supply; AGND = vdd/2 as the bench's

@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# benches/model/params.sh OUTFILE: the model's parameter file from block simulations at one corner.
+# ------------------------------------------------------------------------------
+# params.sh: the model's parameter file from block simulations
+# ------------------------------------------------------------------------------
+# Usage: benches/model/params.sh OUTFILE (one corner, the one signoff gives).
 # Runs, in the current folder, the block benches of benches/model/ (blk_dda, blk_rsense, blk_sw,
 # blk_ca) and benches/bias_start.sp, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner
 # and the leaf cells that signoff gives a command bench), then benches/post/model_params.py, which

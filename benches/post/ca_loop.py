@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# ca_loop.py: phase margins of the control amplifier's two loops
+# ------------------------------------------------------------------------------
 """Phase margins of the control amplifier's two loops, from the tables benches/loop*.sp write.
 
 usage: python3 benches/post/ca_loop.py DIR [--suffix S]

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# dc.py: potential error over a command sweep
+# ------------------------------------------------------------------------------
 """Potential error over a command sweep.
 
 usage: python3 benches/post/dc.py FILE

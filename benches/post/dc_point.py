@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# dc_point.py: signed potential error at one command
+# ------------------------------------------------------------------------------
 """Signed potential error at one command.
 
 usage: python3 benches/post/dc_point.py FILE [--vcmd V]

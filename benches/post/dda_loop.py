@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# dda_loop.py: phase margins of the readout's loops
+# ------------------------------------------------------------------------------
 """Phase margins of the readout's loops, from the tables that benches/dda_loop.sp writes.
 
 usage: python3 benches/post/dda_loop.py [DIR]     (DIR defaults to $SIGNOFF_DIR)

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# disturb.py: ringing of both loops after the disturbance steps
+# ------------------------------------------------------------------------------
 """Ringing of both loops after the disturbance bench's current steps (benches/disturb.sp).
 
 usage: python3 benches/post/disturb.py FILE

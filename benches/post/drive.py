@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# drive.py: drive and overload recovery of the bridge
+# ------------------------------------------------------------------------------
 """Drive and overload recovery of the class-AB bridge (benches/drive.sp).
 
 usage: python3 benches/post/drive.py DIR

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# lin.py: readout nonlinearity over the cell sweep
+# ------------------------------------------------------------------------------
 """Readout nonlinearity.
 
 usage: python3 benches/post/lin.py FILE

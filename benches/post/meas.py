@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# meas.py: measurement functions of the Odepot benches
+# ------------------------------------------------------------------------------
 """Measurement functions of the Odepot benches (Python 3, numpy only).
 
 Every function reads a whitespace table that an ngspice deck wrote with

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# meas_modes.py: measures of the mode-change benches
+# ------------------------------------------------------------------------------
 """Measures of the mode-change benches (design review DR6 and DR7): reset at -1 V, RE lead lost.
 
 Tables are read with meas.read_table (wrdata with wr_singlescale and wr_vecnames); a measure that

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# meas_step.py: step-response measures: ringing, drive, recovery
+# ------------------------------------------------------------------------------
 """Step-response measures of the Odepot benches: ringing after a disturbance, drive and recovery.
 
 Tables are read with meas.read_table (wrdata with wr_singlescale and wr_vecnames); a measure

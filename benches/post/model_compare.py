@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# model_compare.py: the model against the circuit on the readout
+# ------------------------------------------------------------------------------
 """The model against the whole circuit on the readout transfer (row model_agreement).
 
 usage: python3 benches/post/model_compare.py --points CIRCUIT > POINTS

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# model_params.py: the model's parameter file from block benches
+# ------------------------------------------------------------------------------
 """The model's parameter file from the block benches of benches/model/ (one corner).
 
 usage: python3 benches/post/model_params.py --dda blk_dda_lin.txt --swing blk_dda_swing.txt

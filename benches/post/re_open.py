@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# re_open.py: figures of the RE-lead-lost benches
+# ------------------------------------------------------------------------------
 """RE lead lost while running (design review DR6): figures of benches/re_open.sp and
 benches/re_open_low.sp.
 

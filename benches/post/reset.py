@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# reset.py: figures of the reset bench
+# ------------------------------------------------------------------------------
 """Reset at -1 V (design review DR7): figures of benches/reset.sp.
 
 usage: python3 benches/post/reset.py FILE [--thr V]

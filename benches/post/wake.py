@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# wake.py: wake-up figures of the wake bench
+# ------------------------------------------------------------------------------
 """Wake-up figures.
 
 usage: python3 benches/post/wake.py FILE [--cmd 0.5] [--en-thr V] [--ready-thr V]

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# config.mk: ORFS configuration of the sequencer
+# ------------------------------------------------------------------------------
 # ORFS design configuration of the sequencer odepot_seq on the kit's standard cells.
 # Used by benches/seq_flow.sh (make -f $FLOW_HOME/Makefile DESIGN_CONFIG=rtl/flow/config.mk),
 # which sets SEQ_ROOT to the project root and WORK_HOME to build/seq_flow.

@@ -1,4 +1,7 @@
-# odepot_seq: 1 MHz clock from the bench, en and rst_n asynchronous (each enters a two-stage
+# ------------------------------------------------------------------------------
+# odepot_seq.sdc: timing constraints of the sequencer
+# ------------------------------------------------------------------------------
+# 1 MHz clock from the bench, en and rst_n asynchronous (each enters a two-stage
 # synchroniser), outputs to the level shifters of odepot_ctl.
 current_design odepot_seq
 

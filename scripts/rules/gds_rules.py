@@ -1,4 +1,7 @@
-# gds_rules.py: what the project's rule scripts (lu_b.py, wide_metal.py) share: open a GDS and take
+# ------------------------------------------------------------------------------
+# gds_rules.py: what the layout rule scripts share
+# ------------------------------------------------------------------------------
+# What the project's rule scripts (lu_b.py, wide_metal.py) share: open a GDS and take
 # its top cell (or a named one), a merged region of one layer, and the run wrapper that turns any
 # error into a non-zero exit with no figure printed.
 import os

@@ -1,4 +1,7 @@
-# lu_b.py: the project's latch-up rule LU.b on a GDS: every part of an N+ area outside an NWell
+# ------------------------------------------------------------------------------
+# lu_b.py: the latch-up rule LU.b on a GDS
+# ------------------------------------------------------------------------------
+# The project's latch-up rule LU.b on a GDS: every part of an N+ area outside an NWell
 # lies within 20 um of a substrate tie (P+ Activ outside NWell). Prints lu_b_violations = N, the
 # number of separate pieces of N+ Activ farther than that.
 #   klayout -zz -rd gds=FILE [-rd cell=NAME] -r scripts/rules/lu_b.py

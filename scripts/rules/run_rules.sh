@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# run_rules.sh: the project's layout rules (lu_b.py, wide_metal.py) on a drawn cell, as the command
+# ------------------------------------------------------------------------------
+# run_rules.sh: the project's layout rules on a drawn cell
+# ------------------------------------------------------------------------------
+# The project's layout rules (lu_b.py, wide_metal.py) on a drawn cell, as the command
 # bench "rules" of signoff/odepot_core.toml runs them. The cell is the one whose netlist signoff
 # hands over in $SIGNOFF_NETLIST (its first .subckt), measured in build/gds/CELL.gds; by hand:
 #   bash scripts/rules/run_rules.sh [CELL]

@@ -1,4 +1,7 @@
-# wide_metal.py: the project's wide-metal spacing rules on a GDS. The space beside a wide line,
+# ------------------------------------------------------------------------------
+# wide_metal.py: wide-metal spacing rules on a GDS
+# ------------------------------------------------------------------------------
+# The project's wide-metal spacing rules on a GDS. The space beside a wide line,
 # where the two run side by side (projection) over more than the given length:
 #   m1_wide_space   Metal1 wider than 0.3 um, run above 1 um: 0.22 um
 #   mn_wide_space   Metal2..Metal5 wider than 0.39 um, run above 1 um: 0.24 um

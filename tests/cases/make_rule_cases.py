@@ -1,4 +1,7 @@
-# make_rule_cases.py: writes the small layouts on which tests/test_rule_scripts.py tries the
+# ------------------------------------------------------------------------------
+# make_rule_cases.py: small layouts for the rule scripts' tests
+# ------------------------------------------------------------------------------
+# Writes the small layouts on which tests/test_rule_scripts.py tries the
 # project's rule scripts (scripts/rules/lu_b.py, scripts/rules/wide_metal.py); the GDS files are
 # generated here at test time, into the folder given, and never committed.
 #   klayout -zz -rd out=DIR -r tests/cases/make_rule_cases.py
