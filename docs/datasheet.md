@@ -1,5 +1,7 @@
 # Odepot datasheet
 
+## 1. Overview
+
 Odepot is a duty-cycled, fully differential potentiostat front end for an implantable
 electrochemical sensor on IHP SG13G2 (3.3 V sg13_hv devices): it holds V(WE) - V(RE) at the command
 over +-1.0 V, reads the cell current (+-10 uA) as a voltage on IOUT, and wakes from power-down to
@@ -7,15 +9,23 @@ READY in under 100 us, by a 1 MHz sequencer (rtl/odepot_seq.sv). The control amp
 CE in antiphase; the common-mode OTA holds RE at AGND. A real-number model (model/odepot_model.sv)
 stands in for it in the chip's simulations.
 
-Where each figure comes from: every row of the specification and the project is run by
-`signoff run signoff/odepot.toml` at the five corners of signoff/odepot.limits.toml: typ (tt,
-3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), slow_cold (ss, 3.0 V, 0 C, wcs), fast (ff, 3.6 V, 0 C,
-bcs) and fast_hot_low (ff, 3.0 V, 85 C, bcs). Those figures are from the schematic (with junction
-areas and estimated wire loads); the drawn core's own row is from its extracted layout
-(signoff/odepot_core.toml); the CV curve is from the model. The whole IP is not yet run on the
-extracted core (signoff/pending, layout).
+### 1.1 Where each figure comes from
 
-## Pins
+Every row of the specification and the project is run by `signoff run signoff/odepot.toml` at the
+five corners of signoff/odepot.limits.toml: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs),
+slow_cold (ss, 3.0 V, 0 C, wcs), fast (ff, 3.6 V, 0 C, bcs) and fast_hot_low (ff, 3.0 V, 85 C,
+bcs). Section 4 and the curves of section 6 name the run they come from and whether it simulated
+the schematic (with junction areas and estimated wire loads) or the drawn core's extracted layout;
+`make docs RUN=build/signoff/NAME` remakes them from a run. The drawn core's own row is from its
+extracted layout (signoff/odepot_core.toml); the CV curve is from the model. Section 8 lists what
+the whole IP has and has not been run on extracted.
+
+## 2. Pins
+
+### 2.1 The IP's pins
+
+Each pin of the IP (ip/odepot.spice), with its direction, the supply its levels refer to, its range
+and what it connects to:
 
 | Pin | Direction | Supply | Range | Connects to |
 |---|---|---|---|---|
@@ -30,10 +40,16 @@ extracted core (signoff/pending, layout).
 | IOUT | output | VDD | AGND +- 1.6 V (clipped) | AGND + 4 x 20 kOhm x I, I > 0 out of WE through the cell; to an ADC (5 pF in every bench) |
 | BIAS_EN, CM_EN, DIFF_REL | inputs | VDDD | 0 / VDDD | the enables from the sequencer (odepot_seq), in this order |
 
+### 2.2 The sequencer's pins
+
 The sequencer's own pins (rtl/odepot_seq.sv, VDDD domain): clk (1 MHz), rst_n (asynchronous assert,
 synchronous release), en, and the outputs bias_en, cm_en, diff_rel, ready.
 
-## Modes and sequence
+## 3. Modes and sequence
+
+### 3.1 Modes
+
+The IP's modes, the enables that select each and what the IP does in it:
 
 | Mode | BIAS_EN CM_EN DIFF_REL | What the IP does |
 |---|---|---|
@@ -42,6 +58,8 @@ synchronous release), en, and the outputs bias_en, cm_en, diff_rel, ready.
 | Common-mode slot | 1 1 0 | both loops run with the command held at AGND: RE to AGND, the cell held at 0 V |
 | Settle / active | 1 1 1 | the command released through a 6 us ramp; the loops settle |
 | Ready | sequencer's READY | the potential within 2 mV of its final value |
+
+### 3.2 Wake-up and shutdown
 
 Wake-up (EN high, seen after a two-stage synchroniser: 2 to 3 us): bias_en for 6 cycles, then
 cm_en for 8, then diff_rel; READY 80 cycles after diff_rel (the slowest corner's settle from the
@@ -53,9 +71,9 @@ discharge the double layer; row reset_discharge). The sequencer's own bench (tes
 row sequencer_bench) checks this order, each slot's length, EN toggled faster than a slot, reset in
 the sequence and at -1 V, and READY only after the model has settled within 2 mV.
 
-## Every row at every corner
+## 4. Every row at every corner
 
-The worst value of each row at each corner over its sweep (commands, temperatures), with the
+The table below gives the worst value of each row at each corner over its sweep (commands, temperatures), with the
 margin at the worst corner as a share of the limit; 'From' says schematic (transistors), configured
 (logic or a command bench) or extracted. Rows in signoff/pending are listed there with their cause.
 'no value': signoff writes no values for a row one of whose runs gave none.
@@ -112,10 +130,12 @@ From `signoff run signoff/odepot.toml` on 2026-12-24, commit 7390280 (clean-clon
 | readout_transimpedance | 70.9 to 88.1 kOhm | 79.2 | 87.9 | 86.7 | 71.1 | 72.1 | 0.2 % at slow | schematic |
 <!-- end of corner table -->
 
-## Main figures
+## 5. Main figures
 
-From the same run (commit 7390280), schematic; the core's row extracted (signoff/odepot_core.toml
-in the same CI); '(open)': a miss listed in signoff/pending.
+The main figures below, each with its typical value, its worst corner and its limit, are written
+by hand from the run of commit 7390280 (clean-clone CI), schematic, and the core's row from its
+extracted layout (signoff/odepot_core.toml in the same CI); '(open)': a miss listed in
+signoff/pending.
 
 | Figure | typ | worst corner | limit | bench |
 |---|---|---|---|---|
@@ -152,14 +172,16 @@ in the same CI); '(open)': a miss listed in signoff/pending.
 | Core alone, systematic error, extracted | 0.59 mV | 1.53 mV at fast_hot_low | 3 mV | core_dc (odepot_core.toml) |
 | Drawn core's area (bounding box, from the layout) | 0.95 mm2 (CA 0.72 mm2, CM OTA 0.034 mm2) | | | odepot_core.toml |
 
-## Curves
+## 6. Curves
 
-The curves below, except CV and the layout, are plotted by scripts/plot_wake.py and
-scripts/plot_datasheet.py from the tables of the `signoff run signoff/odepot.toml` of commit
-7390280 (clean-clone CI, 2026-12-24), schematic.
+<!-- curves: generated by scripts/datasheet_tables.py from the run's report -->
+The curves of 6.1 to 6.4 are plotted by scripts/plot_wake.py and scripts/plot_datasheet.py from the tables of `signoff run signoff/odepot.toml` of commit 7390280 (clean-clone CI, 2026-12-24, SIGNOFF OPEN), schematic.
+<!-- end of curves -->
+
+### 6.1 Wake-up
 
 Wake-up from power-down, whole circuit with the sequencer (typ, bench wake; `make wake` redraws
-it from a run of its own): the cell is parked at 0 V, the loops start
+it from a run of its own). In the run of commit 7390280: the cell is parked at 0 V, the loops start
 with the command held at AGND, the command is released at 19.5 us, the double layer charges through
 the release ramp (6 us) and the outputs' drive, and READY rises at 99.5 us (EN at 3.3 us). The
 middle panel is the error against the final value on a +-10 mV scale with the 2 mV band (settled
@@ -168,25 +190,35 @@ at bias_en, 556 uA at cm_en, 541 uA at diff_rel (short charging spikes), 94 uA o
 
 ![wake](wake.png)
 
+### 6.2 Systematic potential error
+
 Systematic potential error against the command into the dummy cell, five corners:
 
 ![dc error](dc_error.png)
+
+### 6.3 Readout
 
 Readout deviation from its least-squares line into the 100 kOhm cell (at slow the
 potential error stays within 1.6 mV over the sweep):
 
 ![readout](readout.png)
 
+### 6.4 Loop gain
+
 Loop gain and phase of both loops into the dummy cell at vcmd = 0, five corners (Middlebrook's
 double injection; bench loop):
 
 ![loop](loop.png)
+
+### 6.5 Layout
 
 The drawn core (scripts/layout_core.py, `make layout-png`): the control amplifier's cell with the
 common-mode OTA's below it; input pairs as common-centroid arrays with dummies, the resistor
 segments and the MIMs. DRC clean and LVS matched (signoff/odepot_core.toml).
 
 ![layout](layout.png)
+
+### 6.6 Cyclic voltammetry
 
 Cyclic voltammetry from the model (`make cv RATE=100`: model/odepot_model.sv with its parameters
 from the block simulations at typ, run folder build/signoff/cv.params, driving the Randles-Sevcik
@@ -199,22 +231,22 @@ the 250 to the 10 mV/s peak 4.997; tests/test_rs_cell.py drives the cell alone i
 
 ![cv](cv.png)
 
-## Area
+## 7. Area
 
 The drawn core (CA and CM OTA): 960.5 x 989.0 um bounding box, 0.95 mm2 (CA 960.5 x 747.0 um,
 0.72 mm2; CM OTA 146.6 x 229.2 um, 0.034 mm2), from scripts/layout_core.py (`make layout-gds`).
 The bias, switches, level shifters, control, sense resistor and DDA are not drawn yet.
 
-## What is not characterised
+## 8. What is not characterised
 
 - The whole IP on the extracted core, in full: CI runs the core's own row extracted. `make
   extracted` (not in CI) ran the dc, lin, loop, wake, pd, noise, model and dc_point benches with the
-  CA and CM OTA extracted (runs lead.xsim_m3, xwake_m3, xsig_m3, layout of commit e95bab7); their
+  CA and CM OTA extracted, on the layout of commit e95bab7; their
   rows met wherever they gave a value: error_systematic 0.498 to 1.528 mV, pm_differential 56.4 to
   75.0 deg, pm_common_mode 59.9 to 88.1 deg, wake_time 54.0 to 82.8 us, cm_slot_cell_potential
   1.36 to 4.44 mV, error_sigma 3.21 mV at +1 V. The resistive-cell margins ran at 7 of 15 points,
   met with almost no margin at fast (differential 50.54 deg at -1 V, 55.6 on the schematic; common
-  mode 50.47 deg at +1 V, 50.8 on the schematic; lead.xlr_fast); model_agreement at three
+  mode 50.47 deg at +1 V, 50.8 on the schematic; bench loop_res at fast on the extracted core); model_agreement at three
   corners (no value at fast_hot_low, not finished at slow); the disturbance, release and reset
   benches at their worst schematic points only, with the schematic's verdicts (disturb_ringing
   21.8 % at fast, +1 V and release_overshoot_neg 24.1 % at slow_cold missed; reset met); the drive
