@@ -8,6 +8,7 @@
 #   make test                     the measurement scripts' tests
 #   make signoff                  the whole sign-off run (as CI runs it)
 #   make extracted BENCHES="dc lin"  benches on the drawn core's extracted netlists (not in CI)
+#   make docs RUN=build/signoff/odepot  the README's and datasheet's tables and plots from a run
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/odepot.toml
@@ -118,3 +119,31 @@ crossings: rtl pydeps
 	@bad=""; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	  signoff sim benches/crossings/crossings.toml $$b --corner $$c --samples 0 || bad="$$bad $$b@$$c"; done; done; \
 	  [ -z "$$bad" ] || { echo "make crossings: failed or no figure:$$bad" >&2; exit 1; }
+
+# make docs RUN=build/signoff/NAME [NOTE="commit 1234567, clean-clone CI"]: the README's results
+# table, the datasheet's table of every row at every corner and its curves' sentence, and the
+# datasheet's plots (wake.png at typ; dc_error.png, readout.png and loop.png at the five corners),
+# all from one `signoff run` folder: its report.json and configuration (scripts/run_info.py says
+# schematic or extracted from the configuration's [[cell]] entries), spec/table.md, spec/values.csv
+# and the records of the benches wake, dc, lin and loop. NOTE is added where the run is named
+# (report.json holds no commit). Every generator writes into build/docs first; README.md and docs/
+# are overwritten only once all of them have succeeded, so a missing folder or record leaves them
+# as they were. The CV curve (make cv) and the layout picture (make layout-png) have their own
+# targets.
+RUN  ?= build/signoff/odepot
+NOTE ?=
+DOCS_STAGE := build/docs
+DOCS_PNG   := wake.png dc_error.png readout.png loop.png
+.PHONY: docs
+docs: plotdeps
+	@[ -d "$(RUN)" ] || { echo "make docs: no run folder $(RUN) (run make signoff, or give RUN=build/signoff/NAME); nothing was written" >&2; exit 2; }
+	@for f in report.json spec/table.md spec/values.csv spec/wake/typ/wake.txt; do \
+	  [ -s "$(RUN)/$$f" ] || { echo "make docs: $(RUN) has no $$f; nothing was written" >&2; exit 2; }; done
+	@rm -rf $(DOCS_STAGE) && mkdir -p $(DOCS_STAGE)/docs && cp README.md $(DOCS_STAGE)/ && cp docs/datasheet.md $(DOCS_STAGE)/docs/
+	$(PYTHON) scripts/readme_table.py $(RUN) --readme $(DOCS_STAGE)/README.md --note "$(NOTE)"
+	$(PYTHON) scripts/datasheet_tables.py $(RUN) $(DOCS_STAGE)/docs/datasheet.md --note "$(NOTE)"
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) $(DOCS_STAGE)/docs --note "$(NOTE)"
+	$(PYTHON) scripts/plot_wake.py $(RUN)/spec/wake/typ/wake.txt $(DOCS_STAGE)/docs/wake.png --run $(RUN) --note "$(NOTE)"
+	cp $(DOCS_STAGE)/README.md README.md
+	cp $(DOCS_STAGE)/docs/datasheet.md $(addprefix $(DOCS_STAGE)/docs/,$(DOCS_PNG)) docs/
+	@echo "make docs: README.md, docs/datasheet.md and docs/ $(DOCS_PNG) remade from $(RUN)"

@@ -3,27 +3,41 @@
 # ------------------------------------------------------------------------------
 """Plot the datasheet's main curves from the tables of one `signoff run signoff/odepot.toml`.
 
-usage: python3 scripts/plot_datasheet.py RUN_SPEC_DIR OUT_DIR
-RUN_SPEC_DIR: build/signoff/odepot/spec of the run. Writes, all from the schematic, at the five
-corners: dc_error.png (potential error against command, dummy cell), readout.png (readout
+usage: python3 scripts/plot_datasheet.py RUN_DIR OUT_DIR [--note TEXT]
+RUN_DIR: the run's folder (build/signoff/NAME); its records are read from RUN_DIR/spec. Writes, at
+the five corners: dc_error.png (potential error against command, dummy cell), readout.png (readout
 deviation from its line, 100 kOhm cell), loop.png (gain and phase of both loops into the dummy cell
-at vcmd = 0). Fails on a missing or garbled table.
+at vcmd = 0). Each title says schematic or extracted core (scripts/run_info.py, from the run's
+configuration), and a footer names this script and the run (NOTE added). Fails on a missing run,
+report or configuration, or a missing or garbled table.
 """
+import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 import meas  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import run_info  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("typ", "slow", "slow_cold", "fast", "fast_hot_low")
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write(__doc__)
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run")
+    ap.add_argument("out")
+    ap.add_argument("--note", default="")
+    a = ap.parse_args(argv)
+    try:
+        info = run_info.read_run(a.run, a.note)
+    except run_info.RunError as exc:
+        sys.stderr.write(f"plot_datasheet: error: {exc}\n")
         return 2
-    spec, out = argv
+    spec, out = os.path.join(a.run, "spec"), a.out
+    kind = "extracted core" if info["extracted"] else "schematic"
+    footer = "scripts/plot_datasheet.py from " + run_info.describe(info).replace("`", "")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -36,7 +50,8 @@ def main(argv):
         ax.set_ylabel(ylabel)
         ax.set_title(title, fontsize=9)
         ax.legend(fontsize=8)
-        fig.tight_layout()
+        fig.text(0.005, 0.005, footer, fontsize=5, color="grey")
+        fig.tight_layout(rect=(0, 0.03, 1, 1))
         fig.savefig(os.path.join(out, name))
 
     try:
@@ -45,7 +60,7 @@ def main(argv):
             t = meas.read_table(os.path.join(spec, "dc", c, "dc.txt"), ["vcmd", "we", "re"])
             series.append((t["vcmd"], (t["we"] - t["re"] - t["vcmd"]) * 1e3, c))
         single("dc_error.png", "command vcmd (V)", "V(WE)-V(RE)-vcmd (mV)",
-               "systematic potential error, dummy cell (schematic, bench dc)", series)
+               f"systematic potential error, dummy cell ({kind}, bench dc)", series)
 
         series = []
         for c in CORNERS:
@@ -54,7 +69,7 @@ def main(argv):
             g, o = np.polyfit(i, y, 1)
             series.append((i * 1e6, (y - (g * i + o)) / (abs(g) * 10e-6) * 100, f"{c} ({g / 1e3:.1f} kOhm)"))
         single("readout.png", "cell current (uA)", "deviation from line (% FS)",
-               "readout transfer, 100 kOhm cell (schematic, bench lin)", series)
+               f"readout transfer, 100 kOhm cell ({kind}, bench lin)", series)
 
         fig, axes = plt.subplots(2, 2, figsize=(7.6, 4.6), dpi=90, sharex=True)
         for col, (name, title) in enumerate((("diff", "differential loop"), ("cm", "common-mode loop"))):
@@ -71,8 +86,9 @@ def main(argv):
         axes[0][0].set_ylabel("|T| (dB)")
         axes[1][0].set_ylabel("phase of T (deg)")
         axes[0][0].legend(fontsize=7)
-        fig.suptitle("loop gain of both loops (schematic, bench loop, five corners)", fontsize=9)
-        fig.tight_layout()
+        fig.suptitle(f"loop gain of both loops ({kind}, bench loop, five corners)", fontsize=9)
+        fig.text(0.005, 0.005, footer, fontsize=5, color="grey")
+        fig.tight_layout(rect=(0, 0.03, 1, 1))
         fig.savefig(os.path.join(out, "loop.png"))
     except meas.MeasError as exc:
         sys.stderr.write(f"error: {exc}\n")
@@ -81,4 +97,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

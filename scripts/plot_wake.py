@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------------
 """Plot the wake-up transient that benches/wake.sp wrote (schematic, one corner) to a small PNG.
 
-usage: python3 scripts/plot_wake.py WAKE_TXT OUT_PNG [--title TEXT]
+usage: python3 scripts/plot_wake.py WAKE_TXT OUT_PNG [--title TEXT] [--run RUN_DIR [--note TEXT]]
 WAKE_TXT: the wrdata table of the wake bench (time, en, ready, we, re, ivdd, bias_en, cm_en,
 diff_rel). Three panels: the cell potential with EN and READY; its error against the final value
 (the mean of the record's last 2 us, as benches/post/wake.py takes it) on a +-10 mV scale with the
 2 mV band; the supply current with each enable's rise marked and the peak after it printed.
+A footer names this script and the record; with --run, the run (scripts/run_info.py) too, and the
+default title says schematic or extracted core from the run's configuration.
 """
 import argparse
 import os
@@ -15,14 +17,29 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 import meas  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import run_info  # noqa: E402
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("table")
     ap.add_argument("png")
-    ap.add_argument("--title", default="wake-up, whole circuit with the sequencer (schematic)")
+    ap.add_argument("--title", default=None)
+    ap.add_argument("--run", default=None, help="the run folder the record comes from")
+    ap.add_argument("--note", default="")
     a = ap.parse_args(argv)
+    kind, footer = "schematic", "scripts/plot_wake.py from " + a.table
+    if a.run:
+        try:
+            info = run_info.read_run(a.run, a.note)
+        except run_info.RunError as exc:
+            sys.stderr.write(f"plot_wake: error: {exc}\n")
+            return 2
+        kind = "extracted core" if info["extracted"] else "schematic"
+        footer += ", " + run_info.describe(info).replace("`", "")
+    if a.title is None:
+        a.title = f"wake-up, whole circuit with the sequencer ({kind})"
     try:
         t = meas.read_table(a.table, ["time", "en", "ready", "we", "re", "ivdd", "bias_en", "cm_en",
                                       "diff_rel"])
@@ -74,7 +91,8 @@ def main(argv=None):
     ax3.set_xlim(0, min(us[-1], rises["ready"] + 50))
     ax3.set_ylabel("I(VDD) (uA)")
     ax3.set_xlabel("time (us)")
-    fig.tight_layout()
+    fig.text(0.005, 0.003, footer, fontsize=5, color="grey")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(a.png)
     return 0
 

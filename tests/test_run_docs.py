@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# test_run_docs.py: tests of scripts/run_info.py and scripts/readme_table.py
+# ------------------------------------------------------------------------------
+"""Tests of the docs' run description (scripts/run_info.py) and the README's results block
+(scripts/readme_table.py): schematic against extracted read from the run's configuration, in both
+directions and with one drawn cell only; one statement above the table; a missing run, report,
+configuration, table or marker fails and leaves the README as it was."""
+import hashlib
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import readme_table  # noqa: E402
+import run_info  # noqa: E402
+
+TABLE = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n| a | at most 3 | 1 | mV | typ | 1 | 1 | met |\n"
+README = "# X\n\nintro\n\n%s\nFrom From garbled. Twice.\n\n| old |\n%s\n\nafter\n" % (readme_table.BEGIN, readme_table.END)
+CELL = '[[cell]]\nname = "%s"\nlayout = "build/gds/%s.gds"\nschematic = "ip/%s.spice"\n\n'
+
+
+def make_run(tmp_path, cells=(), name="odepot", include_cells=(), table=TABLE, hash_ok=True):
+    """A run folder with report.json naming the configuration NAME.toml, whose [[cell]] entries give
+    a layout to `cells` (and its included file to `include_cells`)."""
+    inc = tmp_path / "limits.toml"
+    inc.write_text("".join(CELL % (c, c, c) for c in include_cells))
+    cfg = tmp_path / (name + ".toml")
+    cfg.write_text('include = "%s"\n\n' % inc + "".join(CELL % (c, c, c) for c in cells))
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True, exist_ok=True)
+    if table is not None:
+        (run / "spec" / "table.md").write_text(table)
+    digest = hashlib.sha256(cfg.read_bytes()).hexdigest() if hash_ok else "0"
+    (run / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "inputs": {str(cfg): digest}}))
+    return str(run)
+
+
+@pytest.mark.parametrize("cells, include_cells, extracted", [
+    ((), (), False),
+    (("odepot_ca", "odepot_cmota"), (), True),
+    (("odepot_cmota", "odepot_ca"), (), True),
+    (("odepot_ca",), (), False),                 # one drawn cell alone is not the extracted core
+    (("odepot_cmota",), ("odepot_ca",), True),   # [[cell]] entries of an included file count
+    (("odepot_dda", "odepot_bias"), (), False),  # other cells' layouts are not the drawn core
+])
+def test_extracted_from_the_configuration(tmp_path, cells, include_cells, extracted):
+    info = run_info.read_run(make_run(tmp_path, cells, include_cells=include_cells), "commit Y")
+    assert info["extracted"] is extracted
+    assert info["netlist"].startswith("extracted core") if extracted else info["netlist"] == "schematic"
+    text = run_info.describe(info)
+    assert text.startswith("`signoff run ") and "SIGNOFF OPEN; commit Y" in text
+
+
+def test_cell_without_layout_key_is_schematic(tmp_path):
+    run = make_run(tmp_path)
+    cfg = tmp_path / "odepot.toml"
+    cfg.write_text('[[cell]]\nname = "odepot_ca"\nschematic = "ip/odepot_ca.spice"\n'
+                   '[[cell]]\nname = "odepot_cmota"\nschematic = "ip/odepot_cmota.spice"\n')
+    assert run_info.read_run(run)["extracted"] is False
+
+
+def test_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(run_info.RunError, match="no run folder"):
+        run_info.read_run(str(tmp_path / "absent"))
+    run = make_run(tmp_path)
+    os.remove(os.path.join(run, "report.json"))
+    with pytest.raises(run_info.RunError, match="report.json"):
+        run_info.read_run(run)
+    with open(os.path.join(run, "report.json"), "w") as fh:
+        fh.write("{not json")
+    with pytest.raises(run_info.RunError, match="not JSON"):
+        run_info.read_run(run)
+    with open(os.path.join(run, "report.json"), "w") as fh:
+        json.dump({"figures": {}}, fh)
+    with pytest.raises(run_info.RunError, match="not signoff's report"):
+        run_info.read_run(run)
+
+
+def test_missing_configuration_fails(tmp_path):
+    run = make_run(tmp_path, name="nowhere_else")
+    os.remove(tmp_path / "nowhere_else.toml")
+    with pytest.raises(run_info.RunError, match="configuration"):
+        run_info.read_run(run)
+
+
+def readme(tmp_path, text=README):
+    p = tmp_path / "README.md"
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("cells, word", [((), "schematic"), (("odepot_ca", "odepot_cmota"), "extracted core")])
+def test_readme_block_one_statement(tmp_path, cells, word):
+    run, p = make_run(tmp_path, cells), readme(tmp_path)
+    assert readme_table.main([run, "--readme", str(p), "--note", "commit Z"]) == 0
+    text = p.read_text()
+    block = text.split(readme_table.BEGIN + "\n", 1)[1].split(readme_table.END, 1)[0]
+    stmt, rest = block.split("\n\n", 1)
+    assert stmt.startswith("Generated by scripts/readme_table.py from `signoff run ")
+    assert "commit Z" in stmt and ", %s" % word in stmt and "From" not in stmt
+    says = ("no layout key" in stmt, "extracted netlist" in stmt)     # one of the two, never both
+    assert says == ((False, True) if cells else (True, False))
+    assert rest == TABLE
+    assert text.startswith("# X\n\nintro\n\n") and text.endswith("\n\nafter\n") and "| old |" not in text
+
+
+def test_readme_fails_and_writes_nothing(tmp_path):
+    p = readme(tmp_path)
+    run = make_run(tmp_path, table=None)                           # no spec/table.md
+    assert readme_table.main([run, "--readme", str(p)]) == 2
+    assert p.read_text() == README
+    run = make_run(tmp_path, table="garbage\n")
+    assert readme_table.main([run, "--readme", str(p)]) == 2
+    assert p.read_text() == README
+    run = make_run(tmp_path)
+    q = readme(tmp_path, "no markers\n")
+    assert readme_table.main([run, "--readme", str(q)]) == 2
+    assert q.read_text() == "no markers\n"
+    assert readme_table.main([str(tmp_path / "absent"), "--readme", str(p)]) == 2
+
+
+def test_run_info_command_line(tmp_path):
+    run = make_run(tmp_path, ("odepot_ca", "odepot_cmota"))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "run_info.py"), run, "--note", "n"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "extracted core" in p.stdout and "; n)" in p.stdout
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "run_info.py"), str(tmp_path / "none")],
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and p.stdout == ""
