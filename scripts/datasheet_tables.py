@@ -160,7 +160,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         info = run_info.read_run(a.run, a.note)
-        rows = read_rows(run_info.config_files(info["config"]))
+        rows = read_rows(run_info.config_files(info["config"])[::-1])   # the locked rows first
         values = read_values(os.path.join(a.run, "spec", "values.csv"))
         body = table(rows, values)
         with open(a.datasheet) as fh:

@@ -14,6 +14,7 @@ report or configuration, or a missing or garbled table.
 import argparse
 import os
 import sys
+import textwrap
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 import meas  # noqa: E402
@@ -37,7 +38,7 @@ def main(argv=None):
         return 2
     spec, out = os.path.join(a.run, "spec"), a.out
     kind = "extracted core" if info["extracted"] else "schematic"
-    footer = "scripts/plot_datasheet.py from " + run_info.describe(info).replace("`", "")
+    footer = textwrap.fill("scripts/plot_datasheet.py from " + run_info.describe(info).replace("`", ""), 105)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -50,8 +51,8 @@ def main(argv=None):
         ax.set_ylabel(ylabel)
         ax.set_title(title, fontsize=9)
         ax.legend(fontsize=8)
-        fig.text(0.005, 0.005, footer, fontsize=5, color="grey")
-        fig.tight_layout(rect=(0, 0.03, 1, 1))
+        fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
+        fig.tight_layout(rect=(0, 0.06, 1, 1))
         fig.savefig(os.path.join(out, name))
 
     try:
@@ -87,8 +88,8 @@ def main(argv=None):
         axes[1][0].set_ylabel("phase of T (deg)")
         axes[0][0].legend(fontsize=7)
         fig.suptitle(f"loop gain of both loops ({kind}, bench loop, five corners)", fontsize=9)
-        fig.text(0.005, 0.005, footer, fontsize=5, color="grey")
-        fig.tight_layout(rect=(0, 0.03, 1, 1))
+        fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
+        fig.tight_layout(rect=(0, 0.06, 1, 1))
         fig.savefig(os.path.join(out, "loop.png"))
     except meas.MeasError as exc:
         sys.stderr.write(f"error: {exc}\n")

@@ -14,6 +14,7 @@ default title says schematic or extracted core from the run's configuration.
 import argparse
 import os
 import sys
+import textwrap
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 import meas  # noqa: E402
@@ -38,8 +39,10 @@ def main(argv=None):
             return 2
         kind = "extracted core" if info["extracted"] else "schematic"
         footer += ", " + run_info.describe(info).replace("`", "")
-    if a.title is None:
-        a.title = f"wake-up, whole circuit with the sequencer ({kind})"
+    footer = textwrap.fill(footer, 120)
+    if a.title is None:   # the record's folder is its corner in a run (spec/wake/CORNER/wake.txt)
+        corner = os.path.basename(os.path.dirname(os.path.abspath(a.table)))
+        a.title = f"wake-up at {corner}, whole circuit with the sequencer ({kind})"
     try:
         t = meas.read_table(a.table, ["time", "en", "ready", "we", "re", "ivdd", "bias_en", "cm_en",
                                       "diff_rel"])
@@ -91,8 +94,8 @@ def main(argv=None):
     ax3.set_xlim(0, min(us[-1], rises["ready"] + 50))
     ax3.set_ylabel("I(VDD) (uA)")
     ax3.set_xlabel("time (us)")
-    fig.text(0.005, 0.003, footer, fontsize=5, color="grey")
-    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.text(0.005, 0.003, footer, fontsize=6, color="grey")
+    fig.tight_layout(rect=(0, 0.035, 1, 1))
     fig.savefig(a.png)
     return 0
 
