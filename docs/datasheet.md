@@ -132,10 +132,10 @@ From `signoff run signoff/odepot.toml` on 2026-12-24, commit 7390280 (clean-clon
 
 ## 5. Main figures
 
-The main figures below, each with its typical value, its worst corner and its limit, are written
-by hand from the run of commit 7390280 (clean-clone CI), schematic, and the core's row from its
-extracted layout (signoff/odepot_core.toml in the same CI); '(open)': a miss listed in
-signoff/pending.
+The main figures below, each with its typical value, its worst corner and its limit, come from
+the run of commit 7390280 (clean-clone CI), schematic, and the core's row from its extracted layout
+(signoff/odepot_core.toml in the same CI); no generator writes this table (`make docs` leaves it as
+it is); '(open)': a miss listed in signoff/pending.
 
 | Figure | typ | worst corner | limit | bench |
 |---|---|---|---|---|
