@@ -1,4 +1,6 @@
-disturb: both loops' ringing after 0.5 uA steps into WE and into RE, 100 kOhm cell, at vcmd
+* ------------------------------------------------------------------------------
+* disturb.sp: both loops' ringing after current steps, 100 kOhm cell
+* ------------------------------------------------------------------------------
 * The whole IP, enables held on, holding vcmd on the resistive cell (CE - 10 kOhm - RE - 100 kOhm
 * - WE). A bench current source (a disturbance, not part of the IP) steps 0.5 uA into WE at 5 us
 * with 20 ns edges and stays on; a second one steps 0.5 uA into RE at 65 us, after the first
@@ -24,8 +26,8 @@ XCELL we re ce res_cell
 * the disturbances: current into the node from ground (bench stimulus)
 IDWE  0 we PWL(0 0 5u 0 5.02u 0.5u)
 IDRE  0 re PWL(0 0 65u 0 65.02u 0.5u)
-* numerics: rshunt, as benches/loop.sp (the operating point at fast, +1 V; docs/failures.md, mode
-* changes 2); 21.941 % with it at fast, +1 V, 21.94 % without it where both converge
+* numerics: rshunt, as benches/loop.sp (the operating point at fast, +1 V; docs/failures.md,
+* 61); 21.941 % with it at fast, +1 V, 21.94 % without it where both converge
 .option rshunt=1e12
 .control
 set wr_singlescale

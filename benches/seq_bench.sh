@@ -1,5 +1,8 @@
 #!/usr/bin/env bash
-# seq_bench.sh: the command bench seq_bench (signoff/odepot.toml), the sequencer's self-checking
+# ------------------------------------------------------------------------------
+# seq_bench.sh: the sequencer's self-checking bench around the model
+# ------------------------------------------------------------------------------
+# The command bench seq_bench (signoff/odepot.toml), the sequencer's self-checking
 # bench around the IP's model (tests/seq_bench_tb.sv, rtl/odepot_seq.sv, model/odepot_model.sv).
 # 1. benches/model/params.sh: the model's parameter file from block simulations at the corner that
 #    signoff gives (the row is held at typ: the logic has no transistor corner, the model's
@@ -19,7 +22,7 @@ rm -f model_params.txt seq_bench.vvp seq_bench.log
 t0=$SECONDS
 bash "$root/benches/model/params.sh" model_params.txt
 echo "seq_bench: block benches and parameter file in $((SECONDS - t0)) s"
-iverilog -g2012 -Wall -s seq_bench_tb -o seq_bench.vvp \
+iverilog -g2012 -Wall -I "$root/tests" -s seq_bench_tb -o seq_bench.vvp \
   "$root/rtl/odepot_seq.sv" "$root/model/odepot_model.sv" "$root/tests/seq_bench_tb.sv" \
   2> >(grep -v 'timescale' >&2)
 vvp -n seq_bench.vvp +odepot_params=model_params.txt > seq_bench.log 2>&1 || {

@@ -1,4 +1,7 @@
-// seq_bench_tb: the sequencer's self-checking bench, around rtl/odepot_seq.sv (its own default
+// -----------------------------------------------------------------------------
+// seq_bench_tb.sv: the sequencer's self-checking bench around the model
+// -----------------------------------------------------------------------------
+// The sequencer's self-checking bench, around rtl/odepot_seq.sv (its own default
 // slot counts, as the product has them) and the IP's real-number model (model/odepot_model.sv,
 // dummy cell, its parameters from the model bench's block simulations: benches/seq_bench.sh).
 //
@@ -80,12 +83,7 @@ module seq_bench_tb;
     if (!ok) fail(what);
   endtask
 
-  function automatic real rand_ns(input int max_ns);
-    int r;
-    r = $random(seed);
-    if (r < 0) r = -r;
-    return (r % (max_ns * 1000)) / 1000.0;
-  endfunction
+  `include "rand_ns.svh"
 
   function automatic real absr(input real x);
     return x < 0.0 ? -x : x;

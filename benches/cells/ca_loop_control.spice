@@ -1,9 +1,12 @@
+* ------------------------------------------------------------------------------
+* ca_loop_control.spice: the loop benches' analysis by Middlebrook's double injection
+* ------------------------------------------------------------------------------
 * The analysis of the loop benches: the operating point, then four AC runs. With the voltage
 * injected, Tv = -v(return)/v(forward); with the current injected, Ti = -i(return)/i(forward);
 * T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook), positive at low frequency for negative feedback.
 * Tables loop_diff.txt and loop_cm.txt: frequency, |T| (linear), continuous phase of T (deg).
 * 500 points a decade: the differential loop gain has a notch near 500 kHz (|T| about 0.002) whose
-* phase turns by 165 deg within one step at 100 points a decade (docs/failures.md, 16).
+* phase turns by 165 deg within one step at 100 points a decade (docs/failures.md, 13).
 .control
 set wr_singlescale
 set wr_vecnames

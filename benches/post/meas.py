@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# meas.py: measurement functions of the Odepot benches
+# ------------------------------------------------------------------------------
 """Measurement functions of the Odepot benches (Python 3, numpy only).
 
 Every function reads a whitespace table that an ngspice deck wrote with
@@ -194,13 +197,6 @@ def phase_margin(freq, mag, phase_deg, db=False):
     if best is None:
         raise MeasError("phase margin: |T| never crosses unity in the data")
     return best
-
-
-def loop(path, prefix, db=False):
-    """Figures PREFIX_pm_deg and PREFIX_fc_khz from a table of frequency, tmag, tph."""
-    t = read_table(path, ["frequency", "tmag", "tph"])
-    pm, fc = phase_margin(t["frequency"], t["tmag"], t["tph"], db=db)
-    return {f"{prefix}_pm_deg": pm, f"{prefix}_fc_khz": fc / 1e3}
 
 
 # ------------------------------------------------------------------------------------------
