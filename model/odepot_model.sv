@@ -11,8 +11,8 @@
 // IP is typed in here; the cells' own elements (the specification's dummy and resistive cells)
 // are, as the bench's test loads.
 //
-// Equations (time t, fixed step DT; every first-order part is updated exactly for an input held
-// over the step: x <- x + (u - x) (1 - exp(-DT / tau))):
+// Equations (time t; every first-order part is updated exactly over a step of length dt for an
+// input held over it: x <- u + (x - u) exp(-dt / tau)):
 //
 //  Enables (odepot_ctl chains them: RUN needs BIAS, REL needs RUN):
 //    bias_ok = BIAS_EN high for at least t_bias_s                 (benches/bias_start.sp)
@@ -28,9 +28,10 @@
 //    V(RE) = V(AGND) + re_offset_v,   V(WE) = V(RE) + E
 //    (when run rises, x_f = x_s = E - loop_offset_v, x_f' = 0: the loops start where the cell is)
 //    The pair is updated exactly for its input held over the step: with d = x_f - target,
-//    (d, d') <- PHI (d, d'), PHI = exp(A DT), A = [0 1; -w0^2 -2 zeta w0], in closed form.
+//    (d, d') <- PHI (d, d'), PHI = exp(A dt), A = [0 1; -w0^2 -2 zeta w0], in closed form.
 //  Cell current I (out of WE into the cell):
-//    dummy:     I = E / R_CT + C_DL dE/dt         (CE -10 kOhm- RE -(1 MOhm || 1 nF)- WE)
+//    dummy:     I = E / R_CT + C_DL dE/dt         (CE -10 kOhm- RE -(1 MOhm || 1 nF)- WE),
+//               dE/dt = (1 - slow_frac) x_f' + slow_frac (x_f - x_s) / tau_slow_s
 //    resistive: I = E / R_RES                     (CE -10 kOhm- RE -100 kOhm- WE)
 //    external:  I = I_EXT
 //    V(CE) = V(RE) - R_SOL I  (dummy, resistive);  V(CE) = V(RE) (external: that cell model holds
@@ -50,10 +51,17 @@
 // bandwidth and its small nonlinearity, and the dependence of the loop dynamics on the cell
 // (fitted into the dummy cell, used for every cell).
 //
-// Time step: DT = 20 ns, fixed (TSTEP_NS). The exact exponential update is stable and accurate at
-// any step for inputs held over it; 20 ns resolves the sequencer's 1 MHz enables to 2% of a cycle
-// and is under 1/100 of the fastest time constant met (1 / (zeta w0), 4 to 8 us at the five
-// corners).
+// Time: a variable step, taken at every change of an input (VCMD, AGND, VDD, VSS, BIAS_EN, CM_EN,
+// DIFF_REL, I_EXT) and, between changes, as long as a state still moves. Each step first advances
+// every state exactly over dt, the time since the last step, with the inputs latched at that step
+// (held over it); then it latches the inputs and sets the outputs, which hold until the next step.
+// The next step comes when the fastest state could have moved REL_STEP of the largest distance of a
+// state from where its input takes it, or TOL_V if more: a state's rate is bounded by its distance
+// over its time constant (the pole pair's by w0 |d| + |d'|). dt is at least TSTEP_NS and at most
+// TSTEP_MAX_NS, and a step falls on the end of the bias start-up wait. Once every distance is under
+// TOL_V the model steps only on an input change. TSTEP_NS = 20 ns: under 1/100 of the fastest time
+// constant met (1 / (zeta w0), 4 to 8 us at the five corners); REL_STEP = 2 %: an output held
+// between steps lags its state by at most that; TOL_V = 1 uV: 1/3000 of the function row's 3 mV.
 `timescale 1ns / 1ps
 module odepot_model #(
     parameter CELL   = "dummy",   // "dummy", "resistive" or "external"
@@ -73,8 +81,10 @@ module odepot_model #(
     output real  CE,
     output real  IOUT
 );
-  localparam real TSTEP_NS = 20.0;
-  localparam real DT = TSTEP_NS * 1e-9;
+  localparam real TSTEP_NS     = 20.0;   // shortest step between input changes, ns
+  localparam real TSTEP_MAX_NS = 1.0e6;  // longest step while a state moves, ns
+  localparam real REL_STEP     = 0.02;   // a state's move between two steps, of the distance
+  localparam real TOL_V        = 1.0e-6; // settled: every distance under it, V
   // the specification's test cells (benches/cells/dummy_cell.spice, res_cell.spice)
   localparam real R_SOL = 10.0e3;   // solution resistance, CE to RE
   localparam real R_CT  = 1.0e6;    // dummy cell: charge-transfer resistance, RE to WE
@@ -144,46 +154,69 @@ module odepot_model #(
   endtask
 
   // ---------------------------------------------------------------- state
-  real    cmd_r, x_f, v_f, x_s, e_cell, e_prev, i_cell, i_p;
-  real    t_bias_on;
-  logic   bias_prev, run_prev, bias_ok, run, rel;
-  real    k_ramp, k_slow, k_park;   // 1 - exp(-DT / tau) of each first-order part
-  real    f11, f12, f21, f22;       // PHI, the pole pair's transition over DT
+  real    cmd_r, x_f, v_f, x_s, e_cell, i_cell, i_p;
+  real    u_l;                      // the ramp's input as latched at the last step, V
+  real    t_last, t_bias_on;        // s
+  logic   bias_prev, bias_ok, run, rel;
+  real    w0, sg, wd;               // the pole pair: w0, zeta w0, w0 sqrt(1 - zeta^2)
+  real    tau_park;                 // dummy cell parked: C_DL against R_CT || (2 r_park + R_SOL)
+  real    dt_next_ns;               // the next step if no input changes first; < 0: none
 
   function automatic real clip(input real x, input real lo, input real hi);
     return (x < lo) ? lo : ((x > hi) ? hi : x);
   endfunction
 
+  function automatic real absr(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
   task automatic step;
-    real now, u, r_loop, d, tgt;
+    real now, dt, tgt, d, e, c, s, f11, f12, f21, f22, r_loop, de_dt, dmax, rmax, t_on;
+    logic run_now;
     now = $realtime * 1e-9;
-    // enables
-    if (BIAS_EN === 1'b1) begin
-      if (bias_prev !== 1'b1) t_bias_on = now;
-      bias_ok = (now - t_bias_on) >= p_t_bias_s;
-    end else bias_ok = 1'b0;
-    bias_prev = BIAS_EN;
-    run = bias_ok && (CM_EN === 1'b1);
-    rel = run && (DIFF_REL === 1'b1);
-    // release ramp
-    u = rel ? (VCMD - AGND) : 0.0;
-    cmd_r = cmd_r + (u - cmd_r) * k_ramp;
-    e_prev = e_cell;
+    dt = now - t_last;
+    t_last = now;
+    // 1. advance over dt, the inputs held as latched at the last step
+    cmd_r = u_l + (cmd_r - u_l) * $exp(-dt / p_tau_ramp_s);
     if (run) begin
-      if (!run_prev) begin
-        // the loops start where the cell is
-        x_f = e_cell - p_loop_offset_v;
-        v_f = 0.0;
-        x_s = x_f;
-      end
       tgt = p_loop_gain * cmd_r;
+      // PHI = exp(A dt) of the pole pair, underdamped (0 < zeta < 1)
+      e = $exp(-sg * dt);
+      c = $cos(wd * dt);
+      s = $sin(wd * dt);
+      f11 = e * (c + sg / wd * s);
+      f12 = e * s / wd;
+      f21 = -w0 * w0 * e * s / wd;
+      f22 = e * (c - sg / wd * s);
       d = x_f - tgt;
       x_f = tgt + f11 * d + f12 * v_f;
       v_f = f21 * d + f22 * v_f;
-      x_s = x_s + (x_f - x_s) * k_slow;
+      x_s = x_f + (x_s - x_f) * $exp(-dt / p_tau_slow_s);
       e_cell = (1.0 - p_slow_frac) * x_f + p_slow_frac * x_s + p_loop_offset_v;
+    end else if (CELL == "dummy") begin
+      e_cell = e_cell * $exp(-dt / tau_park);
+    end
+    // 2. latch the inputs: enables (bias_ok a wait of t_bias_s after BIAS_EN rises), command
+    if (BIAS_EN === 1'b1) begin
+      if (bias_prev !== 1'b1) t_bias_on = now;
+      bias_ok = (now - t_bias_on) >= p_t_bias_s - 0.5e-12;
+    end else bias_ok = 1'b0;
+    bias_prev = BIAS_EN;
+    run_now = bias_ok && (CM_EN === 1'b1);
+    if (run_now && !run) begin
+      // the loops start where the cell is
+      x_f = e_cell - p_loop_offset_v;
+      v_f = 0.0;
+      x_s = x_f;
+    end
+    run = run_now;
+    rel = run && (DIFF_REL === 1'b1);
+    u_l = rel ? (VCMD - AGND) : 0.0;
+    // 3. outputs
+    if (run) begin
+      de_dt = (1.0 - p_slow_frac) * v_f + p_slow_frac * (x_f - x_s) / p_tau_slow_s;
       case (CELL)
-        "dummy":     i_cell = e_cell / R_CT + C_DL * (e_cell - e_prev) / DT;
+        "dummy":     i_cell = e_cell / R_CT + C_DL * de_dt;
         "resistive": i_cell = e_cell / R_RES;
         default:     i_cell = I_EXT;
       endcase
@@ -196,7 +229,6 @@ module odepot_model #(
     end else begin
       IOUT = VSS;
       if (CELL == "dummy") begin
-        e_cell = e_cell * (1.0 - k_park);
         r_loop = 2.0 * p_r_park_ohm + R_SOL;
         i_p = e_cell / r_loop;
         i_cell = -i_p - e_cell / R_CT;   // out of WE into the cell: against the loop current
@@ -211,34 +243,52 @@ module odepot_model #(
         CE = AGND;
       end
     end
-    run_prev = run;
+    // 4. the next step: each state's distance from where its input takes it, and its rate
+    dmax = absr(u_l - cmd_r);
+    rmax = dmax / p_tau_ramp_s;
+    if (run) begin
+      d = x_f - p_loop_gain * cmd_r;
+      dmax = (absr(d) + absr(v_f) / w0 > dmax) ? absr(d) + absr(v_f) / w0 : dmax;
+      rmax = (w0 * absr(d) + absr(v_f) > rmax) ? w0 * absr(d) + absr(v_f) : rmax;
+      d = absr(x_f - x_s);
+      dmax = (d > dmax) ? d : dmax;
+      rmax = (d / p_tau_slow_s > rmax) ? d / p_tau_slow_s : rmax;
+    end else if (CELL == "dummy") begin
+      dmax = (absr(e_cell) > dmax) ? absr(e_cell) : dmax;
+      rmax = (absr(e_cell) / tau_park > rmax) ? absr(e_cell) / tau_park : rmax;
+    end
+    if (dmax < TOL_V) dt_next_ns = -1.0;
+    else dt_next_ns = clip(((REL_STEP * dmax > TOL_V) ? REL_STEP * dmax : TOL_V) / rmax * 1e9,
+                           TSTEP_NS, TSTEP_MAX_NS);
+    if (BIAS_EN === 1'b1 && !bias_ok) begin
+      // step at the end of the bias wait (1 ps at least: the time unit's resolution)
+      t_on = (t_bias_on + p_t_bias_s - now) * 1e9;
+      t_on = (t_on < 1e-3) ? 1e-3 : t_on;
+      dt_next_ns = (dt_next_ns < 0.0 || t_on < dt_next_ns) ? t_on : dt_next_ns;
+    end
   endtask
 
   initial begin
-    real tau_park, w0, sg, wd, e, c, s;
     read_params();
-    k_ramp = 1.0 - $exp(-DT / p_tau_ramp_s);
-    // PHI = exp(A DT) of the pole pair, underdamped (0 < zeta < 1)
     w0 = 2.0 * 3.14159265358979 * p_f_loop_hz;
     sg = p_zeta_loop * w0;
     wd = w0 * $sqrt(1.0 - p_zeta_loop * p_zeta_loop);
-    e = $exp(-sg * DT);
-    c = $cos(wd * DT);
-    s = $sin(wd * DT);
-    f11 = e * (c + sg / wd * s);
-    f12 = e * s / wd;
-    f21 = -w0 * w0 * e * s / wd;
-    f22 = e * (c - sg / wd * s);
-    k_slow = 1.0 - $exp(-DT / p_tau_slow_s);
-    // dummy cell parked: C_DL against R_CT || (2 r_park + R_SOL)
     tau_park = C_DL * (R_CT * (2.0 * p_r_park_ohm + R_SOL)) / (R_CT + 2.0 * p_r_park_ohm + R_SOL);
-    k_park = 1.0 - $exp(-DT / tau_park);
-    cmd_r = 0.0; x_f = 0.0; v_f = 0.0; x_s = 0.0; e_cell = 0.0; e_prev = 0.0; i_cell = 0.0; i_p = 0.0;
-    t_bias_on = 0.0; bias_prev = 1'b0; run_prev = 1'b0; bias_ok = 1'b0; run = 1'b0; rel = 1'b0;
+    cmd_r = 0.0; x_f = 0.0; v_f = 0.0; x_s = 0.0; e_cell = 0.0; i_cell = 0.0; i_p = 0.0; u_l = 0.0;
+    t_last = 0.0; t_bias_on = 0.0; bias_prev = 1'b0; bias_ok = 1'b0; run = 1'b0; rel = 1'b0;
     WE = 0.0; RE = 0.0; CE = 0.0; IOUT = 0.0;
     step();
     forever begin
-      #(TSTEP_NS);
+      if (dt_next_ns < 0.0) begin
+        @(VCMD or AGND or VDD or VSS or BIAS_EN or CM_EN or DIFF_REL or I_EXT);
+      end else begin
+        // the next step, or an input change before it
+        fork
+          #(dt_next_ns);
+          @(VCMD or AGND or VDD or VSS or BIAS_EN or CM_EN or DIFF_REL or I_EXT);
+        join_any
+        disable fork;
+      end
       step();
     end
   end
