@@ -50,35 +50,71 @@ extracted: rtl pydeps layout-gds
 	$(PYTHON) scripts/extracted_config.py $(CONFIG) signoff/odepot_core.toml build/odepot_extracted.toml
 	signoff sim build/odepot_extracted.toml $(BENCHES) --samples 0 -j $(or $(JOBS),4) --out build/signoff/extracted
 
-# make cv RATE=100: cyclic voltammetry on the model. model/cv_tb.sv wakes the model
-# (model/odepot_model.sv, CELL = "external") with the sequencer, then drives VCMD with one
-# triangle, 0 V -> -0.6 V -> 0 V against the cell's E0 = -0.3 V, at RATE mV/s (10, 25, 100 or
-# 250), into the Randles-Sevcik cell (model/rs_cell.sv); scripts/cv.py prints the peaks against
-# the analytic ip and plots CV_PNG. The model's parameters come from its block simulations at typ
-# (bench cv_params, benches/model/params.sh), run once into build/signoff/cv.params and again when
-# a circuit or the model bench changes. Verilator, not Icarus: the model steps every 20 ns, so one
-# cycle at 10 mV/s is 6e9 steps (Icarus ran about 3 ms of it a second here, Verilator 0.2 s);
-# -Wno-WIDTHEXPAND for the model's string comparisons of CELL (zero-extended, as meant).
-RATE      ?= 100
-CV_RATES  := 10 25 100 250
+# make cv RATE=100 [N= AREA= CONC= D= E0= CDL= RS=]: cyclic voltammetry on the model.
+# model/cv_tb.sv wakes the model (model/odepot_model.sv, CELL = "external") with the sequencer, then
+# drives VCMD with one triangle, 0 V -> -0.6 V -> 0 V, 0.25 mV a step, into the Randles-Sevcik cell
+# (model/rs_cell.sv); scripts/cv.py prints the peaks against the analytic ip and plots CV_PNG, its
+# title the command (variables as given) and the model's run. The variables, their defaults the
+# known case of tests/test_rs_cell.py, and their ranges (scripts/cv_args.py checks them, and the
+# peak they give: 0.1 to 10 uA, the IP's range; ip RS at most 50 mV; Cdl v at most 10 uA):
+#   RATE  scan rate, mV/s, 1 to 1000 [100]. Any rate, not a list: a cycle costs the same 4800 cell
+#         steps at every rate and the model steps only while it moves, so every rate runs in
+#         seconds. Below 1 mV/s a cycle lasts over 20 minutes (no real unstirred cell keeps
+#         semi-infinite diffusion that long); above 1 V/s a step is under five of the model's
+#         slowest time constants.
+#   N     electrons, 1 to 4 [1]
+#   AREA  electrode area, cm2, 1e-3 to 1 [0.01]
+#   CONC  bulk concentration of O, mM, 1e-3 to 100 [1]
+#   D     diffusion coefficient, cm2/s, 1e-7 to 1e-4 [7.6e-6]
+#   E0    formal potential, V, -0.45 to -0.15 [-0.3] (0.15 V inside the window at least)
+#   CDL   double layer, F, 0 to 1e-5 [2e-7]
+#   RS    solution resistance, Ohm, 0 to 1e4 [100]
+# A refused value stops make cv before it writes anything. The values reach the one build as
+# plusargs, so changing them rebuilds nothing. The model's parameters come from its block
+# simulations at typ (bench cv_params, benches/model/params.sh), run once into
+# build/signoff/cv.params and again when a circuit or the model bench changes. Verilator, not
+# Icarus: 3 s a cycle against about 40 s (the model steps a few hundred times after each 0.25 mV
+# step); -Wno-WIDTHEXPAND for the model's string comparisons of CELL (zero-extended, as meant).
+# The defaults are plain assignments, so only the command line (not the environment) sets them.
+RATE      = 100
+N         = 1
+AREA      = 0.01
+CONC      = 1
+D         = 7.6e-6
+E0        = -0.3
+CDL       = 2e-7
+RS        = 100
+CV_VARS   := RATE N AREA CONC D E0 CDL RS
 CV_PNG    ?= docs/cv.png
+CV_OUT    := build/cv/cv.txt
+CV_BIN    := build/cv/vl/cv_tb
 CV_RUN    := build/signoff/cv.params
 CV_PARAMS := $(CV_RUN)/spec/cv_params/typ/model_params.txt
 CV_SRC    := model/odepot_model.sv model/rs_cell.sv model/cv_tb.sv rtl/odepot_seq.sv
+# a value in single quotes for the shell, whatever it holds
+shq = '$(subst ','\'',$(1))'
+CV_CMD    := $(strip make cv $(foreach v,$(CV_VARS),$(if $(filter command line,$(origin $(v))),$(v)=$($(v)))))
+CV_TITLE  := CV on the model: $(CV_CMD) (model/odepot_model.sv with its parameters from block sims \
+  at typ, $(CV_RUN), driving model/rs_cell.sv)
 
 cv:
-	@ok=; for r in $(CV_RATES); do [ "$(RATE)" = "$$r" ] && ok=1; done; \
-	  [ -n "$$ok" ] || { echo "make cv: RATE=$(RATE) is not a scan rate of the CV bench; use RATE=10, 25, 100 or 250 (mV/s). Nothing was written." >&2; exit 2; }
-	@command -v verilator >/dev/null || { echo "make cv: verilator not found" >&2; exit 2; }
-	@$(MAKE) --no-print-directory plotdeps $(CV_PARAMS)
-	@mkdir -p build/cv/vl_$(RATE)
-	verilator --binary --timing -Wno-WIDTHEXPAND -O3 --top-module cv_tb -GRATE_MV_S=$(RATE) \
-	  -GPARAMS='"$(CV_PARAMS)"' -GOUT='"build/cv/cv_$(RATE).txt"' -Mdir build/cv/vl_$(RATE) -o cv_tb \
-	  $(CV_SRC) > build/cv/vl_$(RATE).log 2>&1 || { cat build/cv/vl_$(RATE).log >&2; exit 1; }
-	@rm -f build/cv/cv_$(RATE).txt
-	@start=$$(date +%s); build/cv/vl_$(RATE)/cv_tb > build/cv/cv_$(RATE).log 2>&1 || { cat build/cv/cv_$(RATE).log >&2; exit 1; }; \
-	  echo "make cv: one cycle at $(RATE) mV/s simulated in $$(( $$(date +%s) - start )) s (build/cv/cv_$(RATE).txt)"
-	$(PYTHON) scripts/cv.py build/cv/cv_$(RATE).txt --png $(CV_PNG) --title "CV at $(RATE) mV/s: model/odepot_model.sv (parameters from block sims at typ, $(CV_RUN)) driving model/rs_cell.sv; make cv RATE=$(RATE)"
+	@plus=$$($(PYTHON) scripts/cv_args.py $(foreach v,$(CV_VARS),$(v)=$(call shq,$($(v))))) || \
+	  { echo "make cv: nothing was written." >&2; exit 2; }; \
+	  command -v verilator >/dev/null || \
+	    { echo "make cv: verilator not found; nothing was written." >&2; exit 2; }; \
+	  $(MAKE) --no-print-directory plotdeps $(CV_PARAMS) $(CV_BIN) || exit 1; \
+	  rm -f $(CV_OUT); start=$$(date +%s); \
+	  $(CV_BIN) $$plus +odepot_params=$(CV_PARAMS) +corner=typ +out=$(CV_OUT) \
+	    > build/cv/cv.log 2>&1 || \
+	    { cat build/cv/cv.log >&2; exit 1; }; \
+	  echo "make cv: one cycle simulated in $$(( $$(date +%s) - start )) s ($(CV_OUT))"; \
+	  $(PYTHON) scripts/cv.py $(CV_OUT) --png $(CV_PNG) --title $(call shq,$(CV_TITLE))
+
+$(CV_BIN): $(CV_SRC)
+	@mkdir -p build/cv
+	verilator --binary --timing -Wno-WIDTHEXPAND -O3 --build-jobs 2 --top-module cv_tb \
+	  -Mdir build/cv/vl -o cv_tb $(CV_SRC) > build/cv/vl.log 2>&1 || \
+	  { cat build/cv/vl.log >&2; exit 1; }
 
 $(CV_PARAMS): $(wildcard ip/*.spice) $(wildcard benches/model/*) benches/bias_start.sp benches/post/model_params.py scripts/cv_params.sh
 	signoff sim $(CONFIG) cv_params --corner typ --out $(CV_RUN) -j 1

@@ -29,26 +29,32 @@
 //   i_far    output, A: the faradaic part alone (same sign), for the tests.
 //   e_int    output, V: the interface potential across Cdl, E_int = E - i_we Rs.
 //
-// Time: the cell samples e_we_re every DT_S seconds, at t = k DT_S (k = 1, 2, ...), and updates its
-// outputs at once; a bench changes the potential between samples.
+// Settings: the parameters below are the defaults; the plusargs +rs_n=, +rs_area_cm2=,
+// +rs_c_mol_cm3=, +rs_d_cm2_s=, +rs_e0_v=, +rs_cdl_f= and +rs_rs_ohm= replace them at run time
+// (the plusarg wins; every instance reads them), so one build serves every cell. A value out of
+// its kind (n < 1; A, C, D or T not positive; Cdl or Rs negative) stops the run at time 0 ($fatal).
 //
-// Time step: backward Euler (implicit), because the grid's first cell is 0.5 um: an explicit step
-// would need D dt / dx^2 <= 1/2, dt <= 0.16 ms, 750 000 steps for one cycle at 10 mV/s. The
-// implicit step is stable at any size and is chosen for accuracy instead: the bench sets DT_S so
-// that E moves 0.25 mV a step (about 100 steps per R T / n F), the same count at every scan rate.
+// Time: the cell samples e_we_re at each rising edge of tick and advances its state over the time
+// dt since the previous edge (or since t = 0), then updates its outputs at once; a bench changes
+// the potential between edges. Two edges at one time stop the run ($fatal).
 //
-// Grid: nodes x_0 = 0 ... x_N = L, spacing growing geometrically, h_j = DX0_CM * GRID_RATIO^j.
-//   DX0_CM = 0.5 um: the diffusion layer at the fastest rate (250 mV/s), sqrt(D R T / n F v)
-//   = sqrt(7.6e-6 cm2/s * 0.103 s) = 8.8 um, spans about 13 nodes.
-//   N_GRID = 110, GRID_RATIO = 1.05: L = DX0_CM (1.05^110 - 1) / 0.05 = 2.1 mm, seven diffusion
-//   lengths sqrt(D t) of the slowest run (10 mV/s over a 0.6 V window and back plus a hold,
-//   t about 130 s: 0.31 mm).
+// Time step: backward Euler (implicit), stable at any dt: an explicit step would need
+// D dt / dx^2 <= 1/2 on the grid's first cell. The benches choose dt for accuracy instead: E
+// moves 0.25 mV a step (about 100 steps per R T / n F at n = 1), the same count at every scan
+// rate.
+//
+// Grid: nodes x_0 = 0 ... x_N = L, laid at the first step, spacing growing geometrically,
+// h_j = dx0 GRID_RATIO^j, dx0 = DX0_FRAC sqrt(D dt), a quarter of a step's diffusion length.
+//   With 0.25 mV a step the diffusion layer sqrt(D R T / n F v) is 10 / sqrt(n) step lengths,
+//   40 / sqrt(n) first spacings (23 nodes at n = 1, 14 at n = 4), whatever D and the rate.
+//   N_GRID = 120, GRID_RATIO = 1.05: L = dx0 (1.05^120 - 1) / 0.05 = 6960 dx0 = 1740 sqrt(D dt),
+//   25 diffusion lengths sqrt(D t) of a run of 4800 steps (t = 4800 dt).
 //
 // Each step: the tridiagonal system of the implicit step is eliminated from the bulk end, which
 // leaves C_O at the first two nodes as straight lines in the surface value s = C_O(0); then the
 // interface node, Cdl (E_int - E_int_old) / dt + i_far(s(E_int)) = (E - E_int) / Rs, is solved for
 // E_int by bisection (its left side rises with E_int; i_far rises with E_int through the Nernst
-// boundary); then the profile is substituted back. With RS_OHM = 0 the interface sits at E.
+// boundary); then the profile is substituted back. With Rs = 0 the interface sits at E.
 `timescale 1ns / 1ps
 module rs_cell #(
     parameter integer N_E      = 1,        // electrons per molecule, n
@@ -61,20 +67,23 @@ module rs_cell #(
     parameter real    CDL_F    = 0.2e-6,   // double layer: 20 uF/cm^2 on 0.01 cm^2
     parameter real    RS_OHM   = 100.0,    // solution resistance from the interface to RE
     parameter real    E_INIT_V = 0.0,      // interface potential at t = 0 (Cdl's charge)
-    parameter real    DT_S     = 1e-3,     // time step, s (the bench sets it from the scan rate)
-    parameter real    DX0_CM   = 0.5e-4,   // first grid spacing, cm
+    parameter real    DX0_FRAC = 0.25,     // first grid spacing, in sqrt(D dt) of the first step
     parameter real    GRID_RATIO = 1.05,   // growth of the spacing from node to node
-    parameter integer N_GRID   = 110       // number of grid intervals
+    parameter integer N_GRID   = 120       // number of grid intervals
 ) (
-    input  real e_we_re,
-    output real i_we,
-    output real i_far,
-    output real e_int
+    input  logic tick,
+    input  real  e_we_re,
+    output real  i_we,
+    output real  i_far,
+    output real  e_int
 );
     localparam real F_C   = 96485.332;     // Faraday constant, C/mol
     localparam real R_GAS = 8.314462;      // gas constant, J/(mol K)
-    localparam real NF_RT = N_E * F_C / (R_GAS * T_K);   // 1/V
-    localparam real C_TOT = C_O_BULK + C_R_BULK;
+
+    // the settings in use (parameters, or the plusargs that replace them)
+    integer n_e;
+    real area_cm2, c_o_bulk, d_cm2_s, e0_v, cdl_f, rs_ohm;
+    real nf_rt, c_tot;                     // n F / R T (1/V); C_O* + C_R*
 
     real c  [0:N_GRID];                    // C_O at the nodes, mol/cm^3
     real h  [0:N_GRID-1];                  // spacing after node j, cm
@@ -83,36 +92,69 @@ module rs_cell #(
     real p  [1:N_GRID];                    // elimination: C_O(j) = p(j) + q(j) C_O(j-1)
     real q  [1:N_GRID];
     real g0, g1, g2;                       // dC/dx(0) = g0 C(0) + g1 C(1) + g2 C(2), 2nd order
+    real t_last, dt_coef;                  // time of the last step; dt that a, cc are made for
     integer j;
 
     // surface concentration of O that the Nernst boundary sets at the interface potential
     function automatic real c_surf(input real e);
-        c_surf = C_TOT / (1.0 + $exp(-NF_RT * (e - E0_V)));
+        c_surf = c_tot / (1.0 + $exp(-nf_rt * (e - e0_v)));
     endfunction
 
     initial begin
-        for (j = 0; j < N_GRID; j = j + 1) h[j] = DX0_CM * GRID_RATIO ** j;
-        for (j = 1; j < N_GRID; j = j + 1) begin
-            a[j]  = 2.0 * D_CM2_S * DT_S / ((h[j-1] + h[j]) * h[j-1]);
-            cc[j] = 2.0 * D_CM2_S * DT_S / ((h[j-1] + h[j]) * h[j]);
-        end
-        // one-sided derivative at x = 0 on the first two spacings (exact for a parabola)
-        g0 = -(2.0 * h[0] + h[1]) / (h[0] * (h[0] + h[1]));
-        g1 = (h[0] + h[1]) / (h[0] * h[1]);
-        g2 = -h[0] / (h[1] * (h[0] + h[1]));
-        for (j = 0; j <= N_GRID; j = j + 1) c[j] = C_O_BULK;
+        n_e = N_E; area_cm2 = AREA_CM2; c_o_bulk = C_O_BULK; d_cm2_s = D_CM2_S; e0_v = E0_V;
+        cdl_f = CDL_F; rs_ohm = RS_OHM;
+        void'($value$plusargs("rs_n=%d", n_e));
+        void'($value$plusargs("rs_area_cm2=%f", area_cm2));
+        void'($value$plusargs("rs_c_mol_cm3=%f", c_o_bulk));
+        void'($value$plusargs("rs_d_cm2_s=%f", d_cm2_s));
+        void'($value$plusargs("rs_e0_v=%f", e0_v));
+        void'($value$plusargs("rs_cdl_f=%f", cdl_f));
+        void'($value$plusargs("rs_rs_ohm=%f", rs_ohm));
+        if (n_e < 1 || !(area_cm2 > 0.0) || !(c_o_bulk > 0.0) || C_R_BULK < 0.0 ||
+            !(d_cm2_s > 0.0) || !(T_K > 0.0) || !(cdl_f >= 0.0) || !(rs_ohm >= 0.0))
+            $fatal(1, "rs_cell: n = %0d, A = %g cm2, C = %g mol/cm3, D = %g cm2/s, T = %g K, Cdl = %g F, Rs = %g Ohm: n must be 1 or more, A, C, D and T positive, Cdl and Rs not negative",
+                   n_e, area_cm2, c_o_bulk, d_cm2_s, T_K, cdl_f, rs_ohm);
+        nf_rt = n_e * F_C / (R_GAS * T_K);
+        c_tot = c_o_bulk + C_R_BULK;
+        for (j = 0; j <= N_GRID; j = j + 1) c[j] = c_o_bulk;
+        t_last = 0.0;
+        dt_coef = -1.0;
         e_int = E_INIT_V;
         i_we  = 0.0;
         i_far = 0.0;
     end
 
-    task automatic step;
+    // the grid, from the first step's diffusion length
+    task automatic lay_grid(input real dt);
+        real dx0;
+        begin
+            dx0 = DX0_FRAC * $sqrt(d_cm2_s * dt);
+            for (j = 0; j < N_GRID; j = j + 1) h[j] = dx0 * GRID_RATIO ** j;
+            // one-sided derivative at x = 0 on the first two spacings (exact for a parabola)
+            g0 = -(2.0 * h[0] + h[1]) / (h[0] * (h[0] + h[1]));
+            g1 = (h[0] + h[1]) / (h[0] * h[1]);
+            g2 = -h[0] / (h[1] * (h[0] + h[1]));
+        end
+    endtask
+
+    task automatic step(input real dt);
         real fa, fb;                       // dC/dx(0) = fa + fb s after elimination
         real lo, hi, mid, e_new, s, ifar, r;
         integer k;
         begin
+            if (dt_coef < 0.0) lay_grid(dt);
+            // the same dt within rounding of the time: the same coefficients
+            if (dt_coef > 0.0 && dt > dt_coef * (1.0 - 1e-9) && dt < dt_coef * (1.0 + 1e-9))
+                dt = dt_coef;
+            if (dt != dt_coef) begin
+                for (k = 1; k < N_GRID; k = k + 1) begin
+                    a[k]  = 2.0 * d_cm2_s * dt / ((h[k-1] + h[k]) * h[k-1]);
+                    cc[k] = 2.0 * d_cm2_s * dt / ((h[k-1] + h[k]) * h[k]);
+                end
+                dt_coef = dt;
+            end
             // eliminate from the bulk end: C(N) = C_O* ; C(j) = p(j) + q(j) C(j-1)
-            p[N_GRID] = C_O_BULK;
+            p[N_GRID] = c_o_bulk;
             q[N_GRID] = 0.0;
             for (k = N_GRID - 1; k >= 1; k = k - 1) begin
                 r    = 1.0 + a[k] + cc[k] - cc[k] * q[k+1];
@@ -122,7 +164,7 @@ module rs_cell #(
             // C(1) = p1 + q1 s, C(2) = p2 + q2 C(1): the surface gradient is a line in s
             fa = g1 * p[1] + g2 * (p[2] + q[2] * p[1]);
             fb = g0 + g1 * q[1] + g2 * q[2] * q[1];
-            if (RS_OHM <= 0.0) begin
+            if (rs_ohm <= 0.0) begin
                 e_new = e_we_re;
             end else begin
                 // Cdl (x - E_int) / dt + i_far(x) - (E - x) / Rs = 0, rising in x: bisect
@@ -131,8 +173,8 @@ module rs_cell #(
                 for (k = 0; k < 60; k = k + 1) begin
                     mid  = 0.5 * (lo + hi);
                     s    = c_surf(mid);
-                    ifar = -N_E * F_C * AREA_CM2 * D_CM2_S * (fa + fb * s);
-                    if (CDL_F * (mid - e_int) / DT_S + ifar - (e_we_re - mid) / RS_OHM > 0.0)
+                    ifar = -n_e * F_C * area_cm2 * d_cm2_s * (fa + fb * s);
+                    if (cdl_f * (mid - e_int) / dt + ifar - (e_we_re - mid) / rs_ohm > 0.0)
                         hi = mid;
                     else
                         lo = mid;
@@ -140,18 +182,20 @@ module rs_cell #(
                 e_new = 0.5 * (lo + hi);
             end
             s    = c_surf(e_new);
-            ifar = -N_E * F_C * AREA_CM2 * D_CM2_S * (fa + fb * s);
+            ifar = -n_e * F_C * area_cm2 * d_cm2_s * (fa + fb * s);
             // substitute back: the new profile
             c[0] = s;
             for (k = 1; k <= N_GRID; k = k + 1) c[k] = p[k] + q[k] * c[k-1];
-            i_we  = ifar + CDL_F * (e_new - e_int) / DT_S;
+            i_we  = ifar + cdl_f * (e_new - e_int) / dt;
             i_far = ifar;
             e_int = e_new;
         end
     endtask
 
-    always begin
-        #(DT_S * 1e9);
-        step;
+    always @(posedge tick) begin
+        if (!($realtime * 1e-9 > t_last))
+            $fatal(1, "rs_cell: two steps at t = %g s", t_last);
+        step($realtime * 1e-9 - t_last);
+        t_last = $realtime * 1e-9;
     end
 endmodule

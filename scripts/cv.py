@@ -27,7 +27,6 @@ import numpy as np
 
 F_C = 96485.332       # Faraday constant, C/mol
 R_GAS = 8.314462      # gas constant, J/(mol K)
-RATES_MV_S = (10, 25, 100, 250)
 
 
 def randles_sevcik_ip(n, area_cm2, c_mol_cm3, d_cm2_s, v_v_s, t_k):
@@ -165,8 +164,8 @@ def main(argv=None):
     try:
         settings, cols = read_record(args.record)
         rate_mv = setting(settings, "rate_mv_s")
-        if rate_mv not in RATES_MV_S:
-            raise ValueError(f"rate {rate_mv:g} mV/s is not one of {RATES_MV_S}")
+        if not (rate_mv > 0 and math.isfinite(rate_mv)):
+            raise ValueError(f"rate {rate_mv:g} mV/s is not positive")
         ip = randles_sevcik_ip(setting(settings, "n"), setting(settings, "area_cm2"),
                                setting(settings, "c_mol_cm3"), setting(settings, "d_cm2_s"),
                                rate_mv * 1e-3, setting(settings, "t_k"))
@@ -183,19 +182,31 @@ def main(argv=None):
         if not rt > 0:
             raise ValueError(f"{settings['params']}: transimpedance {rt!r} is not positive")
         i_read = (cols["iout_v"] - cols["agnd_v"]) / rt
+        for key in ("iout_hi_v", "iout_lo_v"):
+            if key not in mp:
+                raise ValueError(f"{settings['params']}: no '{key}'")
+        # the readout's swing: a sample within 1 mV of it is clipped
+        clipped = int(np.sum((cols["iout_v"] - cols["agnd_v"] >= mp["iout_hi_v"] - 1e-3)
+                             | (cols["iout_v"] - cols["agnd_v"] <= mp["iout_lo_v"] + 1e-3)))
         cols = dict(cols, i_read_a=i_read)
         rd = peaks(cols, "i_read_a", "e_v")
     except (OSError, ValueError) as exc:
         print(f"cv.py: {exc}", file=sys.stderr)
         return 1
-    print(f"cv: {settings.get('bench')} at {rate_mv:g} mV/s, parameters "
-          f"{settings.get('params', '?')} ({settings.get('corner', '?')})")
+    print(f"cv: {settings.get('bench')} at {rate_mv:g} mV/s, n {settings['n']}, A "
+          f"{settings['area_cm2']} cm2, C {settings['c_mol_cm3']} mol/cm3, D {settings['d_cm2_s']} "
+          f"cm2/s, E0 {settings.get('e0_v', '?')} V, Cdl {settings.get('cdl_f', '?')} F, Rs "
+          f"{settings.get('rs_ohm', '?')} Ohm; model parameters {settings.get('params', '?')} "
+          f"({settings.get('corner', '?')})")
     print(f"analytic ip (Randles-Sevcik)          {ip * 1e6:8.4f} uA;  readout transimpedance "
           f"{rt / 1e3:.3f} kOhm from the parameter file")
     for label, pk in (("cell, faradaic", far), ("readout (IOUT-AGND)/Rt", rd)):
         print(f"{label:24s} ipc {pk['ipc'] * 1e6:8.4f} uA at {pk['epc'] * 1e3:7.1f} mV, "
               f"ratio {-pk['ipc'] / ip:.4f};  ipa {pk['ipa'] * 1e6:8.4f} uA at "
               f"{pk['epa'] * 1e3:7.1f} mV;  dEp {(pk['epa'] - pk['epc']) * 1e3:.1f} mV")
+    if clipped:
+        print(f"readout clipped at its swing in {clipped} of {len(i_read)} samples: its peaks are "
+              "the swing's, not the cell's")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -206,7 +217,7 @@ def main(argv=None):
     ax.axhline(-ip * 1e6, color="0.6", lw=0.6, ls=":", label="-ip, Randles-Sevcik")
     ax.set_xlabel("V(WE) - V(RE)  (V)")
     ax.set_ylabel("current out of WE  (uA)")
-    ax.set_title(textwrap.fill(args.title, 95), fontsize=6.5)
+    ax.set_title(textwrap.fill(args.title, 85), fontsize=6.5)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()

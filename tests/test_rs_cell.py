@@ -2,14 +2,26 @@
 records.
 
 The cell runs in Icarus (iverilog -g2012, vvp) under tests/rs_cell_tb.sv: one cycle from
-E0 + 0.3 V to E0 - 0.3 V and back, 0.25 mV a step (2400 steps a sweep, about 2 s a run; five
-runs, so the file takes about 10 s). A missing tool, a failed compile or an unparsed line fails.
+E0 + 0.3 V to E0 - 0.3 V and back, 0.25 mV a step (2400 steps a sweep, about 2 to 3 s a run;
+seven runs). A missing tool, a failed compile or an unparsed line fails. make cv's refusals are
+tested through make itself (a bad value: exit status 2, nothing written) and through the CV bench
+and the cell in Icarus (a bad plusarg stops them at time 0, before the record is opened).
 
 Known answer (the figures that the test types in): n = 1, A = 0.01 cm^2, C = 1 mM,
 D = 7.6e-6 cm^2/s at 100 mV/s and 25 C gives ip = 2.69e5 n^1.5 A C D^0.5 v^0.5 = 2.35 uA
 (Randles-Sevcik, Bard and Faulkner, "Electrochemical Methods", 2nd ed., section 6.2.2); the
 peak potentials of a reversible couple lie 1.109 R T / n F = 28.5 mV either side of E0 at 25 C
 (section 6.2.1), so they are about 57 mV apart for n = 1 and half that for n = 2.
+
+Second known answer, other n, A, C, D (given to the cell as plusargs): n = 2, A = 0.0314 cm^2
+(a 2 mm disk), C = 0.5 mM = 5e-7 mol/cm^3, D = 6.5e-6 cm^2/s, v = 50 mV/s, 25 C. From
+ip = 0.4463 n F A C (n F v D / R T)^1/2 with F = 96485.332 C/mol, R T = 8.314462 * 298.15
+= 2478.957 J/mol:
+    n F v D / R T  = 2 * 96485.332 * 0.05 * 6.5e-6 / 2478.957 = 2.52991e-5 cm^2/s^2,
+                     its root 5.02982e-3 cm/s
+    0.4463 n F A C = 0.4463 * 2 * 96485.332 * 0.0314 * 5e-7 = 1.352128e-3 C/cm
+    ip             = 1.352128e-3 * 5.02982e-3 = 6.8010e-6 A = 6.801 uA
+(the 25 C form 2.69e5 n^1.5 A C D^0.5 v^0.5 gives 6.810 uA, its constant rounded to 3 figures).
 """
 import math
 import os
@@ -28,7 +40,7 @@ SOURCES = [os.path.join(ROOT, "model", "rs_cell.sv"), os.path.join(ROOT, "tests"
 CDL_F = 0.2e-6                  # the bench's double layer (the cell's default), F
 
 
-def run_cell(tmp_dir, rate_v_s, n=1, rs_ohm=100.0):
+def run_cell(tmp_dir, rate_v_s, n=1, rs_ohm=100.0, plusargs=()):
     """Compile and run the cell's bench; return (settings, columns) of its record."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -40,17 +52,22 @@ def run_cell(tmp_dir, rate_v_s, n=1, rs_ohm=100.0):
                           capture_output=True, text=True)
     if comp.returncode != 0 or comp.stderr.strip():
         pytest.fail(f"iverilog failed or warned:\n{comp.stderr}")
-    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", vvp, *plusargs], capture_output=True, text=True,
+                         timeout=120)
     if run.returncode != 0:
         pytest.fail(f"vvp failed:\n{run.stderr}")
     return cv.parse_record(run.stdout, source=f"rs_cell_tb at {rate_v_s} V/s")
+
+
+# the second known answer's cell, set at run time as make cv sets it
+KNOWN2 = ("+rs_n=2", "+rs_area_cm2=0.0314", "+rs_c_mol_cm3=5e-7", "+rs_d_cm2_s=6.5e-6")
 
 
 @pytest.fixture(scope="module")
 def records(tmp_path_factory):
     tmp = str(tmp_path_factory.mktemp("rs_cell"))
     return {key: run_cell(tmp, *key) for key in
-            [(0.01,), (0.1,), (0.25,), (0.1, 2), (0.1, 1, 0.0)]}
+            [(0.01,), (0.1,), (0.25,), (0.1, 2), (0.1, 1, 0.0), (0.05, 1, 100.0, KNOWN2)]}
 
 
 # ---- the cell
@@ -68,6 +85,21 @@ def test_known_answer_100mv(records):
     ipc = cv.peaks(records[(0.1,)][1])["ipc"]          # faradaic, no charging current in it
     assert ipc < 0, "the forward (reducing) sweep's peak must be cathodic, i.e. negative"
     assert abs(-ipc / ip_known - 1.0) <= 0.03, f"ipc = {ipc * 1e6:.4f} uA against 2.35 uA"
+
+
+def test_known_answer_second_case(records):
+    # n = 2, A = 0.0314 cm^2, C = 0.5 mM, D = 6.5e-6 cm^2/s at 50 mV/s: ip = 6.801 uA (docstring)
+    ip_known = 6.801e-6
+    assert cv.randles_sevcik_ip(2, 0.0314, 5e-7, 6.5e-6, 0.05, 298.15) == pytest.approx(
+        ip_known, rel=2e-4)
+    settings, cols = records[(0.05, 1, 100.0, KNOWN2)]
+    # the cell used the plusargs, not the bench's parameters
+    assert (settings["n"], float(settings["area_cm2"]), float(settings["c_mol_cm3"]),
+            float(settings["d_cm2_s"])) == ("2", 0.0314, 5e-7, 6.5e-6), settings
+    pk = cv.peaks(cols)
+    assert abs(-pk["ipc"] / ip_known - 1.0) <= 0.03, f"ipc = {pk['ipc'] * 1e6:.4f} uA, not 6.801"
+    # n = 2: the peaks 1.109 R T / 2 F = 14.2 mV either side of E0 = 0, 28.5 mV apart
+    assert 0.026 < pk["epa"] - pk["epc"] < 0.034, pk
 
 
 def test_signs_and_peak_potentials(records):
@@ -191,24 +223,70 @@ def test_peaks_refuse_sign_slip_and_edges():
         cv.peaks(cv.parse_record(GOOD)[1], current="i_read_a")
 
 
-# ---- the CV bench's refusal of other scan rates
+# ---- make cv's settings: refused values write nothing
 
-def test_make_cv_refuses_other_rates(tmp_path):
+BAD_SETTINGS = [
+    ("RATE=33x", "RATE"),          # not a number
+    ("RATE=0", "RATE"),            # not positive
+    ("RATE=5000", "RATE"),         # out of range (1 to 1000 mV/s)
+    ("AREA=-0.01", "AREA"),
+    ("CONC=nan", "CONC"),
+    ("D=1e-3", "D"),
+    ("N=1.5", "N"),
+    ("E0=0.2", "E0"),
+    ("RS=-1", "RS"),
+    ("AREA=1", "peak"),            # a 234 uA peak: beyond the IP's range
+]
+
+
+def tree_state(*dirs):
+    """Every file under dirs with its size and modification time."""
+    out = {}
+    for d in dirs:
+        for base, _, files in os.walk(d):
+            for f in files:
+                st = os.stat(os.path.join(base, f))
+                out[os.path.join(base, f)] = (st.st_size, st.st_mtime_ns)
+    return out
+
+
+@pytest.mark.parametrize("bad,name", BAD_SETTINGS)
+def test_make_cv_refuses_bad_settings(tmp_path, bad, name):
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH")
-    out = os.path.join(ROOT, "build", "cv", "cv_33.txt")
-    assert not os.path.exists(out)
-    run = subprocess.run(["make", "-s", "cv", "RATE=33", f"CV_PNG={tmp_path / 'cv.png'}"],
+    png = tmp_path / "cv.png"
+    watched = [os.path.join(ROOT, "build", "cv"), os.path.join(ROOT, "build", "signoff"),
+               os.path.join(ROOT, "docs")]
+    before = tree_state(*watched)
+    run = subprocess.run(["make", "-s", "cv", bad, f"CV_PNG={png}"],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert run.returncode != 0
-    assert "RATE=33" in run.stderr and "10, 25, 100 or 250" in run.stderr, run.stderr
-    assert not os.path.exists(out) and not (tmp_path / "cv.png").exists()
+    assert run.returncode == 2, (run.returncode, run.stderr)
+    assert name in run.stderr and "nothing was written" in run.stderr, run.stderr
+    assert not png.exists()
+    assert tree_state(*watched) == before
 
 
-def test_cv_tb_refuses_other_rates(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
+def test_cv_args_known():
+    import cv_args
+    good = ["RATE=10", "N=1", "AREA=0.0314", "CONC=0.5", "D=6.5e-6", "E0=-0.3", "CDL=2e-7",
+            "RS=100"]
+    values, errors = cv_args.check(good)
+    assert errors == []
+    plus = cv_args.plusargs(values).split()
+    assert "+rate_mv_s=10.0" in plus and "+rs_c_mol_cm3=5e-07" in plus and "+rs_n=1" in plus
+    # every bad form is named; a missing one too
+    _, errors = cv_args.check(good[:-1] + ["RS=1e5", "RATE=20"])
+    assert any(e.startswith("RS=") for e in errors) and any("twice" in e for e in errors)
+    _, errors = cv_args.check(good[1:])
+    assert errors == ["RATE missing"]
+    for bad in ("RATE= 10", "RATE=1_0", "RATE=inf", "RATE=0x10", "N=2.0", "AREA="):
+        _, errors = cv_args.check([bad] + [g for g in good if g.split("=")[0] != bad.split("=")[0]])
+        assert errors and errors[0].startswith(bad.split("=")[0] + "="), (bad, errors)
+
+
+# ---- the CV bench and the cell refuse bad plusargs at time 0
+
+def _params_file(tmp_path):
     # a parameter file in the model's format, its numbers only there to be read (the run stops
     # at time 0, before any of them acts)
     params = tmp_path / "params.txt"
@@ -217,16 +295,30 @@ def test_cv_tb_refuses_other_rates(tmp_path):
         ("rsense_ohm", 2e4), ("loop_gain", 1), ("loop_offset_v", 0), ("re_offset_v", 0),
         ("tau_ramp_s", 5e-6), ("f_loop_hz", 4e4), ("zeta_loop", 0.6), ("tau_slow_s", 2e-5), ("slow_frac", 0),
         ("t_bias_s", 1e-7), ("r_park_ohm", 1e4))))
+    return params
+
+
+@pytest.mark.parametrize("plus,message", [
+    (["+rate_mv_s=0"], "rate_mv_s"),
+    ([], "rate_mv_s"),
+    (["+rate_mv_s=100", "+rs_d_cm2_s=-1e-6"], "rs_cell"),
+    (["+rate_mv_s=100", "+rs_n=0"], "rs_cell"),
+])
+def test_cv_tb_refuses_bad_plusargs(tmp_path, plus, message):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    params = _params_file(tmp_path)
     out = tmp_path / "cv.txt"
     vvp = str(tmp_path / "cv.vvp")
     src = [os.path.join(ROOT, p) for p in ("model/odepot_model.sv", "model/rs_cell.sv",
                                            "model/cv_tb.sv", "rtl/odepot_seq.sv")]
-    comp = subprocess.run(["iverilog", "-g2012", "-s", "cv_tb", "-Pcv_tb.RATE_MV_S=33",
-                           f'-Pcv_tb.PARAMS="{params}"', f'-Pcv_tb.OUT="{out}"', "-o", vvp, *src],
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "cv_tb", "-o", vvp, *src],
                           capture_output=True, text=True)
     if comp.returncode != 0:
         pytest.fail(f"iverilog failed:\n{comp.stderr}")
-    run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", vvp, *plus, f"+odepot_params={params}", f"+out={out}"],
+                         capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
-    assert "the scan rates are 10, 25, 100 and 250" in run.stdout + run.stderr
+    assert message in run.stdout + run.stderr
     assert not out.exists()
