@@ -115,10 +115,14 @@ slow, slow_cold, fast and fast_hot_low; any other name is an error), `make signo
 CI does (`.ci/run`). `make layout` draws the core (build/gds/, from the kit's PCells) and runs its
 DRC, LVS, extraction and the project's rule scripts (LU.b, wide-metal spacing) through signoff;
 `make layout-png` redraws docs/layout.png. `make cv RATE=100` replays cyclic voltammetry on the
-model with the Randles-Sevcik cell at 10, 25, 100 or 250 mV/s (any other rate is refused, nothing
-written) over 0 to -0.6 V (E0 = -0.3 V), writes docs/cv.png and prints the peaks against the
-analytic ip; it runs the model's block simulations at typ once (bench cv_params) and builds with
-Verilator (about 1 min at 100 mV/s, 10 min at 10 mV/s).
+model with the Randles-Sevcik cell over 0 to -0.6 V, writes docs/cv.png (its title the command)
+and prints the peaks against the analytic ip. The cell is set from the command line, for example
+`make cv RATE=10 AREA=0.0314 CONC=0.5 D=6.5e-6`: RATE (mV/s, any from 1 to 1000), N, AREA (cm2),
+CONC (mM), D (cm2/s), E0 (V), CDL (F) and RS (Ohm), defaults 100, 1, 0.01, 1, 7.6e-6, -0.3, 2e-7
+and 100; a value that is not a number, out of its range (the Makefile lists them) or that gives a
+peak outside the IP's 0.1 to 10 uA is refused and nothing is written. The first run simulates the
+model's blocks at typ (bench cv_params, about 20 s) and builds the bench with Verilator (about
+7 s); then a cycle takes about 5 s at any rate, since the values reach the one build as plusargs.
 
 ## The model
 

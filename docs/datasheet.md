@@ -191,11 +191,14 @@ segments and the MIMs. DRC clean and LVS matched (signoff/odepot_core.toml).
 Cyclic voltammetry from the model (`make cv RATE=100`: model/odepot_model.sv with its parameters
 from the block simulations at typ, run folder build/signoff/cv.params, driving the Randles-Sevcik
 cell model/rs_cell.sv; n = 1, A = 0.01 cm2, C = 1 mM, D = 7.6e-6 cm2/s, E0 = -0.3 V, 25 C; the
-window 0 to -0.6 V). The cell's faradaic cathodic peak is -2.341 uA, 0.9998 of the Randles-Sevcik
+window 0 to -0.6 V). The cell's faradaic cathodic peak is -2.341 uA, 0.9997 of the Randles-Sevcik
 value (2.342 uA), dEp 58.5 mV; the readout's, (IOUT - AGND) / 79.21 kOhm, is 1.017 of it, with
 the DDA's offset (-1.6 mV, about -20 nA) and the double layer's charging current in it. At 10, 25
-and 250 mV/s the faradaic peak is 1.0001, 1.0000 and 0.9995 of its analytic value (the ratio of
-the 250 to the 10 mV/s peak 4.997; tests/test_rs_cell.py drives the cell alone in Icarus).
+and 250 mV/s (`make cv RATE=10`, 25, 250; model) the faradaic peak is 1.0001, 1.0000 and 0.9994
+of its analytic value (the ratio of the 250 to the 10 mV/s peak 4.997; tests/test_rs_cell.py drives
+the cell alone in Icarus). The cell's n, A, C, D, E0, Cdl and Rs and any rate from 1 to 1000 mV/s
+are make variables (README); `make cv RATE=10 AREA=0.0314 CONC=0.5 D=6.5e-6` (model) gives a
+faradaic peak of 1.0000 of its analytic 1.075 uA.
 
 ![cv](cv.png)
 

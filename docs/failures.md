@@ -407,6 +407,14 @@ figure says it is extracted.
 3. **Verilator stops on the model's string comparisons.** `CELL != "resistive"` with CELL =
    "external" compares 64 with 72 bits (WIDTHEXPAND), an error by default. The comparison is
    right (both sides zero-extended); make cv passes -Wno-WIDTHEXPAND for it alone.
+4. **make cv took 10 minutes and more at 10 mV/s, even in Verilator.** The model stepped every
+   20 ns while the sweep moves 0.25 mV every 25 ms: 6e9 steps a cycle, nearly all of them on a
+   settled state. Fix: the model steps on every input change and, between changes, only while a
+   state moves (2 % of its distance a step, 20 ns at least), and not at all once every state is
+   within 1 uV; its updates were already exact for an input held over any step. The cell takes
+   its settings and the bench its rate as plusargs, so one Verilator build serves every run. A
+   cycle now takes 2 to 3 s at any rate (build 7 s, once); the model bench's readout_dev_pct_fs at
+   typ read 0.0650062 % before and 0.0650063 % after, the sequencer's bench 0 failures both.
 
 ## Mode changes: release and reset at -1 V, RE lead lost (benches/release.sp, reset.sp, re_open.sp, re_open_low.sp)
 
