@@ -120,6 +120,7 @@ $(CV_BIN): $(CV_SRC)
 	  { cat build/cv/vl.log >&2; exit 1; }
 
 $(CV_PARAMS): $(wildcard ip/*.spice) $(wildcard benches/model/*) benches/bias_start.sp benches/post/model_params.py scripts/cv_params.sh
+	$(MAKE) --no-print-directory extracted-nets
 	signoff sim $(CONFIG) cv_params --corner typ --out $(CV_RUN) -j 1
 	@[ -s $@ ] || { echo "make cv: the parameter run left no $@" >&2; exit 1; }
 	@touch $@
