@@ -42,7 +42,7 @@ def test_chain_merged_with_its_joint_capacitance_at_the_ends(tmp_path):
         "C0 n1 VSS 4f",
         "C1 VSS n2 2f",
     ])
-    res, caps, _ = run(tmp_path, body)
+    res, caps, _ = run(tmp_path, body, most=3)
     assert list(res.values()) == [pytest.approx(400e-6 + 2 * JOINT_L, rel=1e-6)]
     assert set(res) == {frozenset(("A", "B"))}
     # n1 at 1/4, n2 at 1/2: A gets 3 + 1 fF, B gets 1 + 1 fF
@@ -65,6 +65,19 @@ def test_floating_piece_removed_by_star_mesh(tmp_path):
     assert caps[frozenset(("A", "VSS"))] == pytest.approx(2e-15)
     assert caps[frozenset(("B", "VSS"))] == pytest.approx(4e-15)
     assert list(res.values()) == [pytest.approx(100e-6)]
+
+
+def test_tiny_capacitors_left_by_the_transform_are_dropped(tmp_path):
+    # F: 1 F to VSS, 1e-20 F to A and to B -> A-B gets 1e-40 F (dropped), A-VSS and B-VSS 1e-20 F
+    body = "\n".join([
+        "X0 A B VSS rppd l=100u w=0.5u b=0",
+        "C0 F VSS 1",
+        "C1 A F 1e-20",
+        "C2 F B 1e-20",
+    ])
+    _, caps, _ = run(tmp_path, body)
+    assert frozenset(("A", "B")) not in caps
+    assert caps[frozenset(("A", "VSS"))] == pytest.approx(1e-20)
 
 
 def test_chain_cut_into_sections(tmp_path):
