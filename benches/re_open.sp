@@ -48,7 +48,10 @@ ILEAK 0 re PWL(0 0 20u 0 20.1u {ileak*sgn(vcmd)} 220u {ileak*sgn(vcmd)} 220.1u 0
 set wr_singlescale
 set wr_vecnames
 save v(we) v(re) v(rec) v(ce) i(vdd) i(viwe) v(sw) v(cmsrc) v(agsrc)
-tran 20n 620u 0 20n
+* steps of at most 100 ns: no logic runs here, and the fastest ring of the loops into a resistive
+* cell (about 0.5 MHz) gets 20 points a period (at typ, +-1 V, the rows' figures agree with 20 ns
+* steps to 0.03 us and 0.1 mV)
+tran 20n 620u 0 100n
 let ivdd = -i(vdd)
 let icell = i(viwe)
 let cmd = v(cmsrc) - v(agsrc)
