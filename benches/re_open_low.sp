@@ -38,7 +38,8 @@ set wr_singlescale
 set wr_vecnames
 save v(we) v(re) v(rec) v(ce) i(vdd) i(viwe) v(sw) v(cmsrc) v(agsrc)
 * steps of at most 100 ns: no logic runs here, and the fastest ring of the loops into a resistive
-* cell (about 0.5 MHz) gets 20 points a period
+* cell (about 0.5 MHz) gets 20 points a period (at typ, +20 mV, the figures agree with 20 ns steps
+* to 0.01 uA and 0.01 us)
 tran 20n 800u 0 100n
 let ivdd = -i(vdd)
 let icell = i(viwe)
