@@ -15,7 +15,8 @@
 * 0 V sources read the current in the WE lead (the cell current: RE draws none, so it is also
 * the CE lead's) and in the double layer. Its RE node is the IP's RE pin: V(WE) - V(RE) is the
 * double layer's own voltage, apart from the 0 V source.
-* The record runs to 400 us: 270 us after RST_N's fall, some 7 time constants of the parking path.
+* The record runs to 340 us: 210 us after RST_N's fall, some 6 time constants of the parking path,
+* and 20 us beyond a discharge of the row's 170 us (reset.py asks 20 us inside the band).
 * Figures (benches/post/reset.py): t_reset_10mv_us, from RST_N's fall to the last time that
 * |V(WE) - V(RE)| or the double layer's |V| is more than 10 mV; cell_end_mv (largest of the two
 * at the record's end); i_reset_peak_ua, the largest |cell current| from RST_N's fall to the end;
@@ -48,7 +49,7 @@ if $shellstatus <> 0
   quit 1
 end
 * tmax 20 ns, as the wake bench (larger steps let ngspice step back in time, which Icarus refuses)
-tran 0.1u 400u 0 20n uic
+tran 0.1u 340u 0 20n uic
 let icell = i(viwe)
 let idl = i(vidl)
 let vdl = v(wec) - v(re)

@@ -6,8 +6,9 @@
 * IP's enables. The supplies rise over the first 1 us with every enable low (uic: no operating
 * point), so the IP starts from the power-down state it reaches itself, electrodes parked at AGND;
 * RST_N is released at 1.3 us and EN rises at 3.3 us. VCMD = AGND + 0.5 V through 1 kOhm.
-* The record runs 400 us, so that its final value is a settled one: wake.py refuses a record whose
-* V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us (design review R1).
+* The record runs 300 us, so that its final value is a settled one: wake.py refuses a record whose
+* V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us (design review R1). At every
+* corner (extracted core) t_settle_us read from 300 us lies within 0.02 us of its value from 400 us.
 * Figures (benches/post/wake.py): t_settle_us (EN's rise to the last time V(WE) - V(RE) is more
 * than 2 mV from its final value), t_ready_us, hold_err_mv (|V(WE) - V(RE) - 0.5 V| 20 us after
 * READY rises: no READY, no value), i_active_ua (mean VDD current from READY + 10 us to + 20 us),
@@ -34,7 +35,7 @@ if $shellstatus <> 0
 end
 * tmax 20 ns: with larger steps ngspice at times went back in time after a rejected step, which
 * the Icarus shim refuses ('time reversal', seen at slow_cold with none, and at slow with 50 ns)
-tran 0.1u 400u 0 20n uic
+tran 0.1u 300u 0 20n uic
 let ivdd = -i(vdd)
 let ecell = abs(v(we) - v(re))
 let half = v(vddd)[length(v(vddd))-1]/2
