@@ -12,10 +12,12 @@ command, then READY.
 Every analog block is on transistors, the sequencer in RTL, with a bench for every transistor row
 at the specification's five corners. The core (the control amplifier and the common-mode OTA) is
 drawn: DRC clean, LVS matched, and its own row held on its extracted netlist
-([signoff/odepot_core.toml](signoff/odepot_core.toml)); the statement above the results says which
-netlist the run simulated. `make extracted` runs the IP's benches with the core extracted (not in
-CI: too slow for its time); what it gave is in signoff/pending (layout) and the datasheet. What is
-not met or not built yet is listed, with its best figure, in [signoff/pending](signoff/pending).
+([signoff/odepot_core.toml](signoff/odepot_core.toml)). Every row of
+[signoff/odepot.toml](signoff/odepot.toml) runs with the core's two blocks from their extraction
+(the project's own: Magic's netlist with its resistor segments merged, `make extracted-nets`,
+compared with Magic's in [docs/benches.md](docs/benches.md)) and the other blocks from their
+schematics. What is not met or not built yet is listed, with its best figure, in
+[signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -111,7 +113,10 @@ means that everything that fails stands in signoff/pending.
     make wake          # power-down to ready into the dummy cell, plotted to docs/wake.png
     make test          # the measurement scripts' tests (installs numpy and pytest if missing)
 
-More: `make sim CORNER=slow TEMP=0` runs every SPICE bench at one corner (the corners are typ,
+More: `make extracted-nets` extracts the drawn core's blocks (Magic, through `signoff extract`)
+and merges their resistor segments (scripts/merge_rppd.py) into build/merged/, which every bench
+of signoff/odepot.toml simulates; the targets below that simulate make it first.
+`make sim CORNER=slow TEMP=0` runs every SPICE bench at one corner (the corners are typ,
 slow, slow_cold, fast and fast_hot_low; any other name is an error), `make signoff` runs the whole sign-off as
 CI does (`.ci/run`). `make layout` draws the core (build/gds/, from the kit's PCells) and runs its
 DRC, LVS, extraction and the project's rule scripts (LU.b, wide-metal spacing) through signoff;
@@ -132,7 +137,7 @@ every parameter from block simulations at the same corner (benches/model/params.
 its divider (gain, offset, output swing), the sense resistor, the switch (release ramp, parking
 resistance), the CA and CM OTA in their loop fixture into the dummy cell (DC gain, offsets, and the
 step response fitted as a pole pair plus a slow part), and the bias start-up. It is compared with
-the schematic on one figure: the readout transfer into the 100 kOhm cell over +-1 V (bench model,
+the transistors (the core extracted) on one figure: the readout transfer into the 100 kOhm cell over +-1 V (bench model,
 row model_agreement, at every corner). It leaves out noise, mismatch (one nominal corner per
 parameter file), electrode faults, the outputs' current limit, the slew at the start of a large
 step (the settling is fitted closely, the first microseconds loosely), the DDA's bandwidth and its
@@ -151,4 +156,6 @@ bench (tests/seq_bench_tb.sv, bench seq_bench) runs around it.
   locked copy `odepot.limits.toml`, and `pending`.
 - [docs/review.md](docs/review.md): the project's one review table: every finding of the design
   reviews with its severity, fix and the run or test that shows it, or what is left open;
-  [docs/failures.md](docs/failures.md): each design failure met, with its cause and fix.
+  [docs/failures.md](docs/failures.md): each design failure met, with its cause and fix;
+  [docs/benches.md](docs/benches.md): each bench's record and wall time, schematic and extracted,
+  and the project's extraction against Magic's.
