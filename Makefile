@@ -53,6 +53,16 @@ extracted-nets: layout-gds
 	@mkdir -p build/merged
 	@set -e; for c in $(DRAWN); do $(PYTHON) scripts/merge_rppd.py build/extracted/$$c.spice build/merged/$$c.spice; done
 
+# The bench-time table of docs/benches.md: every bench at typ, extracted and --schematic, four
+# runs at a time (one thread each), then scripts/bench_times.py. NOTE names the commit and the load.
+TIMED := $(shell awk '/^\[\[bench\]\]/{b=1;next} b && /^name/{gsub(/"/,"",$$3); print $$3; b=0}' $(CONFIG))
+.PHONY: bench-times
+bench-times: rtl pydeps extracted-nets
+	signoff sim $(CONFIG) $(TIMED) --corner typ --samples 0 -j 4 --out build/signoff/bench_times
+	signoff sim $(CONFIG) $(TIMED) --corner typ --samples 0 -j 4 --schematic --out build/signoff/bench_times_schematic
+	$(PYTHON) scripts/bench_times.py $(CONFIG) build/signoff/bench_times build/signoff/bench_times_schematic \
+	  --doc docs/benches.md --note "$(NOTE)"
+
 # make cv RATE=100 [N= AREA= CONC= D= E0= CDL= RS=]: cyclic voltammetry on the model.
 # model/cv_tb.sv wakes the model (model/odepot_model.sv, CELL = "external") with the sequencer, then
 # drives VCMD with one triangle, 0 V -> -0.6 V -> 0 V, 0.25 mV a step, into the Randles-Sevcik cell
