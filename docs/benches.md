@@ -53,15 +53,15 @@ unfinished: the star-mesh fill left 36,000 capacitors before the 1e-20 F cut). M
 segments a device moves the margins by at most 0.07 deg; four a device moved them by up to
 0.23 deg and one device a resistor by up to 8 deg (pm_diff_res_deg 84.7 against 76.7 at -1 V:
 the rppd model puts a device's whole body capacitance at its two ends, 0.3 pF on X1 for the 3.5
-MOhm Rz). The largest difference at the worst corner: loop_res at fast, differential at -1 V and
-common mode at +1 V.
+MOhm Rz). At fast, the corner of the thinnest margins, the two thinnest (differential at -1 V,
+common mode at +1 V) differ by 0.015 and 0.003 deg:
 
 | Figure (fast) | Magic's netlist | Project's |
 |---|---|---|
-| loop_res -1 V: pm_diff_res_deg | MAGIC_FAST_M1_DIFF | 50.552 |
-| loop_res +1 V: pm_cm_res_deg | MAGIC_FAST_P1_CM | 50.464 |
+| loop_res -1 V: pm_diff_res_deg | 50.537 | 50.552 |
+| loop_res +1 V: pm_cm_res_deg | 50.467 | 50.464 |
 
-Runs: build/signoff/ folders cmp_magic (Magic's, klu), cmp_k1 (floating nets removed), ac5 and
+Runs: build/signoff/ folders cmp_magic and cmp_magic_fast (Magic's, klu), cmp_k1 (floating nets removed), ac5 and
 wrr5 (the project's netlist, five corners), on the layout of commit af6cf78's drawing script;
 dc on Magic's netlist from run time_x1 (default solver). Not kept (build/ is not committed).
 
