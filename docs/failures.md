@@ -289,7 +289,9 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
 35. **The model bench's CA block stopped on the extracted CA at fast_hot_low** (`make extracted`
     on the layout of commit e95bab7: blk_ca.sp, 'timestep too small' at the first time point, node agnd), and at slow
     it had not finished after 70 min; typ, slow_cold and fast gave model_agreement 0.026 to 0.149 %.
-    Not looked into yet: listed in signoff/pending (layout).
+    Not looked into yet: listed in signoff/pending (layout). Gone on the project's extraction
+    (66): model_agreement 0.026 to 0.282 % at the five corners (`signoff run signoff/odepot.toml`
+    on commit 7561065, extracted core).
 
 ## Switches (odepot_sw)
 
@@ -519,7 +521,10 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
     (slow, -20 mV: cell_open_v 0.157 V, i_open_ua 52.3, i_vdd_open_ua 138.5, t_back_us 495.8;
     `signoff sim signoff/odepot.toml re_open_low --corner slow`). Into this cell the settle after a return takes 306.5 to 495.8 us
     (`signoff run signoff/odepot.toml` on commit d778111):
-    the lead zero's tail, as drive_recovery.
+    the lead zero's tail, as drive_recovery. On the project's extraction of the core (66) the
+    operating point converges at all ten runs, and re_open_low starts from it with the enables
+    held on (800 us instead of 1600, 40 to 120 s a run; the same figures as before within 4 us and
+    1 uA: `signoff sim signoff/odepot.toml re_open_low --corner typ,slow,slow_cold,fast,fast_hot_low`).
 
 ## The model (benches/model/, model/odepot_model.sv)
 
@@ -534,3 +539,30 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
     settling within 1.2 mV (slow), 1.72 (slow_cold), 0.29 (fast), 3.4 (fast_hot_low) and 2.7 mV
     (typ, worse than before), and the slew within 10 to 36 mV. The readout row does not depend on
     it (0.026 to 0.28 % FS both ways).
+
+## Extraction and bench time (scripts/merge_rppd.py, benches/)
+
+66. **The benches did not fit CI on the extracted core.** On Magic's netlist of the CA one operating
+    point took 117 s with ngspice's default solver (2.3 s on the schematic), a loop_res run more
+    than 6 min, and a clean-clone CI under a load of 11 to 12 ran 5082 s and failed: re_open_low at
+    typ, -20 mV, ended at signoff's 30 min. Cause: Magic gives each of the CA's 306 rppd segments'
+    bodies a net of its own that touches only capacitors, tied to ground through 1e15 Ohm; these
+    floating nets make the matrix nearly singular at DC (a 1e12 Ohm rshunt or KLU hid it). Fix: the
+    project's own extraction (scripts/merge_rppd.py, `make extracted-nets`) removes them exactly by
+    the star-mesh transform and merges the resistors' segments two at a time; its operating point
+    takes 4 s with the default solver, and every bench runs in minutes (docs/benches.md). No deck
+    needs KLU then: each keeps the default solver, which .noise needs anyway.
+67. **One device a resistor moved the resistive-cell margins by 8 deg.** The first merge made each
+    drawn resistor one rppd device: at typ, -1 V, loop_res read 84.7 deg against 76.7 on Magic's
+    netlist. Cause: the kit's rppd model puts a device's body capacitance at its two ends, so the
+    3.5 MOhm Rz put some 0.3 pF of its own straight on X1 instead of along its length. Four
+    segments a device left 0.12 to 0.23 deg, three 0.07 to 0.14; two segments a device leave at
+    most 0.07 deg (docs/benches.md), and removing the floating nets alone moves nothing (0.0001 deg).
+    Adopted: two.
+68. **Records longer than their figures.** The wake bench ran 400 us at 20 ns steps (the
+    sequencer's d_cosim needs them), re_open 620 us at 20 ns with no logic in it, re_open_low
+    1600 us from power-up. Fix: wake 300 us (t_settle within 0.02 us of the 400 us record's at
+    every corner; at 250 us 0.09 us), reset 340 us (20 us past the row's 170 us), re_open and
+    re_open_low at steps of at most 100 ns (the same figures as with 20 ns to 0.03 us), re_open_low
+    from the operating point (63). release stays at 400 us: at 300 us its record at slow_cold still
+    moves by 0.225 mV over the last 50 us, which wake.py refuses.
