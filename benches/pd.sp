@@ -41,6 +41,10 @@ RCM3  cmsrc vcmd3 1k
 CIOUT3 iout3 0 5p
 XDUT3 vdd3 0 vddd3 agnd3 vcmd3 we3 re3 ce3 iout3 bias_en3 cm_en3 diff_rel3 odepot
 XCELL3 we3 re3 ce3 dummy_cell
+* trapezoidal integration here: with gear (the configuration's) ngspice stopped at copy 3's enable
+* edges at slow, slow_cold and fast_hot_low ('timestep too small' as a level shifter flips, on the
+* extracted core); at typ and fast, where both run, the currents agree to 0.02 %
+.option method=trap
 .control
 save i(vdd) i(vdd2) i(vdd3)
 tran 0.5u 400u uic
