@@ -14,6 +14,11 @@ VCM   cmsrc agsrc 0
 RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce res_cell
+* numerics: 1e15 Ohm from every node to ground (rshunt; signoff ties floating nets so too). Without
+* it the sweep's first operating point failed in the model bench's copy of this deck on the planted
+* fault model_dda_on_re at slow_cold (KLU failed it at fast); on the IP every figure is the same to
+* its printed digits but agnd_pin_ua, which the shunts move by about 0.01 nA
+.option rshunt=1e15
 .control
 set wr_singlescale
 set wr_vecnames
