@@ -55,6 +55,10 @@ VSH   shc 0 PWL(0 0 10u 0 10.02u 1 30u 1 30.02u 0)
 SSH   we shn shc 0 swshunt
 RSH   shn re 100
 .model swshunt sw vt=0.5 vh=0 ron=1 roff=1e12
+* numerics: 1e15 Ohm from every node to ground (rshunt). Without it the sweep's first operating
+* point failed at fast_hot_low on the extracted core (KLU failed it at slow_cold); at typ and
+* slow_cold, where both run, the figures agree to 0.01 uA and 0.01 us
+.option rshunt=1e15
 .control
 set wr_singlescale
 set wr_vecnames
