@@ -9,7 +9,7 @@ usage: python3 scripts/run_info.py RUN_DIR [--note TEXT]     (prints the run's d
 RUN_DIR is a folder that `signoff run CONFIG` wrote (build/signoff/NAME): its report.json names the
 configuration (report["name"], and the .toml among report["inputs"] whose stem is that name, or
 signoff/NAME.toml, or build/NAME.toml). The run is extracted when that configuration's [[cell]] entries give both
-odepot_ca and odepot_cmota a layout key (as build/odepot_extracted.toml of `make extracted` does);
+odepot_ca and odepot_cmota a layout key (as signoff/odepot.toml does);
 otherwise every block is the schematic. The date is report.json's modification time (UTC). NOTE
 (a commit, "clean-clone CI") is added as given: report.json holds no commit.
 A missing folder, report.json or configuration, or a report.json that is not signoff's, fails.
@@ -125,7 +125,9 @@ def netlist_statement(info):
     """One sentence on what the run simulated, from its configuration's [[cell]] entries."""
     if info["extracted"]:
         return ("Its configuration gives odepot_ca and odepot_cmota their layout, so every transistor "
-                "figure is from the drawn core's extracted netlist with the other blocks' schematics; "
+                "figure is from the drawn core's extracted netlist (the project's extraction, "
+                "docs/benches.md) with the other blocks' schematics; signoff's Status column says "
+                "'on the schematic' for every row, since the other blocks are not drawn. "
                 "model_agreement compares the model with that circuit.")
     return ("Its configuration gives the drawn cells no layout key, so every transistor figure is from "
             "the schematic; the drawn core's own row, extracted, is signed off by "
