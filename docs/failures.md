@@ -566,3 +566,14 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
     re_open_low at steps of at most 100 ns (the same figures as with 20 ns to 0.03 us), re_open_low
     from the operating point (63). release stays at 400 us: at 300 us its record at slow_cold still
     moves by 0.225 mV over the last 50 us, which wake.py refuses.
+69. **Three benches stopped on the extracted core where the schematic ran.** In the first run of
+    every row extracted (`signoff run signoff/odepot.toml` on commit 7561065): pd at slow,
+    slow_cold and fast_hot_low ('timestep too small' as copy 3's enables rise, a level shifter's
+    latch flipping; with gear, KLU, a 1e12 Ohm rshunt, gmin 1e-11 or 0.5 us steps alike), drive at
+    fast_hot_low (no operating point for the sweep's first point), and the readout sweep of the
+    planted fault model_dda_on_re at slow_cold (no operating point, so the fault's run crashed and
+    was not counted as caught). Fix: pd integrates with trap (at typ and fast, where gear runs too,
+    the currents agree to 0.02 %); drive and lin put 1e15 Ohm from every node to ground (rshunt):
+    KLU passed each failing case but failed another (drive at slow_cold, the faulty lin at fast),
+    1e12 Ohm moved drive's t_rec_us by 0.7 us, 1e15 moves nothing but lin's agnd_pin_ua (by about
+    0.01 nA, under a limit of 100 nA).

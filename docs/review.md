@@ -3,8 +3,9 @@
 The project's only review table: every finding of the design reviews in the team's shared
 folder, ../shared/design-review.md beside the checkout (the review of the architecture, DR1 to
 DR12; the review of the first cut, R1 to R7; the review of the plan for the corners, the layout
-and the model, P1 to P5), and the two cases of the second design review of the plan (S1, S2),
-which were kept in doc/design_review.rst before they were folded in here. Each row gives the
+and the model, P1 to P5), the two cases of the second design review of the plan (S1, S2),
+which were kept in doc/design_review.rst before they were folded in here, and what the project's
+own runs found (F1 to F3). Each row gives the
 failing case as the review found it, a severity, the fix, and the run or test that shows it
 handled, or "open" with what is left.
 
@@ -50,7 +51,7 @@ R1 to R6 were fixed on the schematic: each row gives the fix and the figures of 
 | R2 | The slow tail is the compensation's doublet: after the fast part the error decays with a time constant near 40 us (the lead zero's 4.1 kHz); the plant pole it should cancel moves with the output stage's conductance, so tuning Rz moves the miss from corner to corner; 1 V steps into 100 kOhm leave 8 to 13 mV after 100 us | high | Output transconductors at L 2 (Zout some 6 kOhm, a steadier share of the cell's series resistance), Rz of rppd tracking the sense resistor and gm1, the X nodes' quiescent level from a replica (docs/failures.md, 18 to 22); READY after 80 cycles (slowest settle from diff_rel plus 20 %); project row t_ready | bench wake: settle at most 82.5 us (fast; the plan's 80 us missed there by 2.5 us, met at the four other corners); row t_ready 96.2 us at every corner (limit 100); supply 93.5 uA at typ (`signoff run signoff/odepot.toml` on the circuit of commit 568e29d (schematic, five corners)) | fixed, but for the plan's 80 us at fast |
 | R3 | The loops ring into the resistive cell: a 0.5 uA, 20 ns step into WE of the 100 kOhm cell at fast, -1 V, swings V(WE) - V(RE) by +11 then -18 mV and rings for 4 us; RE against AGND rings too; margins 36.5 and 27.2 deg from loop_res | high | 0.3 pF across Rz (the CA integrates again above 150 kHz, so the resistive-cell loop rolls off before the output poles); the X common-mode loop, which rang near 0.5 MHz, compensated by 1.2 pF from each X node to VTP; the disturbance bench and its row (docs/failures.md, 22) | bench loop_res: differential 55.6 to 108.8 deg, common mode 50.8 to 76.0 deg (rows met); bench disturb (row disturb_ringing, at most 20 %): 1.6 to 21.9 %, three of 15 over (21.9 at fast, +1 V; 21.4 at slow_cold, -1 V; 20.3 at fast_hot_low, -1 V) (`signoff run signoff/odepot.toml` on the circuit of commit 568e29d (schematic, five corners)); tests tests/test_meas_step.py | margins fixed; disturb_ringing open, in signoff/pending |
 | R4 | A legal corner misses by 39 mV: at ff, 3.0 V, 85 C with low passives the potential was 39.4 mV off at -1 V into 100 kOhm and the wake-up took 107 us (crossings); the X nodes' common-mode sense degeneration is rhigh, 25 % low at bcs, and sets the reach | high | The lock's fifth corner fast_hot_low (commit b34f5b1); the X nodes' level held at a replica of the output sources (a ratio of the bias current, no resistor's absolute value), and the reach no longer bounded by the sense (minimum-current class AB, docs/failures.md, 21, 22) | every row at fast_hot_low: readout_potential_follows 1.35 mV there (schematic, `signoff sim ... lin --corner fast_hot_low`), wake 68.9 us (`signoff run signoff/odepot.toml` on the circuit of commit 568e29d (schematic, five corners)); docs/crossings.md rerun | fixed |
-| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | Folding sources at 3 uA with more area, tails and their resistors at four times the area, PMOS tails out of triode at +1 V, inputs W 14 (docs/failures.md, 24) | bench dc_point, row error_sigma, 30 fixed-seed samples: 3.59 mV at +1 V, 2.22 to 3.59 mV over the three commands (`signoff run signoff/odepot.toml` on the circuit of commit 568e29d (schematic, five corners)); the plan's 3.4 mV missed; a run with another seed found an outlier sample on an earlier design (not looked at); with the same CA, other draws at +1 V: 3.92 mV (clean-clone CI of commit 7390280; the CA is unchanged, and the switch block's four new devices presumably change the draw: not checked), 3.45 mV (`signoff sim ... dc_point --seed 2`, same commit), 3.21 mV extracted (`make extracted` on the layout of commit e95bab7): the 30-sample figure spreads about +-0.4 mV, so the margin to 4 mV is thin | met against the limit, the 3.4 mV target open |
+| R5 | The sigma has no margin: 3.945 mV at +1 V against 4 mV, while a 30-sample sigma has a standard error near 13 % | medium | Folding sources at 3 uA with more area, tails and their resistors at four times the area, PMOS tails out of triode at +1 V, inputs W 14 (docs/failures.md, 24) | bench dc_point, row error_sigma, 30 fixed-seed samples: 3.59 mV at +1 V, 2.22 to 3.59 mV over the three commands (`signoff run signoff/odepot.toml` on the circuit of commit 568e29d (schematic, five corners)); the plan's 3.4 mV missed; a run with another seed found an outlier sample on an earlier design (not looked at); with the same CA, other draws at +1 V: 3.92 mV (clean-clone CI of commit 7390280; the CA is unchanged, and the switch block's four new devices presumably change the draw: not checked), 3.45 mV (`signoff sim ... dc_point --seed 2`, same commit), 3.21 mV extracted (`make extracted` on the layout of commit e95bab7): the 30-sample figure spreads about +-0.4 mV, so the margin to 4 mV is thin; on the project's extraction of the core 3.61 mV at +1 V (`signoff run signoff/odepot.toml` on commit 7561065, the row's first run extracted in full) | met against the limit, the 3.4 mV target open |
 | R6 | The output's drive is not shown: the plan calls the bridge class AB with several times its quiescent current on demand, and the planned +-100 uA range needs at least 100 uA; no bench showed the peak current or the recovery from it | medium | The X common-mode loop holds the higher X node at a replica's level, so the driving side is free (minimum-current class AB); mirrors 1:5.5 and steal devices W 1.2 keep the common-mode loop in range (docs/failures.md, 19, 21, 23) | bench drive: reach 186 uA at typ, 196 uA at slow_cold (row i_drive_min_ua met); recovery 85.7 to 100.3 us (row drive_recovery, 50 us): the lead zero's doublet into a resistive cell, not a windup; three attempts (docs/failures.md, 25, 26: 93.8, 82.2, 71.0 us, the last at 49.97 deg of resistive margin) | drive fixed; recovery out of reach with this compensation, printed unmet in signoff/pending |
 | R7 | Two review tables and configurations that CI never runs: docs/review.md and doc/design_review.rst both held findings, neither with a severity; signoff/wip-*.toml and benches/probe.sp sat in the tree and ran nowhere | low | This table, with severities, holds every finding; doc/design_review.rst folded in (S1, S2 below) and removed; signoff/wip-bias.toml, wip-dda.toml, wip-seq.toml and benches/probe.sp removed, and the .gitignore line that hid signoff/wip-*.toml (below) | this file; `git log` of the removal | fixed |
 
@@ -73,8 +74,20 @@ window that the resistor's corners allow. Remove it.
 | P1 | The model's check could not fail: a model fitted to the readout sweep it is then compared on agrees within the transistors' nonlinearity (0.05 % FS) whatever its code; a shorted sense segment moves both alike | high | Parameters from block benches alone, the comparison against the whole circuit, a transimpedance row, and a planted fault that the blocks can't follow | bench model (parameters from block benches alone; the whole circuit's readout sweep into 100 kOhm), row model_agreement 0.026 to 0.276 % FS over five corners; row readout_transimpedance 71.13 to 87.91 kOhm in the 70.9 to 88.1 window; fault model_dda_on_re (the DDA reading RE, not CE): 50.6 % and 119.2 kOhm at typ (the patched copy run alone), caught by the faults check | fixed |
 | P2 | The open-RE run could not fail: "CE and WE within the rails" holds for any CMOS output, while DR6's hazard is the voltage across the cell | high | Bound \| rows re_open_cell_voltage, re_open_interface (dummy cell) and re_open_low_cell_voltage, re_open_low_current (2 kOhm cell), bound 1.5 V (the command range and half again: the clamp sets none) | the rows can fail and do: 2.3 to 2.8 V into the dummy cell (signoff/pending); the 2 kOhm cell's voltage and current met at every corner (commit d778111) | the RE-open row | the rows built; the dummy cell's misses pending after three attempts (docs/failures.md, 62) |
 | P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the final design: the crossover into the dummy cell stayed near 25 to 35 kHz, the resistive-cell loop rolls off through 0.3 pF across Rz (docs/failures.md, 22): both margins met, settle at most 82.5 us | fixed |
-| P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze | scripts/layout_core.py reads every size from ip/*.spice; four CA redesigns (R1 to R6) drew and passed DRC and LVS without an edit (signoff/odepot_core.toml, SIGNOFF PASS on the circuit of commit 8637a50) | fixed; every row extracted still open (signoff/pending, layout) |
+| P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze | scripts/layout_core.py reads every size from ip/*.spice; four CA redesigns (R1 to R6) drew and passed DRC and LVS without an edit (signoff/odepot_core.toml, SIGNOFF PASS on the circuit of commit 8637a50) | fixed; every row of signoff/odepot.toml now runs on the drawn core's extraction (F1) |
 | P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; row t_ready (at most 100 us): 96.2 us at every corner with the count of 80 cycles by the rule | fixed |
+
+## Found in the project's own runs (F)
+
+The findings of the project's own runs while the IP moved onto its drawn core's extraction. "The
+extracted run": `signoff run signoff/odepot.toml` on commit 7561065 (every row at five corners,
+the drawn core from the project's extraction, the other blocks from their schematics).
+
+| # | Failing case | Severity | Fix | Run or test | Status |
+|---|---|---|---|---|---|
+| F1 | CI could not run the IP on the extracted core: on Magic's netlist one operating point took 117 s, a loop_res run more than 6 min, and a clean clone under a load of 11 to 12 ran 5082 s and failed (re_open_low at typ, -20 mV, stopped at signoff's 30 min; the met rows re_open_low_cell_voltage and re_open_low_current gave no value) | high | The project's extraction (scripts/merge_rppd.py: Magic's floating resistor-body nets removed exactly, resistor segments merged two a device; docs/failures.md, 66 and 67); records cut to what their figures read (wake 300 us, reset 340 us, re_open and re_open_low at 100 ns steps, re_open_low from the operating point; 68); CI runs the tests, the core's sign-off and the IP's side by side | docs/benches.md (the extraction against Magic's on dc, loop_res and wake; the bench-time table); the extracted run: 947 s for all rows at five corners | fixed |
+| F2 | A merged netlist can pass for an extraction while moving the figures: one device a resistor put the rppd model's whole body capacitance at its ends and read 84.7 deg against Magic's 76.7 (loop_res, typ, -1 V) | medium | Two segments a device; the comparison with Magic's netlist kept in docs/benches.md | docs/benches.md: margins within 0.07 deg of Magic's at typ and 0.015 deg at fast; tests/test_merge_rppd.py (known answers: merged length, capacitance moved by position, star-mesh values, refused input) | fixed |
+| F3 | On the extracted core three benches stopped where the schematic ran: pd at slow, slow_cold and fast_hot_low ('timestep too small' at copy 3's enable edges: the locked row supply_current_powerdown gave no value), drive at fast_hot_low (no operating point), and the planted fault model_dda_on_re was not caught (the faulty circuit's readout sweep found no operating point at slow_cold, and a crash is no catch) | high | pd with trapezoidal integration; drive and lin with 1e15 Ohm to ground from every node (rshunt); each deck says why, and that the figures agree where both ran (docs/failures.md, 69) | the extracted run (the failures); `signoff sim` of pd at five corners, drive at typ, slow_cold and fast_hot_low, lin at five corners and the faulty lin at five corners with the changed decks (all gave values) | fixed; the clean-clone CI confirms it |
 
 ## Second design review of the plan (S)
 
