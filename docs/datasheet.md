@@ -18,7 +18,7 @@ bcs). Section 4 and the curves of section 6 name the run they come from and whet
 the schematic (with junction areas and estimated wire loads) or the drawn core's extracted layout;
 `make docs RUN=build/signoff/NAME` remakes them from a run. The drawn core's own row is from its
 extracted layout (signoff/odepot_core.toml); the CV curve is from the model. Section 8 lists what
-the whole IP has and has not been run on extracted.
+is not characterised.
 
 ## 2. Pins
 
@@ -242,18 +242,11 @@ The bias, switches, level shifters, control, sense resistor and DDA are not draw
 
 ## 8. What is not characterised
 
-- The whole IP on the extracted core, in full: CI runs the core's own row extracted. `make
-  extracted` (not in CI) ran the dc, lin, loop, wake, pd, noise, model and dc_point benches with the
-  CA and CM OTA extracted, on the layout of commit e95bab7; their
-  rows met wherever they gave a value: error_systematic 0.498 to 1.528 mV, pm_differential 56.4 to
-  75.0 deg, pm_common_mode 59.9 to 88.1 deg, wake_time 54.0 to 82.8 us, cm_slot_cell_potential
-  1.36 to 4.44 mV, error_sigma 3.21 mV at +1 V. The resistive-cell margins ran at 7 of 15 points,
-  met with almost no margin at fast (differential 50.54 deg at -1 V, 55.6 on the schematic; common
-  mode 50.47 deg at +1 V, 50.8 on the schematic; bench loop_res at fast on the extracted core); model_agreement at three
-  corners (no value at fast_hot_low, not finished at slow); the disturbance, release and reset
-  benches at their worst schematic points only, with the schematic's verdicts (disturb_ringing
-  21.8 % at fast, +1 V and release_overshoot_neg 24.1 % at slow_cold missed; reset met); the drive
-  and RE-open benches not at all (signoff/pending, layout).
+- The blocks other than the drawn core (bias, switches, level shifters, control, sense resistor and
+  DDA) are not drawn: every row runs on the core's extraction (the project's, docs/benches.md)
+  with those blocks' schematics and their estimated wire loads. The core's extraction holds its
+  wiring capacitance, not its wiring resistance (Magic's capacitance extraction; the kit's rppd
+  model carries each resistor's own).
 - Mismatch beyond the 30-sample run of the potential error at typ; no mismatch run of the readout,
   the loops' margins or the wake-up.
 - Noise in a clocked or duty-cycled operation: the input noise is a .noise estimate at typ
