@@ -55,11 +55,13 @@ extracted-nets: layout-gds
 
 # The bench-time table of docs/benches.md: every bench at typ, extracted and --schematic, four
 # runs at a time (one thread each), then scripts/bench_times.py. NOTE names the commit and the load.
+# signoff sim exits non-zero on a missed row (pending ones too): the script itself refuses a run
+# that is missing or stopped.
 TIMED := $(shell awk '/^\[\[bench\]\]/{b=1;next} b && /^name/{gsub(/"/,"",$$3); print $$3; b=0}' $(CONFIG))
 .PHONY: bench-times
 bench-times: rtl pydeps extracted-nets
-	signoff sim $(CONFIG) $(TIMED) --corner typ --samples 0 -j 4 --out build/signoff/bench_times
-	signoff sim $(CONFIG) $(TIMED) --corner typ --samples 0 -j 4 --schematic --out build/signoff/bench_times_schematic
+	-signoff sim $(CONFIG) $(TIMED) --corner typ --samples 0 -j 4 --out build/signoff/bench_times
+	-signoff sim $(CONFIG) $(TIMED) --corner typ --samples 0 -j 4 --schematic --out build/signoff/bench_times_schematic
 	$(PYTHON) scripts/bench_times.py $(CONFIG) build/signoff/bench_times build/signoff/bench_times_schematic \
 	  --doc docs/benches.md --note "$(NOTE)"
 

@@ -14,8 +14,11 @@ A run's wall time is the time between the files that signoff writes at its start
 the run's folder: the deck (run.sp) and its log (run.log) for a deck bench, the cells
 (cells.spice) and the command's log (command.log) for a command bench; a post script's time is
 left out (it reads the record, a second at most). The record is read from the deck: its tran,
-ac, dc, op and noise lines. A bench whose runs are missing from either run folder, or a run whose
-files are missing, fails the script: a table with holes is not written.
+ac, dc, op and noise lines. A bench whose runs are missing from either run folder, a run whose
+files are missing, or a run whose log holds a simulator's error (a line starting "Error", or
+"Timestep too small", or "aborted") fails the script: a table with holes or with the time of a
+run that stopped is not written. The rows' verdicts are not this script's: `signoff sim` exits
+non-zero on a missed row, which `make bench-times` lets pass.
 """
 import argparse
 import glob
@@ -27,10 +30,17 @@ import tomllib
 ANALYSES = re.compile(r"^\s*(tran|ac|dc|op|noise)\b(.*)$", re.I)
 
 
+STOPPED = re.compile(r"^Error|Timestep too small|aborted", re.I | re.M)
+
+
 def wall(folder):
     for start, end in (("run.sp", "run.log"), ("cells.spice", "command.log")):
         a, b = os.path.join(folder, start), os.path.join(folder, end)
         if os.path.exists(a) and os.path.exists(b):
+            with open(b, errors="replace") as fh:
+                m = STOPPED.search(fh.read())
+            if m:
+                sys.exit("bench_times: %s: the run stopped (%s)" % (b, m.group(0)))
             return os.path.getmtime(b) - os.path.getmtime(a)
     sys.exit("bench_times: no start and end files in %s" % folder)
 

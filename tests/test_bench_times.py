@@ -60,6 +60,14 @@ def test_missing_run_fails(tmp_path):
         bench_times.main([str(cfg), str(x), str(s)])
 
 
+def test_stopped_run_fails(tmp_path):
+    cfg, x, s = setup(tmp_path)
+    (x / "spec" / "b" / "typ_vcmd_1.0" / "run.log").write_text(
+        "doAnalyses: TRAN:  Timestep too small; time = 2e-06\n")
+    with pytest.raises(SystemExit):
+        bench_times.main([str(cfg), str(x), str(s)])
+
+
 def test_runs_that_differ_fail(tmp_path):
     cfg, x, s = setup(tmp_path)
     make_run(x, "b", "typ_vcmd_0.0", 100, 120)
