@@ -15,9 +15,11 @@ the run's folder: the deck (run.sp) and its log (run.log) for a deck bench, the 
 (cells.spice) and the command's log (command.log) for a command bench; a post script's time is
 left out (it reads the record, a second at most). The record is read from the deck: its tran,
 ac, dc, op and noise lines. A bench whose runs are missing from either run folder, a run whose
-files are missing, or a run whose log holds a simulator's error (a line starting "Error", or
-"Timestep too small", or "aborted") fails the script: a table with holes or with the time of a
-run that stopped is not written. The rows' verdicts are not this script's: `signoff sim` exits
+files are missing, or an extracted run whose log holds a simulator's error (a line starting
+"Error", or "Timestep too small", or "aborted") fails the script: a table with holes or with the
+time of an extracted run that stopped is not written. A schematic run that stopped is printed as
+such, with its time to the stop (CI runs the extracted core; the schematic column is for
+comparison). The rows' verdicts are not this script's: `signoff sim` exits
 non-zero on a missed row, which `make bench-times` lets pass.
 """
 import argparse
@@ -34,24 +36,33 @@ STOPPED = re.compile(r"^Error|Timestep too small|aborted", re.I | re.M)
 
 
 def wall(folder):
+    """(seconds, the log's first error line or None)."""
     for start, end in (("run.sp", "run.log"), ("cells.spice", "command.log")):
         a, b = os.path.join(folder, start), os.path.join(folder, end)
         if os.path.exists(a) and os.path.exists(b):
             with open(b, errors="replace") as fh:
-                m = STOPPED.search(fh.read())
-            if m:
-                sys.exit("bench_times: %s: the run stopped (%s)" % (b, m.group(0)))
-            return os.path.getmtime(b) - os.path.getmtime(a)
+                text = fh.read()
+            m = STOPPED.search(text)
+            why = text[m.start():].split("\n")[0].strip() if m else None
+            return os.path.getmtime(b) - os.path.getmtime(a), why
     sys.exit("bench_times: no start and end files in %s" % folder)
 
 
 def record(deck):
-    """The deck's analyses in a few words (tran 400u, ac dec 500 10 100meg, ...)."""
+    """The deck's analyses in a few words (tran 400u, ac dec 500 10 100meg, ...), also from the
+    bench cells it includes (benches/cells/...)."""
     out = []
-    with open(deck) as fh:
-        for ln in fh:
-            m = ANALYSES.match(ln)
-            if m:
+
+    def scan(path):
+        with open(path) as fh:
+            for ln in fh:
+                inc = re.match(r"^\s*\.include\s+(benches/\S+)", ln, re.I)
+                if inc and os.path.exists(inc.group(1)):
+                    scan(inc.group(1))
+                    continue
+                m = ANALYSES.match(ln)
+                if not m:
+                    continue
                 words = m.group(2).split()
                 kind = m.group(1).lower()
                 if kind == "tran" and len(words) >= 2:
@@ -61,6 +72,8 @@ def record(deck):
                     out.append("dc %s to %s by %s" % (words[1], words[2], words[3]))
                 else:
                     out.append(" ".join([kind] + words[:4]))
+
+    scan(deck)
     return "; ".join(dict.fromkeys(out)) or "command bench"
 
 
@@ -96,8 +109,11 @@ def main(argv=None):
                      % (b["name"], sorted(x), sorted(s)))
         what = record(b["deck"]) if "deck" in b else "command: %s" % b["command"]
         for k in sorted(x):
+            if x[k][1]:
+                sys.exit("bench_times: the extracted run %s/%s stopped: %s" % (b["name"], k, x[k][1]))
             at = k[len(a.corner):].lstrip("_").replace("_", " ") or "-"
-            rows.append("| %s | %s | %s | %.0f | %.0f |" % (b["name"], at, what, s[k], x[k]))
+            sch = "%.0f" % s[k][0] if not s[k][1] else "stopped after %.0f: %s" % s[k]
+            rows.append("| %s | %s | %s | %s | %.0f |" % (b["name"], at, what, sch, x[k][0]))
     table = "\n".join(["| Bench | Run | Record | Schematic (s) | Extracted (s) |",
                        "|---|---|---|---|---|"] + rows)
     if not a.doc:

@@ -60,12 +60,23 @@ def test_missing_run_fails(tmp_path):
         bench_times.main([str(cfg), str(x), str(s)])
 
 
-def test_stopped_run_fails(tmp_path):
+def test_stopped_extracted_run_fails(tmp_path):
     cfg, x, s = setup(tmp_path)
     (x / "spec" / "b" / "typ_vcmd_1.0" / "run.log").write_text(
         "doAnalyses: TRAN:  Timestep too small; time = 2e-06\n")
     with pytest.raises(SystemExit):
         bench_times.main([str(cfg), str(x), str(s)])
+
+
+def test_stopped_schematic_run_is_printed_so(tmp_path, capsys):
+    cfg, x, s = setup(tmp_path)
+    log = s / "spec" / "b" / "typ_vcmd_1.0" / "run.log"
+    log.write_text("Note: x\nError: Transient op failed, timestep too small\n")
+    os.utime(log, (112, 112))
+    bench_times.main([str(cfg), str(x), str(s)])
+    out = capsys.readouterr().out
+    assert "| b | vcmd 1.0 | tran 300u max step 20n | stopped after 12: Error: Transient op failed, " \
+        "timestep too small | 30 |" in out
 
 
 def test_runs_that_differ_fail(tmp_path):
