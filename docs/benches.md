@@ -119,5 +119,5 @@ passed some operating points that the default failed and failed others, and .noi
 default); pd integrates with trap; loop and disturb put 1e12 Ohm, lin and drive 1e15 Ohm from every
 node to ground (rshunt). The AC sweeps keep 500 points a decade, so the printed margins are those
 of the same frequency grid as before. In a whole `signoff run` the benches share the 8 cores with
-each other (16 to 90 % slower a run than above): on commit 7561065 the rows at five corners took
-947 s and the faults 212 s.
+each other: on commit 7561065 the longest runs took a quarter to a half longer than above (wake
+156 s, reset 209 s, release 247 s), the rows at five corners 947 s and the faults 212 s.
