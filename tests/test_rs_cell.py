@@ -248,7 +248,7 @@ def tree_state(*dirs):
     for d in dirs:
         for base, _, files in os.walk(d):
             for f in files:
-                st = os.stat(os.path.join(base, f))
+                st = os.lstat(os.path.join(base, f))
                 out[os.path.join(base, f)] = (st.st_size, st.st_mtime_ns)
     return out
 
@@ -258,8 +258,10 @@ def test_make_cv_refuses_bad_settings(tmp_path, bad, name):
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH")
     png = tmp_path / "cv.png"
-    watched = [os.path.join(ROOT, "build", "cv"), os.path.join(ROOT, "build", "signoff"),
-               os.path.join(ROOT, "docs")]
+    # what make cv writes: its build folder, its parameter run, the extraction that run needs, docs
+    # (not the rest of build/signoff, where CI's sign-off runs write beside the tests)
+    watched = [os.path.join(ROOT, "build", d) for d in ("cv", "signoff/cv.params", "extracted", "merged")]
+    watched.append(os.path.join(ROOT, "docs"))
     before = tree_state(*watched)
     run = subprocess.run(["make", "-s", "cv", bad, f"CV_PNG={png}"],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
