@@ -169,9 +169,10 @@ crossings: rtl pydeps extracted-nets
 	  [ -z "$$bad" ] || { echo "make crossings: failed or no figure:$$bad" >&2; exit 1; }
 
 # make docs RUN=build/signoff/NAME [NOTE="commit 1234567, clean-clone CI"]: the README's results
-# table, the datasheet's table of every row at every corner and its curves' sentence, and the
-# datasheet's plots (wake.png at typ; dc_error.png, readout.png and loop.png at the five corners),
-# all from one `signoff run` folder: its report.json and configuration (scripts/run_info.py says
+# table, the datasheet's table of every row at every corner and its curves' sentence, its table of
+# main figures (scripts/main_figures.py, '(open)' from signoff/pending), and the datasheet's plots
+# (wake.png at typ; dc_error.png, readout.png and loop.png at the five corners), all from one
+# `signoff run` folder: its report.json and configuration (scripts/run_info.py says
 # schematic or extracted from the configuration's [[cell]] entries), spec/table.md, spec/values.csv
 # and the records of the benches wake, dc, lin and loop. NOTE is added where the run is named
 # (report.json holds no commit). Every generator writes into build/docs first; README.md and docs/
@@ -190,6 +191,7 @@ docs: plotdeps
 	@rm -rf $(DOCS_STAGE) && mkdir -p $(DOCS_STAGE)/docs && cp README.md $(DOCS_STAGE)/ && cp docs/datasheet.md $(DOCS_STAGE)/docs/
 	$(PYTHON) scripts/readme_table.py $(RUN) --readme $(DOCS_STAGE)/README.md --note "$(NOTE)"
 	$(PYTHON) scripts/datasheet_tables.py $(RUN) $(DOCS_STAGE)/docs/datasheet.md --note "$(NOTE)"
+	$(PYTHON) scripts/main_figures.py $(RUN) $(DOCS_STAGE)/docs/datasheet.md --pending signoff/pending --note "$(NOTE)"
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) $(DOCS_STAGE)/docs --note "$(NOTE)"
 	$(PYTHON) scripts/plot_wake.py $(RUN)/spec/wake/typ/wake.txt $(DOCS_STAGE)/docs/wake.png --run $(RUN) --note "$(NOTE)"
 	cp $(DOCS_STAGE)/README.md README.md
