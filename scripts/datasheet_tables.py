@@ -47,7 +47,8 @@ def read_rows(configs):
         for spec in data.get("spec", []):
             rows[spec["name"]] = {"about": spec.get("about", spec["name"]), "min": spec.get("min"),
                                   "max": spec.get("max"), "unit": spec.get("unit", ""),
-                                  "stretch": bool(spec.get("stretch", False))}
+                                  "stretch": bool(spec.get("stretch", False)),
+                                  "bench": spec.get("figure", "").split(".")[0]}
     if not rows:
         raise TableError("no [[spec]] rows in %s" % ", ".join(configs))
     return rows
@@ -103,7 +104,26 @@ def fmt(v):
     return "%.3g" % v
 
 
-def table(rows, values):
+def drawn_benches(run, names):
+    """The benches of the run whose cells hold a drawn block (run_info.DRAWN): the first run folder
+    of each bench, its cells.spice read for a .subckt of one of them."""
+    out = set()
+    for bench in names:
+        folder = os.path.join(run, "spec", bench)
+        if not os.path.isdir(folder):
+            continue
+        runs = sorted(os.listdir(folder))
+        cells = os.path.join(folder, runs[0], "cells.spice") if runs else ""
+        if not os.path.exists(cells):
+            continue
+        with open(cells, errors="replace") as fh:
+            text = fh.read().lower()
+        if any(".subckt %s " % c in text for c in run_info.DRAWN):
+            out.add(bench)
+    return out
+
+
+def table(rows, values, drawn=frozenset()):
     head = "| Row | Limit | " + " | ".join(CORNERS) + " | Worst margin | From |"
     lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
     for name, r in rows.items():
@@ -139,6 +159,10 @@ def table(rows, values):
                 mtxt = "%s %s at %s" % (fmt(room), unit, c) if room > 0 else "met"
             else:
                 mtxt = ("%.0f %% at %s" if key >= 0.1 else "%.1f %% at %s") % (100 * key, c)
+        # signoff names a run 'schematic' unless every block is drawn: a run with the drawn core
+        # extracted and the other blocks' schematics says so here
+        if r.get("bench") in drawn and kinds == {"schematic"}:
+            kinds = {"extracted core, other blocks schematic"}
         lines.append("| %s | %s | %s | %s | %s |" % (name, limit, " | ".join(cells), mtxt, ", ".join(sorted(kinds))))
     return "\n".join(lines)
 
@@ -162,7 +186,8 @@ def main(argv=None):
         info = run_info.read_run(a.run, a.note)
         rows = read_rows(run_info.config_files(info["config"])[::-1])   # the locked rows first
         values = read_values(os.path.join(a.run, "spec", "values.csv"))
-        body = table(rows, values)
+        drawn = drawn_benches(a.run, {r["bench"] for r in rows.values()}) if info["extracted"] else set()
+        body = table(rows, values, drawn)
         with open(a.datasheet) as fh:
             text = fh.read()
         run = "%s, %s" % (run_info.describe(info), info["netlist"])

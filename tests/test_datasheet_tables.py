@@ -114,3 +114,21 @@ def test_command_line_usage_fails():
     p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "datasheet_tables.py")],
                        capture_output=True, text=True)
     assert p.returncode != 0
+
+
+def test_from_names_the_extracted_core_where_a_bench_holds_it(tmp_path):
+    # an extracted run: the configuration gives both drawn blocks a layout; bench dc's cells hold
+    # the drawn CA, bench loop's none
+    config = CONFIG + "".join('[[cell]]\nname = "%s"\nlayout = "x.gds"\n' % c for c in ("odepot_ca", "odepot_cmota"))
+    rundir = make_run(tmp_path, "row,where,value,unit,netlist\nerr,typ,1,mV,schematic\npm,typ,60,deg,schematic\n",
+                      config)
+    for bench, cells in (("dc", ".subckt odepot_ca VDD VSS\n.ends\n"), ("loop", ".subckt odepot_dda A\n.ends\n")):
+        d = os.path.join(rundir, "spec", bench, "typ")
+        os.makedirs(d)
+        with open(os.path.join(d, "cells.spice"), "w") as fh:
+            fh.write(cells)
+    (tmp_path / "d.md").write_text(MD)
+    assert dt.main([rundir, str(tmp_path / "d.md")]) == 0
+    md = (tmp_path / "d.md").read_text()
+    assert line(md, "err").rstrip(" |").endswith("extracted core, other blocks schematic")
+    assert line(md, "pm").rstrip(" |").endswith("| schematic")
