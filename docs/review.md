@@ -85,9 +85,9 @@ the drawn core from the project's extraction, the other blocks from their schema
 
 | # | Failing case | Severity | Fix | Run or test | Status |
 |---|---|---|---|---|---|
-| F1 | CI could not run the IP on the extracted core: on Magic's netlist one operating point took 117 s, a loop_res run more than 6 min, and a clean clone under a load of 11 to 12 ran 5082 s and failed (re_open_low at typ, -20 mV, stopped at signoff's 30 min; the met rows re_open_low_cell_voltage and re_open_low_current gave no value) | high | The project's extraction (scripts/merge_rppd.py: Magic's floating resistor-body nets removed exactly, resistor segments merged two a device; docs/failures.md, 66 and 67); records cut to what their figures read (wake 300 us, reset 340 us, re_open and re_open_low at 100 ns steps, re_open_low from the operating point; 68); CI runs the tests, the core's sign-off and the IP's side by side | docs/benches.md (the extraction against Magic's on dc, loop_res and wake; the bench-time table); the extracted run: 947 s for all rows at five corners | fixed |
+| F1 | CI could not run the IP on the extracted core: on Magic's netlist one operating point took 117 s, a loop_res run more than 6 min, and a clean clone under a load of 11 to 12 ran 5082 s and failed (re_open_low at typ, -20 mV, stopped at signoff's 30 min; the met rows re_open_low_cell_voltage and re_open_low_current gave no value) | high | The project's extraction (scripts/merge_rppd.py: Magic's floating resistor-body nets removed exactly, resistor segments merged two a device; docs/failures.md, 66 and 67); records cut to what their figures read (wake 300 us, reset 340 us, re_open and re_open_low at 100 ns steps, re_open_low from the operating point; 68); CI runs the tests, the core's sign-off and the IP's side by side | docs/benches.md (the extraction against Magic's on dc, loop_res and wake; the bench-time table, longest run 167 s at typ); the extracted run: 947 s for all rows at five corners; CI of commit b85c1f7 in a clean clone with an empty HOME: green in 1088 s, every row extracted (SIGNOFF OPEN, 34 of 43, faults 3 of 3; the core SIGNOFF PASS) | fixed |
 | F2 | A merged netlist can pass for an extraction while moving the figures: one device a resistor put the rppd model's whole body capacitance at its ends and read 84.7 deg against Magic's 76.7 (loop_res, typ, -1 V) | medium | Two segments a device; the comparison with Magic's netlist kept in docs/benches.md | docs/benches.md: margins within 0.07 deg of Magic's at typ and 0.015 deg at fast; tests/test_merge_rppd.py (known answers: merged length, capacitance moved by position, star-mesh values, refused input) | fixed |
-| F3 | On the extracted core three benches stopped where the schematic ran: pd at slow, slow_cold and fast_hot_low ('timestep too small' at copy 3's enable edges: the locked row supply_current_powerdown gave no value), drive at fast_hot_low (no operating point), and the planted fault model_dda_on_re was not caught (the faulty circuit's readout sweep found no operating point at slow_cold, and a crash is no catch) | high | pd with trapezoidal integration; drive and lin with 1e15 Ohm to ground from every node (rshunt); each deck says why, and that the figures agree where both ran (docs/failures.md, 69) | the extracted run (the failures); `signoff sim` of pd at five corners, drive at typ, slow_cold and fast_hot_low, lin at five corners and the faulty lin at five corners with the changed decks (all gave values) | fixed; the clean-clone CI confirms it |
+| F3 | On the extracted core three benches stopped where the schematic ran: pd at slow, slow_cold and fast_hot_low ('timestep too small' at copy 3's enable edges: the locked row supply_current_powerdown gave no value), drive at fast_hot_low (no operating point), and the planted fault model_dda_on_re was not caught (the faulty circuit's readout sweep found no operating point at slow_cold, and a crash is no catch) | high | pd with trapezoidal integration; drive and lin with 1e15 Ohm to ground from every node (rshunt); each deck says why, and that the figures agree where both ran (docs/failures.md, 69) | the extracted run (the failures); `signoff sim` of pd at five corners, drive at typ, slow_cold and fast_hot_low, lin at five corners and the faulty lin at five corners with the changed decks (all gave values); CI of commit b85c1f7 in a clean clone: every run of pd, drive and the fault gave values, model_dda_on_re caught | fixed |
 
 ## Second design review of the plan (S)
 
