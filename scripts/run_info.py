@@ -51,24 +51,11 @@ def config_files(path):
 
 
 def _load_config(path):
-    """The configuration and the files it includes, merged list by list ([[cell]] entries added up)."""
-    seen, cells = set(), []
-
-    def walk(p):
-        if p in seen:
-            return
-        seen.add(p)
-        try:
-            with open(p, "rb") as fh:
-                data = tomllib.load(fh)
-        except (OSError, tomllib.TOMLDecodeError) as exc:
-            raise RunError("configuration %s: %s" % (p, exc))
-        inc = data.get("include", [])
-        for q in [inc] if isinstance(inc, str) else inc:
-            walk(q)
-        cells.extend(data.get("cell", []))
-
-    walk(path)
+    """The [[cell]] entries of the configuration and of the files it includes, added up."""
+    cells = []
+    for p in config_files(path):
+        with open(p, "rb") as fh:
+            cells.extend(tomllib.load(fh).get("cell", []))
     return cells
 
 
