@@ -8,6 +8,8 @@
 #   make test                     the measurement scripts' tests
 #   make signoff                  the whole sign-off run (as CI runs it)
 #   make docs RUN=build/signoff/odepot  the README's and datasheet's tables and plots from a run
+#   make extracted-nets           the drawn core's blocks extracted, as the benches simulate them
+#   make bench-times NOTE="..."   every bench at typ, extracted and schematic: docs/benches.md's table
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/odepot.toml

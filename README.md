@@ -115,7 +115,9 @@ means that everything that fails stands in signoff/pending.
 
 More: `make extracted-nets` extracts the drawn core's blocks (Magic, through `signoff extract`)
 and merges their resistor segments (scripts/merge_rppd.py) into build/merged/, which every bench
-of signoff/odepot.toml simulates; the targets below that simulate make it first.
+of signoff/odepot.toml simulates; the targets below that simulate make it first. `make bench-times
+NOTE="..."` runs every bench at typ, extracted and on the schematic, and writes the bench-time table
+of docs/benches.md (each run within 5 minutes on one thread).
 `make sim CORNER=slow TEMP=0` runs every SPICE bench at one corner (the corners are typ,
 slow, slow_cold, fast and fast_hot_low; any other name is an error), `make signoff` runs the whole sign-off as
 CI does (`.ci/run`). `make layout` draws the core (build/gds/, from the kit's PCells) and runs its
