@@ -5,7 +5,8 @@ folder, ../shared/design-review.md beside the checkout (the review of the archit
 DR12; the review of the first cut, R1 to R7; the review of the plan for the corners, the layout
 and the model, P1 to P5), the two cases of the second design review of the plan (S1, S2),
 which were kept in doc/design_review.rst before they were folded in here, and what the project's
-own runs found (F1 to F3). Each row gives the
+own runs found (F1 to F3), and the review of the drawn IP against real electrodes (E1 to E7),
+whose fixes are still to come. Each row gives the
 failing case as the review found it, a severity, the fix, and the run or test that shows it
 handled, or "open" with what is left.
 
@@ -76,6 +77,23 @@ window that the resistor's corners allow. Remove it.
 | P3 | The cures for the tail fought the resistive cell: a crossover raised fivefold into the dummy cell raises the flat loop gain into 100 kOhm toward the output pole (R2, R3) | medium | Pin the plant's pole, track it with the zero, bound the crossover by the resistive margin (architecture.md, phase-margin budget) | loop, loop_res, disturb and wake at five corners on the final design: the crossover into the dummy cell stayed near 25 to 35 kHz, the resistive-cell loop rolls off through 0.3 pF across Rz (docs/failures.md, 22): both margins met, settle at most 82.5 us | fixed |
 | P4 | The layout could not start before the topology froze: items that change the CA's output stage would break hand-written wires after they land | low | One owner of the CA's netlist; the layout draws what stands first (OTA, pair arrays, resistor and MIM arrays, plumbing), the CA's wiring after the freeze | scripts/layout_core.py reads every size from ip/*.spice; four CA redesigns (R1 to R6) drew and passed DRC and LVS without an edit (signoff/odepot_core.toml, SIGNOFF PASS on the circuit of commit 8637a50) | fixed; every row of signoff/odepot.toml now runs on the drawn core's extraction (F1) |
 | P5 | READY could come after 100 us with no row failing: a count of the slowest settle plus 20 % from diff_rel puts READY near 112 us for an 80 us settle; only the settle was judged | medium | A project row holding EN to READY (t_ready_us) within 100 us at every corner | bench wake prints t_ready_us; row t_ready (at most 100 us): 96.2 us at every corner with the count of 80 cycles by the rule | fixed |
+
+## Review of the drawn IP against real electrodes (E)
+
+One reviewer's findings on the IP with its core drawn, from copies of the project's benches with
+one cell or stimulus changed (schematic, `signoff sim`; ../shared/design-review.md gives each case
+in full). None is fixed yet; the rows give the case as found and the fix the review asks. Not rerun
+here on the extracted core, except where a row of this project's runs says so.
+
+| # | Failing case | Severity | Fix | Run or test | Status |
+|---|---|---|---|---|---|
+| E1 | The differential loop is compensated for one double layer: the dummy cell with 100 nF instead of 1 nF gives pm_differential 14.8 deg at typ (14.1 at fast, 15.6 at slow), and a 20 mV step overshoots 67 % and rings at 1.1 kHz for milliseconds | high | A compensation whose margin does not rest on the cell's pole, over a stated double-layer range | the reviewer's copy of bench loop with CDL 100 nF (schematic); no bench of the project holds this cell yet | open |
+| E2 | A resistive reference electrode collapses the common-mode loop: 100 kOhm in series with RE, 100 kOhm cell, fast, +1 V: pm_common_mode 13.8 deg at 787 kHz (50.8 without), ringing decrement 75.8 % | high | A common-mode crossover below the pole of the RE resistance and the RE pin's capacitance, or a lower-capacitance RE input | the reviewer's copy of bench loop_res with 100 kOhm in the RE lead (schematic); not in the project's benches | open |
+| E3 | The readout goes silent when CE is polarised: a source in series with CE, -5 uA, slow_cold: error 69 nA at AGND + 0.35 V, 345 nA at 1.95 V, zero from 2.45 V, with the potential held | high | A sense input whose range covers the CA's output range | the reviewer's copy of bench lin with a source in series with CE (schematic) | open |
+| E4 | The offset sigma misses at the corners: 4.56 mV at slow_cold, -1 V (13 of 30 samples beyond 3 mV), 3.88 mV at fast_hot_low, +1 V; the row judges typ alone | high | More gm1 for its current (an input scheme whose pairs see no large differential voltage), the sigma shown at every corner | the reviewer's dc_point runs with 30 samples at slow_cold and fast_hot_low (schematic); at typ, extracted: 3.61 mV at +1 V (CI of commit b85c1f7) | open |
+| E5 | Into the 100 kOhm cell READY comes early, after a kick: at fast READY rises with the potential 8.0 mV off (within 2 mV at 143 us); the common-mode slot puts +94.8 and -49.5 mV on the cell | medium | A quiet common-mode start and a loop that settles into any cell; the wake rows into the resistive cell too | the reviewer's copy of bench wake into the resistive cell (schematic) | open |
+| E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic) | open |
+| E7 | The CA takes 0.717 mm2, 55 % of it empty beside short rows; one unfolded device (W 18 L 140) sets the width, routing takes 45 % of the height | low | Fold long devices, rows side by side, fewer MOhm (0.2 to 0.25 mm2 within reach) | scripts/layout_core.py's drawing, CA 960.5 x 747.0 um (signoff/odepot_core.toml) | open |
 
 ## Found in the project's own runs (F)
 
