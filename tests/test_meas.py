@@ -149,6 +149,21 @@ def test_phase_margin_worst_crossing_both_orders(first, second):
     assert fc == pytest.approx(1e4 if first < second else 1e6, rel=1e-6)
 
 
+def test_phase_margin_turned_round_fails():
+    # |T| = 1e4 / f crosses at 10 kHz with a phase of -120 deg, but the phase rises smoothly
+    # through +240 deg at 1 kHz below it (T turned once round, as the common-mode loop's T into a
+    # 100 nF cell reads): 180 + 240 = 420 deg would pass any row; it must be refused
+    f = np.logspace(1, 6, 501)
+    mag = 1e4 / f
+    ph = np.interp(np.log10(f), [1, 2.5, 3, 3.5, 4, 6], [-10, -45, 240, -100, -120, -150])
+    with pytest.raises(meas.MeasError, match="rises to"):
+        meas.phase_margin(f, mag, ph)
+    # the same loop whose phase stays below +180 deg reads its margin
+    ph_ok = np.interp(np.log10(f), [1, 2.5, 3, 3.5, 4, 6], [-10, -45, 170, -100, -120, -150])
+    pm, fc = meas.phase_margin(f, mag, ph_ok)
+    assert pm == pytest.approx(60.0, abs=1e-6)
+
+
 def test_phase_margin_no_crossing_fails():
     f = np.logspace(0, 6, 61)
     with pytest.raises(meas.MeasError, match="never crosses"):

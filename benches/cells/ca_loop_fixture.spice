@@ -7,9 +7,11 @@
 * ce) is instantiated by the deck. Probes (Middlebrook's double injection, two AC runs a loop):
 *   differential: VIP/VIN in series with OUTP->WE and OUTN->sense resistor, IIP/IIN into the load
 *   side, injected in antiphase;  common mode: VIC in series with CMC, IIC into the CA's side.
-.param vcmd=0
+* The command is vcmd times cmdscale (1 here; a cell that can't take +-1 V sets it lower after
+* this file: benches/cells/cell_family.spice).
+.param vcmd=0 cmdscale=1
 .include benches/cells/bench_supplies.spice
-VCM   cmsrc agsrc {vcmd}
+VCM   cmsrc agsrc {vcmd*cmdscale}
 RCM   cmsrc vcmd 1k
 VBIAS bias  0 {vdd}
 VBIASB biasb 0 0

@@ -151,7 +151,8 @@ def phase_margin(freq, mag, phase_deg, db=False):
     The crossing frequency and the phase there are interpolated linearly in log frequency
     (magnitude in dB). Returns (pm_deg, fc_hz) of the crossing with the smallest margin.
     A phase beyond +-135 deg at the lowest frequency (T negative there) is refused, and so is a
-    jump of more than 90 deg between two points at or below any crossing; a jump above every
+    phase above +180 deg at or below a crossing (T turned once round: the circuit with the loop
+    open is unstable) and a jump of more than 90 deg between two points at or below any crossing; a jump above every
     crossing (a notch, |T| near zero) is left out, since no margin reads the phase there.
     """
     f = np.asarray(freq, dtype=float)
@@ -183,6 +184,15 @@ def phase_margin(freq, mag, phase_deg, db=False):
         # crossing's margin would mean nothing
         raise MeasError(f"phase margin: the phase of T is {p[0]:.0f} deg at the lowest frequency; "
                         "a negative-feedback loop reads within +-135 deg there")
+    if crossings:
+        last = max(i for i, _ in crossings) + 1
+        if np.max(p[:last + 1]) > 180.0:
+            # T's phase has turned once around the origin while |T| > 1: the circuit with this
+            # loop open is unstable (the other loop alone, into a large double layer), and
+            # 180 + phase at a crossing is no margin
+            raise MeasError(f"phase margin: the phase of T rises to {np.max(p[:last + 1]):.0f} "
+                            "deg below a unity-gain crossing (beyond +180 deg: the loop's "
+                            "opening leaves the circuit unstable; no margin can be read)")
     lf = np.log10(f)
     best = None
     for i, frac in crossings:
