@@ -132,6 +132,20 @@ def pencil(y, dt, order=PENCIL_ORDER, tol=PENCIL_TOL):
     return poles, amps
 
 
+def _least_damped(time, x, final, t_from, t_stop, dt, pk1):
+    """The least damped oscillation of x - final from t_from to t_stop, sampled every dt, among
+    those whose amplitude at t_from is at least RING_AMPLITUDE of |pk1|: (decrement in %,
+    frequency in Hz), (0, 0) with none."""
+    ts_p = np.arange(t_from, t_stop, dt)
+    ring, f_ring = 0.0, 0.0
+    for pole, amp in zip(*pencil(np.interp(ts_p, time, x) - final, dt)):
+        if abs(pole.imag) > 0 and amp >= RING_AMPLITUDE * abs(pk1):
+            dec = float(np.exp(np.pi * pole.real / abs(pole.imag))) * 100.0
+            if dec > ring:
+                ring, f_ring = dec, abs(pole.imag) / (2 * np.pi)
+    return ring, f_ring
+
+
 def ringing(time, x, t_step, t_end, floor=FLOOR_V):
     """Ringing figures of x after a step at t_step, the window ending at t_end (see above).
 
@@ -176,13 +190,7 @@ def ringing(time, x, t_step, t_end, floor=FLOOR_V):
     if t_stop - t_pk1 < PENCIL_MIN_S:
         raise MeasError(f"ringing: the first peak at {t_pk1 * 1e6:.4g} us leaves less than 2 us "
                         "of the window to measure the ring on")
-    ts_p = np.arange(t_pk1, t_stop, PENCIL_DT_S)
-    ring, f_ring = 0.0, 0.0
-    for pole, amp in zip(*pencil(np.interp(ts_p, time, x) - final, PENCIL_DT_S)):
-        if abs(pole.imag) > 0 and amp >= RING_AMPLITUDE * abs(pk1):
-            dec = float(np.exp(np.pi * pole.real / abs(pole.imag))) * 100.0
-            if dec > ring:
-                ring, f_ring = dec, abs(pole.imag) / (2 * np.pi)
+    ring, f_ring = _least_damped(time, x, final, t_pk1, t_stop, PENCIL_DT_S, pk1)
     pk2 = xw[ext[1]] - final if len(ext) >= 2 else 0.0
     out = np.nonzero(np.abs(xw - final) > T10_FRACTION * abs(pk1))[0]
     k = out[-1]
@@ -349,3 +357,117 @@ def drive(dc_path, tran_path, overload=DRIVE_OVERLOAD):
     fig["t_rec_us"] = t_rec * 1e6
     fig["over_mv"] = over * 1e3
     return fig, notes
+
+
+# ------------------------------------------------------------------------------------------
+# the command step into the cells (benches/step_cells.sp)
+#
+# The command steps once, from c0 to c1 (the record's first and last values of cmd); the step
+# starts where cmd leaves c0 by 1% of the step. pre: x there (the record holds 1 us before it;
+# the state before the step is held, and long time steps leave few points to average).
+#   overshoot  the largest excursion of x - pre beyond the commanded step, in its direction,
+#              in % of the step (against the command, so it needs no final value)
+#   ring       as ringing(): the decrement of the least damped oscillation from the first
+#              extremum of the response (hysteresis 0.5 % of its largest excursion), from a
+#              matrix pencil, but on the response's own time scale: over 40 times the time from
+#              the step to that extremum (to the record's end at most), in 1000 samples. The
+#              response is taken about the record's final value if it has settled, else about
+#              the command. No extremum (a monotonic response), or a first extremum within
+#              50 uV of that level, reads 0.
+#   settling   the time from the step to the last time |x - final| > 2 % of the step, final
+#              being the mean of x over the record's last 5 %; given only if the record has
+#              settled: x moves by at most a tenth of that band over the record's last
+#              quarter, else no settling time is given and a note says why. (A tail much
+#              slower than the record itself can't be told from an offset by any record.)
+# A record whose command has no step, or whose x never reaches half the step, is refused.
+
+STEP_EDGE_FRACTION = 0.01
+STEP_REACH = 0.5
+STEP_BAND = 0.02
+STEP_FINAL_FRACTION = 0.05
+STEP_SETTLED_FRACTION = 0.25
+STEP_SETTLED_MOVE = 0.1      # of the band
+STEP_RING_SPAN = 40          # times the time to the first extremum
+STEP_RING_SAMPLES = 1000
+STEP_MIN_V = 1e-3
+
+
+def command_step(time, x, cmd):
+    """Figures of a command step (see above). time (s), x and cmd (V), one record.
+
+    Returns (figures, notes): overshoot_pct, ring_pct, f_ring_khz, t_ext_us (the first
+    extremum after the step, 0 without one), and t_settle_us and final_err_mv (final - pre -
+    step) if the record has settled; notes say why the settling time is missing.
+    """
+    time = np.asarray(time, dtype=float)
+    x = np.asarray(x, dtype=float)
+    cmd = np.asarray(cmd, dtype=float)
+    if len(time) < 3 or len(x) != len(time) or len(cmd) != len(time) \
+            or np.any(np.diff(time) <= 0):
+        raise MeasError("step: time must be increasing, with as many points as x and cmd")
+    c0, c1 = cmd[0], cmd[-1]
+    step = c1 - c0
+    if abs(step) < STEP_MIN_V:
+        raise MeasError(f"step: the command does not step ({step * 1e3:.3g} mV from the "
+                        "record's start to its end)")
+    moved = np.nonzero(np.abs(cmd - c0) > STEP_EDGE_FRACTION * abs(step))[0]
+    t_step = time[moved[0]]
+    done = np.nonzero(np.abs(cmd - c0) >= (1 - STEP_EDGE_FRACTION) * abs(step))[0][0]
+    if np.max(np.abs(cmd[done:] - c1)) > 2 * STEP_EDGE_FRACTION * abs(step):
+        raise MeasError("step: the command moves again after its step")
+    if t_step - PRE_WINDOW_S < time[0]:
+        raise MeasError("step: the record does not hold 1 us before the step")
+    pre = float(np.interp(t_step, time, x))
+    sel = time >= t_step
+    tw, yw = time[sel], (x[sel] - pre) / step      # 1 = the commanded step, in its direction
+    if np.max(yw) < STEP_REACH:
+        raise MeasError(f"step: the response reaches {np.max(yw) * 100:.3g} % of the step at "
+                        "most: it does not follow the command")
+    figures = {"overshoot_pct": max(0.0, float(np.max(yw)) - 1.0) * 100.0}
+    notes = []
+    t_end = time[-1]
+    t_fin = t_end - STEP_FINAL_FRACTION * (t_end - t_step)
+    final = _mean(time, x, t_fin, t_end)
+    t_last = t_end - STEP_SETTLED_FRACTION * (t_end - t_step)
+    _, xl = _window(time, x, t_last, t_end)
+    move = float(np.max(xl) - np.min(xl))
+    band = STEP_BAND * abs(step)
+    settled = move <= STEP_SETTLED_MOVE * band
+    level = final if settled else pre + step
+    # ring, on the response's time scale
+    span = float(np.max(np.abs(yw)))
+    ext, _ = zigzag(np.concatenate([[0.0], yw]), HYSTERESIS * span)
+    ext = [k - 1 for k in ext]
+    ring, f_ring, t_ext = 0.0, 0.0, 0.0
+    if ext:
+        t_pk1 = tw[ext[0]]
+        t_ext = t_pk1 - t_step
+        pk1 = x[sel][ext[0]] - level
+        if abs(pk1) > FLOOR_V:
+            t_stop = min(t_pk1 + STEP_RING_SPAN * t_ext, t_end)
+            dt = (t_stop - t_pk1) / STEP_RING_SAMPLES
+            if dt > 0:
+                ring, f_ring = _least_damped(time, x, level, t_pk1, t_stop, dt, pk1)
+    figures.update({"ring_pct": ring, "f_ring_khz": f_ring / 1e3, "t_ext_us": t_ext * 1e6})
+    if settled:
+        out = np.nonzero(np.abs(x[sel] - final) > band)[0]
+        if len(out) == 0:
+            t_set = 0.0
+        else:
+            k = out[-1]
+            e0, e1 = abs(x[sel][k] - final), abs(x[sel][k + 1] - final)
+            t_set = tw[k] + (e0 - band) / (e0 - e1) * (tw[k + 1] - tw[k]) - t_step
+        figures["t_settle_us"] = t_set * 1e6
+        figures["final_err_mv"] = (final - pre - step) * 1e3
+    else:
+        notes.append(f"step: no settling time: V(WE)-V(RE) still moves by {move * 1e3:.3g} mV "
+                     f"over the record's last quarter ({(t_end - t_last) * 1e6:.4g} us; at most "
+                     f"{STEP_SETTLED_MOVE * band * 1e3:.3g} mV): the record has not settled, "
+                     "and its final value is unknown")
+    return figures, notes
+
+
+def step_cells(path):
+    """Figures of benches/step_cells.sp: columns time, diff (V(WE) - V(RE)), cmd (V)."""
+    t = meas.read_table(path, ["time", "diff", "cmd"])
+    return command_step(t["time"], t["diff"], t["cmd"])

@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------------
+* step_cells.sp: a 20 mV command step into each cell of the family
+* ------------------------------------------------------------------------------
+* The whole IP, enables held on (as benches/disturb.sp), holding 0 V on the cell picked by the
+* parameter cell (benches/cells/cell_family.spice: 1 dummy, 2 dl100n, 3 dl1u, 4 res, 5 low,
+* 6 re100k_dummy, 7 re100k_res). At 10 us the command steps from 0 to +20 mV with a 1 us edge
+* through the bench's 1 kOhm command source. The record starts from the operating point; its
+* length and largest step follow the cell's time scale (tstop, tmax below).
+* Figures (benches/post/step_cells.py): overshoot_pct, V(WE) - V(RE) beyond the commanded 20 mV,
+* in % of the step; ring_pct and f_ring_khz, the decrement of the least damped ring (as
+* benches/post/disturb.py measures it, on the cell's time scale); t_settle_us, from the step to
+* within 2 % of it for good, against the final value of a record that has settled (not printed,
+* with the reason, if the record has not).
+.param vcmd=0 cell=1 vstep=0.02 tstep0=10u
+.include benches/cells/odepot_top.spice
+.include benches/cells/bench_supplies.spice
+.include benches/cells/bench_enables_on.spice
+.param family_cell={cell}
+.include benches/cells/cell_family.spice
+* record length and largest time step a cell, each long enough for the record to settle at typ
+* where it can within the bench's 5 minutes: the double layers of 100 nF and 1 uF ring near 1 kHz
+* and 0.4 kHz and settle over ms (20 ms at 1 us, 120 ms at 10 us); the low cell's loop crosses
+* near 1 kHz (2 ms at 100 ns); the others within some 100 us (400 us), with the common-mode
+* loop's ring near 0.6 MHz behind 100 kOhm of RE resolved by 20 ns steps (80 a period)
+.param tstop={family_cell == 2 ? 20m : family_cell == 3 ? 120m : family_cell == 5 ? 2m : 400u}
+.param tmax={family_cell == 2 ? 1u : family_cell == 3 ? 10u : family_cell == 5 ? 100n : 20n}
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+VCM   cmsrc agsrc PWL(0 {vcmd} {tstep0} {vcmd} {tstep0+1u} {vcmd+vstep})
+RCM   cmsrc vcmd 1k
+XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
+* numerics: rshunt, as benches/disturb.sp
+.option rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+save v(we) v(re) v(agnd) v(cmsrc) v(agsrc)
+tran $&tmax $&tstop 0 $&tmax
+let diff = v(we) - v(re)
+let cmd = v(cmsrc) - v(agsrc)
+wrdata step_cells.txt diff cmd
+.endc
+.end
