@@ -17,12 +17,13 @@
 .include benches/cells/bench_enables_on.spice
 .param family_cell={cell}
 .include benches/cells/cell_family.spice
-* record length and largest time step a cell, each long enough for the record to settle at typ
-* where it can within the bench's 5 minutes: the double layers of 100 nF and 1 uF ring near 1 kHz
-* and 0.4 kHz and settle over ms (20 ms at 1 us, 60 ms at 10 us); the low cell's loop crosses
-* near 1 kHz (2 ms at 100 ns); the others within some 100 us (400 us), with the common-mode
-* loop's ring near 0.6 MHz behind 100 kOhm of RE resolved by 20 ns steps (80 a period)
-.param tstop={family_cell == 2 ? 20m : family_cell == 3 ? 60m : family_cell == 5 ? 2m : 400u}
+* record length and largest time step a cell, each long enough for the record to settle where
+* it can within the bench's 5 minutes: the double layers of 100 nF and 1 uF ring near 1 kHz and
+* 0.4 kHz and settle over ms (20 ms at 1 us, 100 ms at 10 us); into the low cell the loop crosses
+* near 1 kHz and the lead zero's tail is slow (3 ms at 100 ns); the others settle within some
+* 100 us (400 us), with the common-mode loop's ring near 0.6 MHz behind 100 kOhm of RE resolved
+* by 20 ns steps (80 a period)
+.param tstop={family_cell == 2 ? 20m : family_cell == 3 ? 100m : family_cell == 5 ? 3m : 400u}
 .param tmax={family_cell == 2 ? 1u : family_cell == 3 ? 10u : family_cell == 5 ? 100n : 20n}
 .csparam tstop={tstop}
 .csparam tmax={tmax}

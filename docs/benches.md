@@ -121,3 +121,176 @@ node to ground (rshunt). The AC sweeps keep 500 points a decade, so the printed 
 of the same frequency grid as before. In a whole `signoff run` the benches share the 8 cores with
 each other: on commit 7561065 the longest runs took a quarter to a half longer than above (wake
 156 s, reset 209 s, release 247 s), the rows at five corners 947 s and the faults 212 s.
+
+## 3. The electrode family: benches and baseline
+
+The IP meets the specification into its dummy cell; real electrodes are larger, lower or more
+resistive (architecture.md, 'Electrodes beyond the dummy cell'; design review E1, E2, E4, E6).
+The cells of the family are bench elements in benches/cells/, one subcircuit a file, each with
+2 pF of pad on every pin, and benches/cells/cell_family.spice picks one by the parameter `cell`
+that the rows set (`at = {cell = [...]}`). The table below lists them.
+
+| cell | Name | CE to RE | RE to WE | File |
+|---|---|---|---|---|
+| 1 | dummy | 10 kOhm | 1 MOhm parallel 1 nF | dummy_cell.spice |
+| 2 | dl100n | 10 kOhm | 1 MOhm parallel 100 nF (an electrode of 0.01 cm2) | dl100n_cell.spice |
+| 3 | dl1u | 1 kOhm | 10 MOhm parallel 1 uF (a 5 mm2 electrode) | dl1u_cell.spice |
+| 4 | res | 10 kOhm | 100 kOhm | res_cell.spice |
+| 5 | low | 1 kOhm | 1 kOhm (the 2 kOhm cell) | low_cell.spice |
+| 6 | re100k_dummy | the dummy cell, 100 kOhm in series with RE at the pin | | re100k_dummy_cell.spice |
+| 7 | re100k_res | the res cell, 100 kOhm in series with RE at the pin | | re100k_res_cell.spice |
+
+The low cell holds at most +-20 mV (20 uA): into it the loop bench scales the command by 0.02, so
+its rows' -1 and +1 V read -20 and +20 mV there. Its RE-WE resistance is 1 kOhm, where the
+drive and RE-open benches (benches/drive.sp, re_open_low.sp) use 2 kOhm. With the kit's
+libraries loaded, ngspice picked the cell reliably only by separate `.if` blocks on `==`: an
+`.elseif` chain, a `<` and a `.param` inside a block did not select as written (the run with
+`cell = 5` kept the last block's command scale), so the scale is a ternary `.param` and an
+unknown number makes a 1/0 resistor that stops the run.
+
+The benches and their rows (signoff/odepot.toml, section 'electrode family'):
+
+- loop_cells (benches/loop_cells.sp): benches/cells/ca_loop_fixture.spice and
+  ca_loop_control.spice (Middlebrook's double injection, as loop and loop_res) into the chosen
+  cell, the AC sweep from 0.1 Hz (the 1 uF cell's pole is near 7.6 Hz; the other loop benches keep
+  10 Hz) at 500 points a decade to 100 MHz; benches/post/ca_loop.py. Rows
+  pm_differential_cells and pm_common_mode_cells, at least 45 deg, cells 1 to 7 at -1 and +1 V,
+  every corner. ca_loop.py prints neither margin if either loop's table is refused, so both rows
+  lose that point.
+- step_cells (benches/step_cells.sp): the whole IP (odepot_top.spice, bench_enables_on.spice),
+  from its operating point, holding 0 V; at 10 us the command steps to +20 mV with a 1 us edge
+  through the bench's 1 kOhm. The record follows the cell: 400 us at 20 ns steps (dummy, res,
+  re100k_*), 3 ms at 100 ns (low), 20 ms at 1 us (dl100n), 100 ms at 10 us (dl1u).
+  benches/post/step_cells.py (meas_step.command_step, tests/test_step_cells.py) prints
+  overshoot_pct (beyond the commanded 20 mV, % of the step), ring_pct and f_ring_khz (the
+  least damped ring's decrement, by meas_step.ringing()'s matrix pencil, on the response's own
+  time scale: 40 times the time to the first extremum, in 1000 samples) and t_settle_us (to within
+  2 % for good, against the mean of the record's last 5 %, printed only if the record moves by at
+  most a tenth of the band over its last quarter; otherwise a note says why). Rows
+  step_cells_overshoot (at most 10 %) and step_cells_ringing (at most 20 %), cells 1 to 7, every
+  corner; t_settle_us gates nothing and is listed here.
+- hold_supply (benches/hold_supply.sp): the whole IP holding vcmd on the dummy cell, enables on:
+  the operating point, then a 20 us transient; i_hold_ua is the mean VDD current over 10 to 20 us
+  (the operating point's i_hold_op_ua agreed to the printed digit in every run). Row
+  supply_current_active_all, at most 130 uA, at -1, 0 and +1 V, every corner.
+- dc_point, as the locked row error_sigma: row error_sigma_corners, the sigma of the signed error
+  over 30 samples, at most 4 mV, at -1, 0 and +1 V, every corner.
+- noise_ca (benches/noise_ca.sp): .noise of V(WE,RE) referred to the command source VCM, 1 Hz to
+  1 kHz, the whole IP into the dummy cell at 0 V; vn_ca_uv in uV rms (it includes the two 1 kOhm
+  bench resistors, 0.13 uV each). Row noise_ca, at most 10 uV, at typ.
+
+### 3.1 Baseline of the design as it stands
+
+Every figure below is from `signoff sim` on the extracted core (odepot_ca and odepot_cmota from
+`make extracted-nets`, the other blocks schematic), `--samples 0` but for the sigma, one thread a
+run and two runs at once, beside other work on the machine; the circuit is that of main at commit
+0895678 (ip/ is unchanged on this branch).
+
+The phase margins (deg, crossover in kHz in brackets) of the differential loop, then of the
+common-mode loop, follow, from runs loop_cells_typ2, loop_cells_fs (fast, slow_cold) and
+loop_cells_sf (slow, fast_hot_low) under build/signoff/, each loop's table read alone by
+meas.phase_margin. 'none (a)' is a loop whose T reads beyond -135 deg at 0.1 Hz (the figure in
+brackets), 'none (b)' a T whose phase rises beyond +180 deg below its crossover (the highest
+phase in brackets); at either, ca_loop.py prints no figure for the point and both rows lose it
+(16 of the 70 points).
+
+| Cell | Command | typ | fast | slow_cold | slow | fast_hot_low |
+|---|---|---|---|---|---|---|
+| dummy | -1 V | 62.1 (16.6) | none (a: -154 deg) | 67.9 (9.45) | 66.3 (9.85) | 62.8 (15.2) |
+| dummy | +1 V | 72.8 (18.6) | 63.3 (34) | 75.0 (15.5) | 73.8 (15.6) | 72.4 (20.4) |
+| dl100n | -1 V | 12.1 (0.863) | none (a: -151 deg) | 10.6 (0.574) | 11.7 (0.584) | 14.9 (0.887) |
+| dl100n | +1 V | 13.6 (0.906) | 15.6 (1.41) | 14.0 (0.754) | 14.0 (0.754) | 12.7 (1.04) |
+| dl1u | -1 V | 4.5 (0.293) | none (a: -148 deg) | 4.1 (0.192) | 8.3 (0.195) | 19.9 (0.296) |
+| dl1u | +1 V | 4.9 (0.322) | 6.0 (0.501) | 5.0 (0.266) | 5.0 (0.265) | 4.5 (0.372) |
+| res | -1 V | 76.7 (377) | 50.6 (864) | 92.0 (188) | none (a: -165 deg) | 79.6 (371) |
+| res | +1 V | 94.2 (414) | 65.9 (814) | 102.2 (305) | 102.8 (296) | 91.8 (525) |
+| low | -20 mV | 103.1 (1.1) | 104.7 (1.53) | 102.3 (0.854) | 101.5 (0.789) | 103.6 (1.38) |
+| low | +20 mV | 103.1 (1.1) | 104.6 (1.54) | 102.3 (0.858) | 101.7 (0.802) | 103.5 (1.39) |
+| re100k_dummy | -1 V | 62.1 (16.6) | none (a: -154 deg) | 67.9 (9.45) | 66.3 (9.85) | 62.8 (15.2) |
+| re100k_dummy | +1 V | 72.8 (18.6) | 63.1 (34) | 75.0 (15.5) | 73.8 (15.6) | 72.3 (20.3) |
+| re100k_res | -1 V | 60.2 (377) | 45.2 (670) | 85.3 (202) | none (a: -165 deg) | 63.2 (371) |
+| re100k_res | +1 V | 70.6 (596) | 25.0 (790) | 97.8 (342) | 98.8 (331) | 48.8 (724) |
+
+| Cell | Command | typ | fast | slow_cold | slow | fast_hot_low |
+|---|---|---|---|---|---|---|
+| dummy | -1 V | 81.5 (227) | 88.1 (342) | 79.0 (159) | 79.8 (158) | 82.0 (211) |
+| dummy | +1 V | 59.9 (701) | 62.1 (790) | 61.3 (625) | 61.3 (632) | 60.9 (786) |
+| dl100n | -1 V | 81.5 (227) | 87.8 (344) | 78.9 (159) | none (b: 264 deg) | 81.9 (211) |
+| dl100n | +1 V | none (b: 278 deg) | 62.1 (790) | none (b: 277 deg) | none (b: 287 deg) | none (b: 297 deg) |
+| dl1u | -1 V | none (b: 269 deg) | none (b: 277 deg) | 79.5 (160) | 80.3 (158) | 82.3 (210) |
+| dl1u | +1 V | none (b: 275 deg) | 62.2 (785) | none (b: 271 deg) | none (b: 283 deg) | none (b: 300 deg) |
+| res | -1 V | 69.2 (326) | 62.4 (501) | 81.4 (221) | 78.1 (226) | 76.2 (293) |
+| res | +1 V | 59.3 (676) | 50.5 (799) | 62.1 (608) | 63.2 (608) | 61.7 (751) |
+| low | -20 mV | 67.9 (537) | 67.4 (609) | 68.6 (482) | 69.4 (459) | 69.6 (544) |
+| low | +20 mV | 69.9 (500) | 69.2 (574) | 71.4 (437) | 71.4 (432) | 71.3 (515) |
+| re100k_dummy | -1 V | 68.0 (217) | 74.6 (292) | 68.5 (156) | 69.5 (156) | 68.7 (204) |
+| re100k_dummy | +1 V | 32.0 (587) | 36.5 (642) | 34.7 (535) | 34.0 (542) | 32.2 (635) |
+| re100k_res | -1 V | 46.4 (339) | 36.1 (494) | 62.1 (244) | 59.9 (241) | 53.7 (316) |
+| re100k_res | +1 V | 24.5 (646) | 13.6 (755) | 30.4 (582) | 30.7 (585) | 23.0 (713) |
+
+Two readings stand behind the 'none' entries, both of the design, not of the bench:
+
+- (b) Into the 100 nF and 1 uF cells the common-mode loop's Middlebrook T turns once round below
+  its crossover (its phase rises from about -45 deg near 0.3 kHz to +260 to +300 deg by 3 kHz,
+  where the differential loop crosses with 4 to 20 deg): with the common-mode loop opened the
+  circuit is not stable by itself. ca_loop.py printed 180 + phase there, 420 to 441 deg, which
+  would have passed any row; benches/post/meas.py's phase_margin now refuses such a T
+  (tests/test_meas.py, test_phase_margin_turned_round_fails). Its margin at the crossover, modulo
+  one turn, reads as into the dummy cell (about 60 deg at +1 V).
+- (a) At fast, -1 V (dummy, dl100n, dl1u, re100k_dummy) and at slow, -1 V (res, re100k_res) the
+  differential loop's T is negative at DC: at fast, -1 V into the dummy cell |T| is 2.6e5 with
+  -180 deg from 1 mHz to 30 mHz, and its phase turns to -90 deg by 3 Hz (a real pole in the right
+  half-plane near 0.2 Hz of the circuit with the differential loop opened). By Nyquist's count
+  such a T, passing -180 deg only at DC with |T| far above 1, closes stable, and the locked bench
+  loop, whose sweep starts at 10 Hz, reads 56.4 deg there; from 0.1 Hz ca_loop.py refuses the
+  phase (beyond +-135 deg at the lowest frequency), and a start at 1 mHz reads -180 deg (run
+  loop_fstart_test, fast, -1 V, dummy and dl1u). Whether the rows should read such a loop is
+  open; the sweep keeps 0.1 Hz, as the 1 uF cell needs.
+
+The 20 mV step follows: overshoot % / ring decrement % / settling time to 2 %, with each run's
+wall time and folder under build/signoff/. Records as the deck says (dl1u 100 ms, low 3 ms), but
+the low cell at fast_hot_low, from an earlier deck's 2 ms record, which settled.
+
+| Cell | typ | fast | slow_cold | slow | fast_hot_low |
+|---|---|---|---|---|---|
+| dummy | 1.3 / 6.9 / 23 us (85 s, step_cells_typ) | 2.7 / 4.9 / 34 us (110 s, step_cells_fs) | 0.1 / 0.0 / 28 us (99 s, step_cells_fs) | 0.0 / 0.0 / 28 us (81 s, step_cells_sf) | 2.9 / 4.8 / 36 us (100 s, step_cells_sf) |
+| dl100n | 67.3 / 66.0 / 4.2 ms (80 s, step_cells_typ) | 68.5 / 67.4 / 3.7 ms (107 s, step_cells_fs) | 65.8 / 64.4 / 4.3 ms (98 s, step_cells_fs) | 65.8 / 64.5 / 4.4 ms (78 s, step_cells_sf) | 67.7 / 66.3 / 3.8 ms (105 s, step_cells_sf) |
+| dl1u | 85.1 / 86.2 / 32.5 ms (111 s, step_dl1u_typ100) | 85.3 / 85.8 / 27.4 ms (390 s, step_dl1u_fsc) | 84.4 / 85.7 / 35.8 ms (66 s, step_dl1u_fsc) | 84.2 / 85.7 / 36.6 ms (45 s, step_cells_sf) | 83.8 / 80.0 / 20.6 ms (68 s, step_cells_sf) |
+| res | 0.0 / 0.0 / 95 us (79 s, step_cells_typ) | 0.0 / 0.0 / 75 us (91 s, step_cells_fs) | 0.0 / 0.0 / 116 us (105 s, step_cells_fs) | 0.0 / 0.0 / 118 us (76 s, step_cells_sf) | 0.0 / 0.0 / 78 us (87 s, step_cells_sf) |
+| low | 0.0 / 0.0 / 716 us (109 s, step_low3m) | 0.0 / 0.0 / 527 us (102 s, step_low3m) | 0.0 / 0.0 / 911 us (112 s, step_low3m) | 0.0 / 0.0 / 964 us (114 s, step_low3m) | 0.0 / 0.0 / 565 us (88 s, step_cells_sf) |
+| re100k_dummy | 1.3 / 6.8 / 23 us (84 s, step_cells_typ) | 2.7 / 4.9 / 35 us (93 s, step_cells_fs) | 0.1 / 0.0 / 28 us (109 s, step_cells_fs) | 0.0 / 0.0 / 28 us (103 s, step_cells_sf) | 2.9 / 4.8 / 37 us (86 s, step_cells_sf) |
+| re100k_res | 0.0 / 0.0 / 95 us (79 s, step_cells_typ) | 0.0 / 0.0 / 75 us (92 s, step_cells_fs) | 0.0 / 0.0 / 116 us (117 s, step_cells_fs) | 0.0 / 0.0 / 118 us (106 s, step_cells_sf) | 0.0 / 0.0 / 78 us (80 s, step_cells_sf) |
+
+The supply current while holding (uA, i_hold_ua; runs hold_noise_typ at typ and
+hold_supply_corners) is below, by command:
+
+| Command | typ | fast | slow_cold | slow | fast_hot_low |
+|---|---|---|---|---|---|
+| -1 V | 73.6 | 86.4 | 59.1 | 70.7 | 92.7 |
+| 0 V | 88.2 | 96.3 | 72.9 | 88.4 | 114.6 |
+| +1 V | 117.5 | 120.2 | 101.4 | 122.9 | 156.4 |
+
+The sigma of the signed error over 30 samples (mV; runs sigma_typ, sigma_fs and sigma_sf) is below:
+
+| Command | typ | fast | slow_cold | slow | fast_hot_low |
+|---|---|---|---|---|---|
+| -1 V | 2.23 | 2.22 | 5.09 | 4.03 | 2.56 |
+| 0 V | 1.70 | 1.70 | 1.73 | 1.70 | 1.69 |
+| +1 V | 3.61 | 1.82 | 4.57 | 4.52 | 3.58 |
+
+noise_ca at typ reads 29.4 uV rms (vn_ca_uv = 29.397; run hold_noise_typ), the figure of design
+review E6.
+
+### 3.2 Run times and what was not run
+
+Wall times of one run, one thread, two of these runs at once beside other work: loop_cells 16 to 27
+s (typ 17 to 25 s); step_cells 74 to 117 s, and dl1u 45 to 111 s, but dl1u at fast 390 s (over the 5
+minutes; at typ 111 s); hold_supply 5 to 12 s; noise_ca 3 s; dc_point 2 to 8 s a sample. ngspice
+takes steps of about 40 ns for some 0.8 ms around dl1u's first swing at fast (41,000 points against
+13,000 at typ, in 120 ms records of an earlier deck); V(WE)-V(RE) shows no oscillation there (at
+most 1.4 uV left after a cubic fit over 0.1 ms windows), so it is the solver's step control, not the
+circuit.
+
+Not run: a whole `signoff run` with these rows (the pending rows follow the figures above); the
+schematic (--schematic) of the new benches; make bench-times (section 2's table holds none of the
+new benches).
