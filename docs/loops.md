@@ -1,0 +1,123 @@
+# Loops: both loop gains with the electrode as a parameter
+
+This page writes the differential and the common-mode loop gain with the cell as a parameter. It
+finds what the family of benches/cells needs and says which compensation the IP uses and why.
+Figures marked "trial" come from `signoff sim --schematic` runs of copies of the loop bench with
+one cell or one component changed, in a scratch folder. They were not committed (the product
+benches and their runs are named in docs/benches.md and the datasheet).
+
+## 1. The loops
+
+The CA drives WE from OUTP directly and CE from OUTN through the 20 kOhm sense resistor. It sums
+the error e = (CMD - WE) + (RE - AGND) into its folding nodes X1, X2, which a Miller network turns
+into the outputs. The common-mode OTA compares RE with AGND and moves both outputs through CMC.
+
+Differential loop, with the cell's RE-to-WE impedance Z_RW, its solution resistance R_s and the
+outputs' impedance Z_o each:
+
+    T_d(s) = A(s) * beta_d(s)
+    beta_d(s) = Z_RW / (Z_RW + R_s + R_sense + 2 Z_o) * 1 / (1 + s R_RE C_RE)
+    A(s) = gm1 * Z_c(s) * H_o(s),   Z_c(s) = 1/(s C_z) + R_z || 1/(s C_p)
+
+H_o holds the output stage's poles (above 1 MHz). Z_c has a flat band K = gm1 R_z between
+f_z = 1/(2 pi R_z C_z) and f_2 = 1/(2 pi R_z C_p), and integrates on both sides of it. R_RE is a
+resistance in series with the reference electrode, and C_RE the RE pin's capacitance (the pad's
+2 pF, wiring and gates: some 2.3 pF).
+
+Common-mode loop, with the OTA's transconductance gm_c and the gain G(s) from CMC to the
+outputs' common mode:
+
+    T_c(s) = gm_c * (R_zc + 1/(s C_zc)) * G(s) / (1 + s R_RE C_RE)
+
+The cell barely enters T_c: a common-mode move of both outputs moves RE by the same amount
+through any cell. Only R_RE C_RE does, and the load that the cell puts on the outputs.
+
+## 2. The family
+
+The table gives, for each cell of benches/cells, the differential feedback factor at low
+frequency and the pole that the double layer makes with the series resistance. It uses
+R_sense + 2 Z_o of about 32 kOhm at typ.
+
+| Cell | R_s | Z_RW | beta_d at DC | Cell pole f_p | RE pole |
+|---|---|---|---|---|---|
+| dummy | 10 kOhm | 1 MOhm parallel 1 nF | 0.96 | 4.0 kHz | - |
+| dl100n | 10 kOhm | 1 MOhm parallel 100 nF | 0.96 | 40 Hz | - |
+| dl1u | 1 kOhm | 10 MOhm parallel 1 uF | 1.00 | 4.8 Hz | - |
+| res | 10 kOhm | 100 kOhm | 0.70 | - | - |
+| low | 1 kOhm | 1 kOhm | 0.029 | - | - |
+| re100k (dummy, res) | as dummy, res | | as dummy, res | as dummy, res | 0.7 MHz (100 kOhm, 2.3 pF) |
+
+## 3. What the differential loop needs
+
+- A resistive cell crosses over where the CA integrates above the band: f_c = beta_0 K f_2. The
+  res cell (beta_0 = 0.70) crosses highest. That crossover must stay below the output poles, and
+  with 100 kOhm in the RE lead below the RE pole: some 0.8 MHz at fast, about 0.35 MHz with the
+  RE pole.
+- A capacitive cell whose pole lies below f_z is a double integrator between f_p and f_z. It
+  crosses at f_c = K f_p, with a margin of about atan(f_c / f_z) less the lag of f_2. So 45 deg
+  needs K f_p >= f_z.
+- The dummy (f_z placed near its pole) crosses at about K f_p,dummy and needs f_2 >= 2 K f_p,dummy
+  for some 60 deg.
+
+Together: f_c,res = 0.7 K f_2 >= 1.4 K^2 f_p,dummy <= 0.8 MHz, so K <= 12. Then the lead zero
+must sit at f_z <= K f_p: 470 Hz for dl100n, 58 Hz for dl1u.
+
+That is where the cost lies. Below f_z the CA integrates, so after a step a resistive cell keeps a
+slow part of relative size 1 / (1 + beta_0 K) that decays with a time constant near
+1 / (2 pi f_z) (a pole-zero doublet). For f_z = 470 Hz and K = 12:
+
+- the dummy keeps 8 % of a step for some 0.34 ms, so a 0.5 V wake-up is tens of mV off at 100 us
+  (t_ready fails);
+- the low cell keeps 74 %, because its loop then crosses near 0.2 kHz.
+
+Today's lead (K about 7.5, f_z about 4.5 kHz) covers f_p >= f_z / K, about 0.6 kHz: some 6 nF on
+the dummy's 10 kOhm. The bound is the loop's, not a matter of sizes. It holds while the CA drives
+the cell's voltage through the sense resistor, the CA is linear and time-invariant, and the
+dummy's wake-up stays within 100 us.
+
+## 4. Three attempts on the double layers
+
+Each attempt was run on the schematic with the trial copies of bench loop.
+
+| Attempt | Change | dl100n | dummy | res |
+|---|---|---|---|---|
+| 1 | today's lead (R_z 3.5 MOhm, C_z 10 pF, C_p 0.3 pF) | 13.5 deg (typ, +1 V), 14.1 (fast, +1 V), 15.6 (slow_cold, -20 mV) | 61.6 (fast, +1 V) | 71.8 (fast, +1 V) |
+| 2 | f_z / 3: C_z 30 pF | 23.8 (typ, +1 V), 26.4 (fast, -1 V) | 80.8 (typ, +1 V), 61.4 (fast, -1 V) | 56.7 (fast, -1 V) |
+| 3 | K x 3: R_z 10.5 MOhm, C_p 0.1 pF | 34.8 (typ, +1 V), 38.7 (fast, -1 V) | 33.4 (typ, +1 V), 17.4 (fast, -1 V) | 43.7 (fast, -1 V) |
+
+Attempts 2 and 3 move dl100n as section 3 predicts. Attempt 3 breaks the dummy's locked margin
+and the res cell's row long before dl100n reaches 45 deg. dl1u, with its pole 8 times lower,
+reads below 10 deg in all three. Other ways were weighed, not built:
+
+- The benchtop stability network (a capacitor from the outputs to the CA's RE input, a resistor
+  in the RE line) damps the cell's zeros only if its corner lies below the lowest cell pole. That
+  is 30 Hz for dl100n: some 500 pF on chip, and a potential loop slower than the wake-up allows.
+- Adding the sense resistor's voltage to the error (a lead that scales with C_dl, since
+  i = C_dl dV/dt) puts the same resistance, uncompensated, in series with the cell. At DC the
+  res cell is then off by tens of mV at 10 uA, and the low cell holds a third of its command.
+  High-passed, it leaves a slow tail of that size.
+- A double-layer range set by the chip (a pin or register that switches C_z) would trade the
+  wake-up for the range. For 100 nF it needs C_z near 150 pF a side.
+
+So the IP keeps the dummy's lead and states its range. dl100n and dl1u stay in signoff/pending
+with these three attempts, and their best figures are printed.
+
+## 5. The common-mode loop and the reference electrode
+
+E2's case was 100 kOhm in the RE lead into the res cell: pm_common_mode 13.8 deg at fast, +1 V.
+The OTA's lead resistor R_zc sets the gain above its zero, and so the crossover where the outputs
+are stiffest (fast, +1 V: 0.8 MHz before). Trial runs:
+
+| R_zc, C_zc | fast, +1 V: dummy / res / re100k_res / re100k_dummy | slow_cold, -1 V: same cells |
+|---|---|---|
+| 450 kOhm, 10 pF (before) | 64.4 / 50.8 / 13.8 / 35.3 deg | 79.2 / 76.0 / 57.4 / 68.3 deg |
+| 150 kOhm, 10 pF | 85.8 / 76.3 / 54.4 / - | 55.2 / 63.8 / 61.0 / 50.0 |
+| 150 kOhm, 15 pF (the IP) | 94.0 / 83.7 / 61.6 / 79.8 | 64.9 / 73.4 / 70.9 / 60.3 |
+
+The crossover falls from about 0.8 MHz to 0.33 to 0.39 MHz at fast, +1 V. At slow_cold, -1 V, where
+the loop is slowest (some 70 to 80 kHz), 15 pF keeps the zero (71 kHz) below the crossover. The
+differential loop into re100k_res recovers as well, from 28.0 to 62.4 deg at fast, +1 V. That
+loop's low margin came from the common-mode loop's ring through RE, not from the RE pole alone.
+In the whole IP (schematic, trial), disturb's ringing at fast falls from 21.8 % to 11.8 % at +1 V
+and reads 17.5 % at -1 V. The wake-up keeps its rows: at fast, cm_slot_cell_potential 3.25 mV,
+t_ready 96.2 us, overshoot 1.1 %.
