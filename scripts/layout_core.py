@@ -2,7 +2,7 @@
 # layout_core.py: draws the core, CA and CM OTA, from PCells
 # ------------------------------------------------------------------------------
 # Draws odepot_core, the control amplifier odepot_ca and the common-mode OTA
-# odepot_cmota, from the kit's PCells. Each block is its own cell; the core places the OTA above
+# odepot_cmota, from the kit's PCells. Each block is its own cell; the core places the OTA below
 # the CA and joins their ports in a Metal5 channel between them. It writes
 #   build/gds/odepot_core.gds   the core (both blocks and the wires between them)
 #   build/gds/odepot_ca.gds, build/gds/odepot_cmota.gds   each block alone, its ports labelled
@@ -13,17 +13,22 @@
 #
 # Sizes and nets come from ip/odepot_core.spice, ip/odepot_ca.spice and ip/odepot_cmota.spice as
 # they stand: a resize needs no edit here. What is written here is the floorplan: which devices
-# share a row, in which order, and which are interleaved (ROWS below).
+# share a row, in which order, and which are interleaved (ROWS below); a new netlist needs only a
+# new ROWS table.
 #
-# Floorplan of a block: rows of devices, each row with a channel above it. Every terminal rises on
-# a Metal2 stub (Metal4 for the MIMs) into its row's channel, where each net of the row has one
-# Metal3 track; a net met in more than one channel, and every port, has one Metal4 trunk at the
-# left of the rows (tracks run only from the trunk to the net's last terminal, which keeps the
-# long parallel runs, and their coupling, short; the halves of a matched pair run equally far,
-# with a free pitch on each side: MATCHED). NMOS rows sit in a ring of substrate ties
-# (ptap1), PMOS rows in one NWell with a ring of well ties (ntap1); both rings are tied to their
-# rail. Long resistors are drawn as straight segments in series (LVS adds series lengths), joined
-# by Metal1 straps; the MIMs are 58 x 58 um at most (MIM.g).
+# Floorplan of a block: bands, bottom up, each of several units side by side and one channel above
+# them. A unit is one row of ROWS (or a wrapped piece of one): its devices side by side, NMOS in a
+# ring of substrate ties (ptap1), PMOS in one NWell with a ring of well ties (ntap1), both rings
+# tied to their rail. Units are packed first-fit into bands at most BANDW wide (MOS with MOS,
+# resistors with resistors, MIMs with MIMs). Every terminal rises on a Metal2 stub (Metal4 for
+# the MIMs) into its band's channel, where each net of the band has one Metal3 track; a net met in
+# more than one channel, and every port, has one Metal4 trunk in a field at the left of the block,
+# drawn over the MOS and resistor units (the MIMs sit right of it). Tracks run only from the trunk
+# to the net's farthest terminal, which keeps long parallel runs short; the halves of a matched
+# pair run equally far, with a free pitch on each side (MATCHED). A channel is as tall as its
+# tracks. Long resistors are straight segments in series (LVS adds series lengths), joined by
+# Metal1 straps in a serpentine, and wrapped into several units where a band is full (the pieces
+# joined through the channels); the MIMs are 58 x 58 um at most (MIM.g).
 import math
 import os
 import re
@@ -39,17 +44,20 @@ TOP = "odepot_core"
 # A group is a list of device names (placed side by side) or ("cc", PATTERN, [names]):
 # the devices split into as many equal parallel parts as their letter appears in PATTERN
 # (A = first name), placed in that order; ("cc", ...) groups get a shorted dummy at each end.
-# ("il", ...) is the same without dummies (interleaved mirrors).
-# Devices not named here go to the last row of their kind, one after another.
+# ("il", ...) is the same without dummies (interleaved mirrors). A "/" in PATTERN starts a new
+# line, drawn as a unit of its own in the next band: a long group in two lines, the second the
+# mirror of the first, is a two-dimensional common centroid.
+# Devices not named here go to the last row of their kind, one after another. The order of ROWS
+# is the order in which units are packed into bands.
 ROWS = {
     "odepot_ca": [
         # input pairs: pair 1 (CMD against AGND) and pair 2 (RE against WE), NMOS halves
         ("n", [("cc", "ABBA", ["XM1NP", "XM1NM"]), ("cc", "ABBA", ["XM2NP", "XM2NM"])]),
         # the four NMOS tails and their bias diode, interleaved
-        ("n", [("il", "ABCDEEDCBA", ["XMT1N1", "XMT1N2", "XMT2N1", "XMT2N2", "XMNNT"])]),
-        # bottom folding sources (two fingers each, split) about their diode, kept whole so that
-        # its finger is as wide as theirs, as in the schematic
-        ("n", [("il", "ABCBA", ["XMNFB1", "XMNFB2", "XMNNF"])]),
+        ("n", [("il", "ABCDE/EDCBA", ["XMT1N1", "XMT1N2", "XMT2N1", "XMT2N2", "XMNNT"])]),
+        # bottom folding sources and their diode (two fingers each, one a part, its finger as
+        # wide as theirs, as in the schematic), in two lines (L 140 um: they set the width)
+        ("n", [("il", "ACB/BCA", ["XMNFB1", "XMNFB2", "XMNNF"])]),
         # cascodes; the X nodes' common-mode sense (followers XMSA on X and their replicas XMSR,
         # interleaved, each follower beside its replica; then their tails)
         ("n", [("il", "ABBA", ["XMNC1", "XMNC2"]),
@@ -59,7 +67,7 @@ ROWS = {
         ("n", [["XMN1O", "XMN2O"]]),           # the output sinks first, then every other NMOS
         # input pairs, PMOS halves
         ("p", [("cc", "ABBA", ["XM1PP", "XM1PM"]), ("cc", "ABBA", ["XM2PP", "XM2PM"])]),
-        ("p", [("il", "ABCDEEDCBA", ["XMT1P1", "XMT1P2", "XMT2P1", "XMT2P2", "XMPPT"])]),
+        ("p", [("il", "ABCDE/EDCBA", ["XMT1P1", "XMT1P2", "XMT2P1", "XMT2P2", "XMPPT"])]),
         # top folding sources about their diode, likewise
         ("p", [("il", "ABCBA", ["XMPFT1", "XMPFT2", "XMPTP"])]),
         # the trunks are at the left: devices on the X nodes, the outputs and the lead zero come
@@ -67,7 +75,7 @@ ROWS = {
         ("p", [("il", "ABBA", ["XMPC1", "XMPC2"]), ["XMP1", "XMP2"],
                ["XMPB", "XMPNB", "XMPCN", "XMPNT", "XMPNF", "XMPCP", "XMPR"]]),
         ("p", [["XMP1O", "XMP2O", "XMX1X", "XMX2X"]]),
-        ("r", [["XRZ1", "XRZ2", "XRSD"]]),          # then every other resistor, rows wrapped at MAXW
+        ("r", [["XRZ1", "XRZ2", "XRSD"]]),          # then every other resistor, wrapped at BANDW
         ("c", [["XC21", "XC22"]]),                   # then every other MIM
     ],
     "odepot_cmota": [
@@ -90,8 +98,10 @@ MATCHED = {
                   ("FB1", "FB2"), ("FT1", "FT2"), ("X1", "X2"), ("NZ1", "NZ2")],
     "odepot_cmota": [("S1", "S2")],
 }
-MAXW = 620.0      # um, a row wraps beyond this width
+BANDW = 460.0     # um, widest band: a row wraps beyond it (the widest line of ROWS is the floor)
+UGAP = 4.0        # um, between units in a band (NWell to the next ring 2 um, ThickGateOx 3.4 um)
 SEG = 100.0       # um, longest resistor segment
+FIELD_X = 2.0     # um, the first trunk's x (the field runs right from it)
 PITCH = 1.2       # um, Metal3 track pitch in a channel, Metal4 trunk and Metal5 channel pitch
 TW = 0.3          # um, track and trunk width
 SW = 0.2          # um, stub width
@@ -276,14 +286,24 @@ def draw_mos(p, x, y):
     return wf + 0.6
 
 
-def res_part(dev):
+def res_part(dev, segs=None, a=None, b=None):
+    """A resistor, or a piece of one (segs, its end nets a and b): segments side by side."""
     p = Part("res", dev, si(dev["par"]["w"]))
-    total = si(dev["par"]["l"]) * 1e6
-    n = max(1, math.ceil(total / SEG - 1e-9))
-    seg = grid(total / n)
-    p.segs = [seg] * (n - 1) + [round(total - seg * (n - 1), 4)]
-    p.width = n * (p.w * 1e6 + RGAP)
+    if segs is None:
+        total = si(dev["par"]["l"]) * 1e6
+        n = max(1, math.ceil(total / SEG - 1e-9))
+        seg = grid(total / n)
+        segs = [seg] * (n - 1) + [round(total - seg * (n - 1), 4)]
+    p.segs = segs
+    p.a, p.b = a or dev["nets"]["a"], b or dev["nets"]["b"]
+    p.width = len(segs) * (p.w * 1e6 + RGAP)
     return p
+
+
+def res_cut(p, k, n):
+    """Part p cut after its k-th segment: two pieces joined by the net of the joint (NAME.n)."""
+    joint = "%s.%d" % (p.dev["name"], n)
+    return res_part(p.dev, p.segs[:k], p.a, joint), res_part(p.dev, p.segs[k:], joint, p.b)
 
 
 def draw_res(p, x, y):
@@ -299,7 +319,7 @@ def draw_res(p, x, y):
         box("Metal1", xa + 0.02, ya - 0.15, xb + w - 0.02, ya + 0.15)
     a = pads[0][0]
     b = pads[-1][0 if len(p.segs) % 2 == 0 else 1]
-    for net, (xp, yp) in ((p.dev["nets"]["a"], a), (p.dev["nets"]["b"], b)):
+    for net, (xp, yp) in ((p.a, a), (p.b, b)):
         via(1, xp + w / 2, yp)
         p.terms.append((net, xp + w / 2, yp, "Metal2"))
     return max(p.segs) + 0.7
@@ -350,30 +370,34 @@ def split(dev, k):
 
 
 def group_parts(g, devs, kind):
+    """The parts of one group, as lines (a "/" in a pattern starts a new line)."""
     if isinstance(g, list):
-        return [make_part(devs[n]) for n in g]
+        return [[make_part(devs[n]) for n in g]]
     style, pattern, names = g
-    bad = [n for n in names if not splits(devs[n], pattern.count(chr(65 + names.index(n))))]
+    flat = pattern.replace("/", "")
+    bad = [n for n in names if not splits(devs[n], flat.count(chr(65 + names.index(n))))]
     if bad:     # a device too narrow to split (or resized so): the group drawn whole, in the
         # order of the pattern's first half, and said so
         print("layout_core: note: %s do not split as %s; drawn whole" % (" ".join(bad), pattern))
         order = []
-        for ch in pattern:
+        for ch in flat:
             if names[ord(ch) - 65] not in order:
                 order.append(names[ord(ch) - 65])
-        return [make_part(devs[n]) for n in order]
-    parts = []
-    for ch in pattern:
-        dev = devs[names[ord(ch) - 65]]
-        k = pattern.count(ch)
-        w, ng = split(dev, k)[0]
-        parts.append(mos_part(dev, w, ng))
-    if style == "cc":
-        rail = "VSS" if kind == "n" else "VDD"
-        first = parts[0]
-        parts = [mos_part(first.dev, first.w, first.ng, rail)] + parts + \
-                [mos_part(first.dev, first.w, first.ng, rail)]
-    return parts
+        return [[make_part(devs[n]) for n in order]]
+    lines = []
+    for line in pattern.split("/"):
+        parts = []
+        for ch in line:
+            dev = devs[names[ord(ch) - 65]]
+            w, ng = split(dev, flat.count(ch))[0]
+            parts.append(mos_part(dev, w, ng))
+        if style == "cc":
+            rail = "VSS" if kind == "n" else "VDD"
+            first = parts[0]
+            parts = [mos_part(first.dev, first.w, first.ng, rail)] + parts + \
+                    [mos_part(first.dev, first.w, first.ng, rail)]
+        lines.append(parts)
+    return lines
 
 
 def make_part(dev):
@@ -387,9 +411,11 @@ def kind_of(dev):
 
 
 def plan(devs, rows_of):
-    """Rows of part groups, wrapped at MAXW. A named device that is gone from the netlist (or has
-    changed kind) is skipped, and the rest of its group drawn whole, side by side; every device
-    not named joins the last row of its kind. Each device of the netlist is drawn exactly once."""
+    """Units: (kind, [group of parts, ...]), each at most BANDW wide where its groups allow. A
+    named device that is gone from the netlist (or has changed kind) is skipped, and the rest of
+    its group drawn whole, side by side; every device not named joins the last row of its kind.
+    A resistor row flows: a resistor that does not fit is cut between two segments and goes on in
+    the next unit. Each device of the netlist is drawn exactly once."""
     last = {kind: i for i, (kind, _) in enumerate(rows_of)}
     lists = {i: [] for i in range(len(rows_of))}
     placed, skipped = set(), []
@@ -409,23 +435,92 @@ def plan(devs, rows_of):
                 raise LayoutError("%s: no row of kind %s" % (n, kind_of(d)))
             lists[last[kind_of(d)]].append([n])
             placed.add(n)
-    rows = []
+    units = []
     for i, (kind, _) in enumerate(rows_of):
         cur, width = [], 0.0
+
+        def flush():
+            nonlocal cur, width
+            if cur:
+                units.append((kind, cur))
+            cur, width = [], 0.0
         for g in lists[i]:
-            parts = group_parts(g, devs, kind)
-            gw = sum(p.width + GAP for p in parts) + 2.0
-            if cur and width + gw > MAXW:
-                rows.append((kind, cur))
-                cur, width = [], 0.0
-            cur.append(parts)
-            width += gw
-        if cur:
-            rows.append((kind, cur))
-    drawn = {p.dev["name"] for _, groups in rows for parts in groups for p in parts if not p.dummy}
+            for li, parts in enumerate(group_parts(g, devs, kind)):
+                if li > 0:
+                    flush()
+                if kind == "r":         # resistors one by one, cut where the unit is full
+                    for p in parts:
+                        cuts = 0
+                        while p is not None:
+                            room = BANDW - 6.0 - width - GAP - 2.0
+                            pitch = p.w * 1e6 + RGAP
+                            k = int(room // pitch)
+                            if p.width <= room:
+                                cur.append([p])
+                                width += p.width + GAP + 2.0
+                                p = None
+                            elif k >= 2 or (k >= 1 and not cur):
+                                cuts += 1
+                                head, p = res_cut(p, k, cuts)
+                                cur.append([head])
+                                flush()
+                            else:
+                                flush()
+                    continue
+                gw = sum(p.width + GAP for p in parts) + 2.0
+                if cur and width + gw > BANDW - 6.0:
+                    flush()
+                cur.append(parts)
+                width += gw
+        flush()
+    drawn = {p.dev["name"] for _, groups in units for parts in groups for p in parts if not p.dummy}
     if drawn != set(devs):
         raise LayoutError("drawn and netlist devices differ: %s" % " ".join(sorted(drawn ^ set(devs))))
-    return rows
+    return units
+
+
+def unit_width(kind, groups):
+    inner = sum(sum(p.width + GAP for p in parts) + 2.0 for parts in groups)
+    return inner + (3.5 + 2.5 if kind in "np" else 1.0)
+
+
+def pack(units, room_c):
+    """Bands: lists of units, first-fit in ROWS order; MOS with MOS, resistors with resistors,
+    MIMs with MIMs (room_c: the width left to the MIMs beside the trunk field)."""
+    bands = []          # [class, width, [unit, ...]]
+    for kind, groups in units:
+        cls = "m" if kind in "np" else kind
+        w = unit_width(kind, groups)
+        room = room_c if cls == "c" else BANDW
+        for b in bands:
+            if b[0] == cls and b[1] + UGAP + w <= room:
+                b[1] += UGAP + w
+                b[2].append((kind, groups))
+                break
+        else:
+            bands.append([cls, w, [(kind, groups)]])
+    return [b[2] for b in bands]
+
+
+def part_nets(p):
+    if p.dummy:
+        return {p.dummy}
+    if p.kind == "res":
+        return {p.a, p.b}
+    if p.kind == "cap":
+        return {p.dev["nets"]["t"], p.dev["nets"]["bot"]}
+    return {p.dev["nets"][k] for k in ("d", "g", "s")}
+
+
+def band_nets(band):
+    nets = set()
+    for kind, groups in band:
+        if kind in "np":
+            nets.add("VSS" if kind == "n" else "VDD")
+        for parts in groups:
+            for p in parts:
+                nets |= part_nets(p)
+    return nets
 
 
 # ------------------------------------------------------------------ rows, rings, channels
@@ -446,45 +541,77 @@ def tap_ring(kind, x1, y1, x2, y2):
     return ("VSS" if kind == "n" else "VDD", x1 + 0.5, y2 - 0.5, "Metal2")
 
 
+def trunk_nets(bands, ports):
+    count = {}
+    for band in bands:
+        for n in band_nets(band):
+            count[n] = count.get(n, 0) + 1
+    missing = [p for p in ports if p not in count]
+    if missing:
+        raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
+    return sorted(n for n, c in count.items() if c > 1 or n in ports)
+
+
+def draw_unit(kind, groups, x0, y):
+    """One unit with its lower left corner at (x0, y): its terminals and its top edge."""
+    terms = []
+    if kind in "np":
+        y_dev, x = y + 3.0, x0 + 3.5
+    else:
+        y_dev, x = y + (1.5 if kind == "r" else 0.0), x0 + 1.0
+    height = 0.0
+    for parts in groups:
+        for p in parts:
+            h = {"mos": draw_mos, "res": draw_res, "cap": draw_cap}[p.kind](p, x, y_dev)
+            height = max(height, h)
+            terms += p.terms
+            x += p.width + GAP
+        x += 2.0
+    if kind in "np":
+        y_top = y_dev + height + 2.0
+        terms.append(tap_ring(kind, x0, y, x + 1.5, y_top))
+        box("ThickGateOx", x0 - 0.3, y - 0.3, x + 1.8, y_top + 0.3)
+        if kind == "p":
+            box("NWell", x0 - 1.0, y - 1.0, x + 2.5, y_top + 1.0)
+        return terms, y_top + 1.5
+    return terms, y_dev + height + (1.5 if kind == "r" else 0.5)
+
+
 def draw_block(subs, name, end):
-    """One block in its own cell: rows, rings, channels, trunks; returns the cell and its ports'
-    trunks {port: (x, y_end)}, each trunk ending 3 um beyond the block's bottom or top edge (end)."""
+    """One block in its own cell: bands of units, rings, channels, trunks; returns the cell and
+    its ports' trunks {port: (x, y_end)}, each trunk ending 3 um beyond the block's bottom or top
+    edge (end)."""
     global CUR
     CUR = ly.create_cell(name)
     devs = {d["name"]: d for d in flatten(subs, name)}
-    rows = plan(devs, ROWS[name])
+    units = plan(devs, ROWS[name])
+    ports = subs[name]["ports"]
+    # the trunk field's width sets where the MIMs start: pack, count the trunks, pack again
+    x_c = 0.0
+    for _ in range(3):
+        bands = pack(units, BANDW - x_c)
+        tr = tracks(trunk_nets(bands, ports))
+        x_new = FIELD_X + (max(tr.values()) + 1) * PITCH + 1.0
+        if x_new == x_c:
+            break
+        x_c = x_new
     y = 0.0
     channels = []        # (y0, terms, {net: track index})
-    for kind, groups in rows:
-        terms = []
-        x0 = 0.0
-        if kind in "np":
-            y_dev = y + 3.0
-            x = x0 + 3.5
-        else:
-            y_dev = y + (1.5 if kind == "r" else 0.0)
-            x = x0 + 1.0
-        height = 0.0
-        for parts in groups:
-            for p in parts:
-                h = {"mos": draw_mos, "res": draw_res, "cap": draw_cap}[p.kind](p, x, y_dev)
-                height = max(height, h)
-                terms += p.terms
-                x += p.width + GAP
-            x += 2.0
-        if kind in "np":
-            y_top = y_dev + height + 2.0
-            terms.append(tap_ring(kind, x0, y, x + 1.5, y_top))
-            box("ThickGateOx", x0 - 0.3, y - 0.3, x + 1.8, y_top + 0.3)
-            if kind == "p":
-                box("NWell", x0 - 1.0, y - 1.0, x + 2.5, y_top + 1.0)
-            y_ch = y_top + 2.0
-        else:
-            y_ch = y_dev + height + (1.5 if kind == "r" else 0.5)
+    for band in bands:
+        terms, top = [], y
+        x = x_c if band[0][0] == "c" else 0.0
+        for kind, groups in band:
+            t, y_top = draw_unit(kind, groups, x, y)
+            terms += t
+            top = max(top, y_top)
+            x += unit_width(kind, groups) + UGAP
         track = tracks(sorted({t[0] for t in terms}))
-        channels.append((y_ch, terms, track))
-        y = y_ch + (max(track.values()) + 1) * PITCH + 3.5
-    return CUR, route(channels, subs[name]["ports"], end)
+        channels.append((top, terms, track))
+        if os.environ.get("LAYOUT_DEBUG"):
+            print("band y %.1f h %.1f tracks %d w %.1f: %s" % (y, top - y, max(track.values()) + 1, x, " | ".join(
+                ",".join(sorted({p.dev["name"] for parts in g for p in parts})) for _, g in band)))
+        y = top + (max(track.values()) + 1) * PITCH + 1.2
+    return CUR, route(channels, ports, end)
 
 
 def spread(names):
@@ -509,18 +636,16 @@ def tracks(nets):
 
 
 def route(channels, ports, end):
-    """Channel tracks (Metal3), stubs, and the Metal4 trunks at the left of the rows: one for each
-    net met in more than one channel and for each port; the ports' trunks run on to y_end, 3 um
-    below the rows (end "bottom") or 3 um above the last channel (end "top")."""
+    """Channel tracks (Metal3), stubs, and the Metal4 trunks in the field at the left of the
+    block, over its MOS and resistor units: one for each net met in more than one channel and for
+    each port; the ports' trunks run on to y_end, 3 um below the bands (end "bottom") or 3 um
+    above the last channel (end "top")."""
     count = {}
     for _, _, nets in channels:
         for n in nets:
             count[n] = count.get(n, 0) + 1
-    missing = [p for p in ports if p not in count]
-    if missing:
-        raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
     trunk_nets = sorted(n for n, c in count.items() if c > 1 or n in ports)
-    tx = {n: -3.0 - i * PITCH for n, i in tracks(trunk_nets).items()}
+    tx = {n: FIELD_X + i * PITCH for n, i in tracks(trunk_nets).items()}
     y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + (max(channels[-1][2].values()) + 1) * PITCH + 2.0
     span = {n: (y_end, y_end) for n in ports}
     labelled = set()
@@ -533,12 +658,12 @@ def route(channels, ports, end):
             xs = [t[1] for t in terms if t[0] == n]
             if mate.get(n) in track and (n in tx) == (mate[n] in tx):
                 xs += [t[1] for t in terms if t[0] == mate[n]]
-            x1, x2 = min(xs) - 0.15, max(xs) + 0.15
             if n in tx:
-                x1 = tx[n] - 0.15
+                xs.append(tx[n])
                 via(3, tx[n], ty[n])
                 lo, hi = span.get(n, (ty[n], ty[n]))
                 span[n] = (min(lo, ty[n]), max(hi, ty[n]))
+            x1, x2 = min(xs) - 0.15, max(xs) + 0.15
             box("Metal3", x1, ty[n] - TW / 2, x2, ty[n] + TW / 2)
             if n in ports and n not in labelled:
                 label("Metal3", n, x2 - 0.15, ty[n])
@@ -564,7 +689,7 @@ def assemble(subs, blocks):
     y_tr = {n: -5.0 - i * PITCH for i, n in enumerate(joined)}
     y_cm_end = -5.0 - len(joined) * PITCH - 1.5                 # where the OTA's trunks end
     dy = y_cm_end - max(y for _, y in cm_ports.values())
-    dx = 2.0 - min(x for x, _ in cm_ports.values())             # its trunks right of x = 2
+    dx = max(x for x, _ in ca_ports.values()) + 2.0 - min(x for x, _ in cm_ports.values())  # its trunks right of the CA's
     CUR.insert(pya.DCellInstArray(ca.cell_index(), pya.DTrans(0, 0)))
     CUR.insert(pya.DCellInstArray(cm.cell_index(), pya.DTrans(dx, dy)))
     ends = {"odepot_ca": {p: (x, y, -1) for p, (x, y) in ca_ports.items()},
