@@ -541,15 +541,84 @@ def tap_ring(kind, x1, y1, x2, y2):
     return ("VSS" if kind == "n" else "VDD", x1 + 0.5, y2 - 0.5, "Metal2")
 
 
-def trunk_nets(bands, ports):
-    count = {}
-    for band in bands:
+def net_spans(bands, ports, end):
+    """{net: (first, last channel)} of each trunk: a net met in more than one channel, or a port
+    (its trunk runs on beyond the first channel, end "bottom", or the last, end "top")."""
+    where = {}
+    for i, band in enumerate(bands):
         for n in band_nets(band):
-            count[n] = count.get(n, 0) + 1
-    missing = [p for p in ports if p not in count]
+            where.setdefault(n, []).append(i)
+    missing = [p for p in ports if p not in where]
     if missing:
         raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
-    return sorted(n for n, c in count.items() if c > 1 or n in ports)
+    spans = {}
+    for n, idx in where.items():
+        if len(idx) > 1 or n in ports:
+            lo, hi = min(idx), max(idx)
+            if n in ports:
+                lo, hi = (-1, hi) if end == "bottom" else (lo, len(bands))
+            spans[n] = (lo, hi)
+    return spans
+
+
+def lane_nets(bands, spans, ports):
+    """Trunks kept in the lane at the left, clear of the MIMs: the ports, and every trunk that
+    reaches a band of MIMs or its channel."""
+    caps = [i for i, band in enumerate(bands) if band[0][0] == "c"]
+    return sorted(n for n, (lo, hi) in spans.items() if n in ports or any(lo <= k <= hi for k in caps))
+
+
+def place_trunks(spans, lane, terms_x, width):
+    """x of each trunk: the lane's at the left in tracks() order; every other one on the free
+    pitch nearest the mean x of its terminals (over the units: nothing else there is on Metal4),
+    a matched one with a free pitch on each side, so that its halves couple alike."""
+    matched = {n for pair in MATCHED.get(CUR.name, []) for n in pair}
+    tx = {n: FIELD_X + i * PITCH for n, i in tracks(lane).items()}
+    k0 = int(round((max(tx.values()) - FIELD_X) / PITCH)) + 2 if tx else 0
+    kmax = int((width - 2.0 - FIELD_X) // PITCH)
+    used, blocked = set(), set()
+    rest = sorted((n for n in spans if n not in lane), key=lambda n: (n not in matched, n))
+    for n in rest:
+        want = (sum(terms_x[n]) / len(terms_x[n]) - FIELD_X) / PITCH
+        best = None
+        for k in sorted(range(k0, kmax + 1), key=lambda k: (abs(k - want), k)):
+            if k in used or k in blocked:
+                continue
+            if n in matched and ({k - 1, k + 1} & used or k - 1 < k0):
+                continue
+            best = k
+            break
+        if best is None:
+            raise LayoutError("%s: no room for the trunk of %s" % (CUR.name, n))
+        used.add(best)
+        if n in matched:
+            blocked |= {best - 1, best + 1}
+        tx[n] = FIELD_X + best * PITCH
+    return tx
+
+
+def assign_tracks(nets, extent):
+    """Track index of each net in a channel: nets whose extents (x1, x2) are apart share a track
+    (left-edge packing); a matched net keeps its tracks' neighbours free over its extent, so that
+    what it couples to is mostly its own band's devices, not a neighbour's track."""
+    matched = {n for pair in MATCHED.get(CUR.name, []) for n in pair}
+    on = {}             # track -> [(x1, x2, matched)]
+    idx = {}
+
+    def clash(i, x1, x2, m):
+        for j in (i - 1, i, i + 1):
+            for a, b, mm in on.get(j, []):
+                if a < x2 + 0.6 and x1 < b + 0.6 and (j == i or m or mm):
+                    return True
+        return False
+    for n in sorted(nets, key=lambda n: (n not in matched, extent[n][0], n)):
+        x1, x2 = extent[n]
+        i = 0
+        while clash(i, x1, x2, n in matched):
+            i += 1
+        on.setdefault(i, []).append((x1, x2, n in matched))
+        idx[n] = i
+    return idx
 
 
 def draw_unit(kind, groups, x0, y):
@@ -582,36 +651,63 @@ def draw_block(subs, name, end):
     its ports' trunks {port: (x, y_end)}, each trunk ending 3 um beyond the block's bottom or top
     edge (end)."""
     global CUR
-    CUR = ly.create_cell(name)
+    block = CUR = ly.create_cell(name)
     devs = {d["name"]: d for d in flatten(subs, name)}
     units = plan(devs, ROWS[name])
     ports = subs[name]["ports"]
-    # the trunk field's width sets where the MIMs start: pack, count the trunks, pack again
+    # the lane's width sets where the MIMs start: pack, find the lane's trunks, pack again
     x_c = 0.0
-    for _ in range(3):
+    for _ in range(4):
         bands = pack(units, BANDW - x_c)
-        tr = tracks(trunk_nets(bands, ports))
-        x_new = FIELD_X + (max(tr.values()) + 1) * PITCH + 1.0
+        spans = net_spans(bands, ports, end)
+        lane = lane_nets(bands, spans, ports)
+        x_new = FIELD_X + (max(tracks(lane).values()) + 1) * PITCH + 1.0 if lane else 0.0
         if x_new == x_c:
             break
         x_c = x_new
-    y = 0.0
-    channels = []        # (y0, terms, {net: track index})
-    for band in bands:
-        terms, top = [], y
+    # each band drawn at y = 0 in a cell of its own, placed once the channels below are known
+    drawn, terms_x, width = [], {}, 0.0
+    for i, band in enumerate(bands):
+        CUR = ly.create_cell("%s_band%d" % (name, i))
+        terms, top = [], 0.0
         x = x_c if band[0][0] == "c" else 0.0
         for kind, groups in band:
-            t, y_top = draw_unit(kind, groups, x, y)
+            t, y_top = draw_unit(kind, groups, x, 0.0)
             terms += t
             top = max(top, y_top)
             x += unit_width(kind, groups) + UGAP
-        track = tracks(sorted({t[0] for t in terms}))
-        channels.append((top, terms, track))
+        width = max(width, x - UGAP)
+        for t in terms:
+            terms_x.setdefault(t[0], []).append(t[1])
+        drawn.append((CUR, terms, top))
+    CUR = block
+    tx = place_trunks(spans, lane, terms_x, width)
+    mate = {}
+    for a, b in MATCHED.get(name, []):
+        mate[a], mate[b] = b, a
+    y = 0.0
+    channels = []        # (y0, terms, {net: track index}, {net: (x1, x2)})
+    for i, (cell, terms, top) in enumerate(drawn):
+        block.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, y)))
+        here = {t[0] for t in terms}
+        extent = {}
+        for n in here:
+            xs = [t[1] for t in terms if t[0] == n]
+            if mate.get(n) in here and (n in tx) == (mate[n] in tx):
+                xs += [t[1] for t in terms if t[0] == mate[n]]
+                if mate[n] in tx:
+                    xs.append(tx[mate[n]])
+            if n in tx:
+                xs.append(tx[n])
+            extent[n] = (min(xs) - 0.15, max(xs) + 0.15)
+        track = assign_tracks(here, extent)
+        channels.append((y + top, [(n, xt, yt + y, layer) for n, xt, yt, layer in terms], track, extent))
         if os.environ.get("LAYOUT_DEBUG"):
-            print("band y %.1f h %.1f tracks %d w %.1f: %s" % (y, top - y, max(track.values()) + 1, x, " | ".join(
-                ",".join(sorted({p.dev["name"] for parts in g for p in parts})) for _, g in band)))
-        y = top + (max(track.values()) + 1) * PITCH + 1.2
-    return CUR, route(channels, ports, end)
+            print("band y %.1f h %.1f tracks %d: %s" % (y, top, max(track.values()) + 1, " | ".join(
+                ",".join(sorted({p.dev["name"] for parts in g for p in parts})) for _, g in bands[i])))
+        y += top + (max(track.values()) + 1) * PITCH + 1.2
+    block.flatten(1, True)
+    return block, route(channels, ports, end, tx)
 
 
 def spread(names):
@@ -635,35 +731,21 @@ def tracks(nets):
     return idx
 
 
-def route(channels, ports, end):
-    """Channel tracks (Metal3), stubs, and the Metal4 trunks in the field at the left of the
-    block, over its MOS and resistor units: one for each net met in more than one channel and for
-    each port; the ports' trunks run on to y_end, 3 um below the bands (end "bottom") or 3 um
-    above the last channel (end "top")."""
-    count = {}
-    for _, _, nets in channels:
-        for n in nets:
-            count[n] = count.get(n, 0) + 1
-    trunk_nets = sorted(n for n, c in count.items() if c > 1 or n in ports)
-    tx = {n: FIELD_X + i * PITCH for n, i in tracks(trunk_nets).items()}
+def route(channels, ports, end, tx):
+    """Channel tracks (Metal3), stubs, and the Metal4 trunks (x: tx): one for each net met in
+    more than one channel and for each port; the ports' trunks run on to y_end, 3 um below the
+    bands (end "bottom") or 3 um above the last channel (end "top")."""
     y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + (max(channels[-1][2].values()) + 1) * PITCH + 2.0
     span = {n: (y_end, y_end) for n in ports}
     labelled = set()
-    mate = {}
-    for a, b in MATCHED.get(CUR.name, []):
-        mate[a], mate[b] = b, a
-    for y_ch, terms, track in channels:
+    for y_ch, terms, track, extent in channels:
         ty = {n: y_ch + 0.5 + i * PITCH for n, i in track.items()}
         for n in sorted(track):
-            xs = [t[1] for t in terms if t[0] == n]
-            if mate.get(n) in track and (n in tx) == (mate[n] in tx):
-                xs += [t[1] for t in terms if t[0] == mate[n]]
+            x1, x2 = extent[n]
             if n in tx:
-                xs.append(tx[n])
                 via(3, tx[n], ty[n])
                 lo, hi = span.get(n, (ty[n], ty[n]))
                 span[n] = (min(lo, ty[n]), max(hi, ty[n]))
-            x1, x2 = min(xs) - 0.15, max(xs) + 0.15
             box("Metal3", x1, ty[n] - TW / 2, x2, ty[n] + TW / 2)
             if n in ports and n not in labelled:
                 label("Metal3", n, x2 - 0.15, ty[n])
