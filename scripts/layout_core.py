@@ -100,13 +100,15 @@ MATCHED = {
 }
 BANDW = 460.0     # um, widest band: a row wraps beyond it (the widest line of ROWS is the floor)
 UGAP = 4.0        # um, between units in a band (NWell to the next ring 2 um, ThickGateOx 3.4 um)
-SEG = 100.0       # um, longest resistor segment
+SEG = 100.0       # um, resistor segment: stretched or shrunk (SEG / 2 to 1.5 SEG) so that a
+                  # block's resistors fill whole bands (plan)
 FIELD_X = 2.0     # um, the first trunk's x (the field runs right from it)
 PITCH = 1.2       # um, Metal3 track pitch in a channel, Metal4 trunk and Metal5 channel pitch
 TW = 0.3          # um, track and trunk width
 SW = 0.2          # um, stub width
 GAP = 1.2         # um, between device parts in a row
-RGAP = 1.6        # um, between resistor segments (pitch is this plus w)
+SEGL = SEG        # the block's segment length (plan)
+RGAP = 0.9        # um, between resistor segments (pitch is this plus w; SalBlock space 0.42, Sal.b)
 MINSPLIT = 2.0    # um, narrowest finger that splitting a one-finger device may make: narrower
                   # fingers simulate differently from the schematic's device (the OTA's 1 um
                   # mirror split in 0.5 um fingers moved the whole circuit's dc error by 0.26 mV)
@@ -291,7 +293,7 @@ def res_part(dev, segs=None, a=None, b=None):
     p = Part("res", dev, si(dev["par"]["w"]))
     if segs is None:
         total = si(dev["par"]["l"]) * 1e6
-        n = max(1, math.ceil(total / SEG - 1e-9))
+        n = max(1, math.ceil(total / SEGL - 1e-9))
         seg = grid(total / n)
         segs = [seg] * (n - 1) + [round(total - seg * (n - 1), 4)]
     p.segs = segs
@@ -315,8 +317,8 @@ def draw_res(p, x, y):
         pads.append(((xs, y - 0.28), (xs, y + s + 0.28)))
     for i in range(len(p.segs) - 1):        # straps: top between 0-1, bottom between 1-2, ...
         end = 1 if i % 2 == 0 else 0
-        (xa, ya), (xb, _) = pads[i][end], pads[i + 1][end]
-        box("Metal1", xa + 0.02, ya - 0.15, xb + w - 0.02, ya + 0.15)
+        (xa, ya), (xb, yb) = pads[i][end], pads[i + 1][end]     # a last segment may be longer
+        box("Metal1", xa + 0.02, min(ya, yb) - 0.15, xb + w - 0.02, max(ya, yb) + 0.15)
     a = pads[0][0]
     b = pads[-1][0 if len(p.segs) % 2 == 0 else 1]
     for net, (xp, yp) in ((p.a, a), (p.b, b)):
@@ -435,6 +437,15 @@ def plan(devs, rows_of):
                 raise LayoutError("%s: no row of kind %s" % (n, kind_of(d)))
             lists[last[kind_of(d)]].append([n])
             placed.add(n)
+    # the segment length that fills whole bands with the block's resistors
+    global SEGL
+    SEGL = SEG
+    rs = [devs[n] for i in lists if rows_of[i][0] == "r" for g in lists[i] for n in
+          (g if isinstance(g, list) else g[2])]
+    if rs:
+        total = sum(res_part(d).width for d in rs)
+        nb = max(1, round(total / (BANDW - 2.0)))
+        SEGL = grid(min(1.5 * SEG, max(0.5 * SEG, SEG * total / (nb * (BANDW - 2.0)) * 1.04)), 1.0)
     units = []
     for i, (kind, _) in enumerate(rows_of):
         cur, width = [], 0.0
@@ -452,12 +463,12 @@ def plan(devs, rows_of):
                     for p in parts:
                         cuts = 0
                         while p is not None:
-                            room = BANDW - 6.0 - width - GAP - 2.0
+                            room = BANDW - 2.0 - width
                             pitch = p.w * 1e6 + RGAP
                             k = int(room // pitch)
                             if p.width <= room:
                                 cur.append([p])
-                                width += p.width + GAP + 2.0
+                                width += p.width
                                 p = None
                             elif k >= 2 or (k >= 1 and not cur):
                                 cuts += 1
@@ -479,8 +490,15 @@ def plan(devs, rows_of):
     return units
 
 
+def gaps(kind):
+    """Space after each part and after each group of a unit: resistors abut at their segments'
+    pitch, so a row of them is one serpentine."""
+    return (0.0, 0.0) if kind == "r" else (GAP, 2.0)
+
+
 def unit_width(kind, groups):
-    inner = sum(sum(p.width + GAP for p in parts) + 2.0 for parts in groups)
+    pgap, ggap = gaps(kind)
+    inner = sum(sum(p.width + pgap for p in parts) + ggap for parts in groups)
     return inner + (3.5 + 2.5 if kind in "np" else 1.0)
 
 
@@ -561,11 +579,11 @@ def net_spans(bands, ports, end):
     return spans
 
 
-def lane_nets(bands, spans, ports):
-    """Trunks kept in the lane at the left, clear of the MIMs: the ports, and every trunk that
-    reaches a band of MIMs or its channel."""
+def lane_nets(bands, spans):
+    """Trunks kept in the lane at the left, clear of the MIMs: every trunk that reaches a band of
+    MIMs or its channel."""
     caps = [i for i, band in enumerate(bands) if band[0][0] == "c"]
-    return sorted(n for n, (lo, hi) in spans.items() if n in ports or any(lo <= k <= hi for k in caps))
+    return sorted(n for n, (lo, hi) in spans.items() if any(lo <= k <= hi for k in caps))
 
 
 def place_trunks(spans, lane, terms_x, width):
@@ -634,8 +652,8 @@ def draw_unit(kind, groups, x0, y):
             h = {"mos": draw_mos, "res": draw_res, "cap": draw_cap}[p.kind](p, x, y_dev)
             height = max(height, h)
             terms += p.terms
-            x += p.width + GAP
-        x += 2.0
+            x += p.width + gaps(kind)[0]
+        x += gaps(kind)[1]
     if kind in "np":
         y_top = y_dev + height + 2.0
         terms.append(tap_ring(kind, x0, y, x + 1.5, y_top))
@@ -660,7 +678,7 @@ def draw_block(subs, name, end):
     for _ in range(4):
         bands = pack(units, BANDW - x_c)
         spans = net_spans(bands, ports, end)
-        lane = lane_nets(bands, spans, ports)
+        lane = lane_nets(bands, spans)
         x_new = FIELD_X + (max(tracks(lane).values()) + 1) * PITCH + 1.0 if lane else 0.0
         if x_new == x_c:
             break
@@ -699,7 +717,7 @@ def draw_block(subs, name, end):
                     xs.append(tx[mate[n]])
             if n in tx:
                 xs.append(tx[n])
-            extent[n] = (min(xs) - 0.15, max(xs) + 0.15)
+            extent[n] = (min(xs) - 0.3, max(xs) + 0.3)    # at least 0.6 um long (M3.d)
         track = assign_tracks(here, extent)
         channels.append((y + top, [(n, xt, yt + y, layer) for n, xt, yt, layer in terms], track, extent))
         if os.environ.get("LAYOUT_DEBUG"):
@@ -771,7 +789,10 @@ def assemble(subs, blocks):
     y_tr = {n: -5.0 - i * PITCH for i, n in enumerate(joined)}
     y_cm_end = -5.0 - len(joined) * PITCH - 1.5                 # where the OTA's trunks end
     dy = y_cm_end - max(y for _, y in cm_ports.values())
-    dx = max(x for x, _ in ca_ports.values()) + 2.0 - min(x for x, _ in cm_ports.values())  # its trunks right of the CA's
+    # the OTA's trunks at least 1 um from every CA trunk, so that no two risers meet
+    dx = 2.0 - min(x for x, _ in cm_ports.values())
+    while any(abs(xc - xm - dx) < 1.0 for xc, _ in ca_ports.values() for xm, _ in cm_ports.values()):
+        dx += 0.1
     CUR.insert(pya.DCellInstArray(ca.cell_index(), pya.DTrans(0, 0)))
     CUR.insert(pya.DCellInstArray(cm.cell_index(), pya.DTrans(dx, dy)))
     ends = {"odepot_ca": {p: (x, y, -1) for p, (x, y) in ca_ports.items()},
