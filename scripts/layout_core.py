@@ -442,10 +442,14 @@ def plan(devs, rows_of):
     SEGL = SEG
     rs = [devs[n] for i in lists if rows_of[i][0] == "r" for g in lists[i] for n in
           (g if isinstance(g, list) else g[2])]
-    if rs:
+    lines = {(i, j): group_parts(g, devs, rows_of[i][0]) for i in lists for j, g in enumerate(lists[i])
+             if rows_of[i][0] != "r"}
+    if rs:      # the width to fill: the widest line of MOS, at most BANDW
+        room = min(BANDW, max([unit_width(rows_of[i][0], [parts]) for (i, j), ls in lines.items()
+                               if rows_of[i][0] in "np" for parts in ls] or [BANDW])) - 2.0
         total = sum(res_part(d).width for d in rs)
-        nb = max(1, round(total / (BANDW - 2.0)))
-        SEGL = grid(min(1.5 * SEG, max(0.5 * SEG, SEG * total / (nb * (BANDW - 2.0)) * 1.04)), 1.0)
+        nb = max(1, round(total / room))
+        SEGL = grid(min(1.5 * SEG, max(0.5 * SEG, SEG * total / (nb * room) * 1.04)), 1.0)
     units = []
     for i, (kind, _) in enumerate(rows_of):
         cur, width = [], 0.0
@@ -455,8 +459,8 @@ def plan(devs, rows_of):
             if cur:
                 units.append((kind, cur))
             cur, width = [], 0.0
-        for g in lists[i]:
-            for li, parts in enumerate(group_parts(g, devs, kind)):
+        for j, g in enumerate(lists[i]):
+            for li, parts in enumerate(lines[i, j] if kind != "r" else group_parts(g, devs, kind)):
                 if li > 0:
                     flush()
                 if kind == "r":         # resistors one by one, cut where the unit is full
@@ -720,11 +724,11 @@ def draw_block(subs, name, end):
             extent[n] = (min(xs) - 0.3, max(xs) + 0.3)    # at least 0.6 um long (M3.d)
         track = assign_tracks(here, extent)
         channels.append((y + top, [(n, xt, yt + y, layer) for n, xt, yt, layer in terms], track, extent))
-        if os.environ.get("LAYOUT_DEBUG"):
-            print("band y %.1f h %.1f tracks %d: %s" % (y, top, max(track.values()) + 1, " | ".join(
-                ",".join(sorted({p.dev["name"] for parts in g for p in parts})) for _, g in bands[i])))
         y += top + (max(track.values()) + 1) * PITCH + 1.2
     block.flatten(1, True)
+    print("layout_core: %s: %d bands, %.1f um of devices and %d channel tracks in %.1f um height; "
+          "resistor segments %g um" % (name, len(bands), sum(t for _, _, t in drawn),
+                                       sum(max(c[2].values()) + 1 for c in channels), y, SEGL))
     return block, route(channels, ports, end, tx)
 
 
