@@ -21,14 +21,15 @@
 # ring of substrate ties (ptap1), PMOS in one NWell with a ring of well ties (ntap1), both rings
 # tied to their rail. Units are packed first-fit into bands at most BANDW wide (MOS with MOS,
 # resistors with resistors, MIMs with MIMs). Every terminal rises on a Metal2 stub (Metal4 for
-# the MIMs) into its band's channel, where each net of the band has one Metal3 track; a net met in
-# more than one channel, and every port, has one Metal4 trunk in a field at the left of the block,
-# drawn over the MOS and resistor units (the MIMs sit right of it). Tracks run only from the trunk
-# to the net's farthest terminal, which keeps long parallel runs short; the halves of a matched
-# pair run equally far, with a free pitch on each side (MATCHED). A channel is as tall as its
-# tracks. Long resistors are straight segments in series (LVS adds series lengths), joined by
-# Metal1 straps in a serpentine, and wrapped into several units where a band is full (the pieces
-# joined through the channels); the MIMs are 58 x 58 um at most (MIM.g).
+# the MIMs) into its band's channel, where each net of the band has a Metal3 track, shared with
+# nets whose tracks lie apart, so that a channel is as tall as its densest point needs. A net met
+# in more than one channel, and every port, has one Metal4 trunk, drawn over the MOS and
+# resistor units near the mean x of its terminals; a trunk that reaches the MIMs runs in a lane at
+# the left, and the MIMs sit right of it. Tracks run only from the trunk to the net's farthest
+# terminal; the halves of a matched pair run equally far, with a free pitch on each side
+# (MATCHED). Long resistors are straight segments in series (LVS adds series lengths), joined by
+# Metal1 straps in a serpentine that flows on into the next unit where a band is full (the pieces
+# joined through the channel); the MIMs are 58 x 58 um at most (MIM.g).
 import math
 import os
 import re
@@ -70,8 +71,8 @@ ROWS = {
         ("p", [("il", "ABCDE/EDCBA", ["XMT1P1", "XMT1P2", "XMT2P1", "XMT2P2", "XMPPT"])]),
         # top folding sources about their diode, likewise
         ("p", [("il", "ABCBA", ["XMPFT1", "XMPFT2", "XMPTP"])]),
-        # the trunks are at the left: devices on the X nodes, the outputs and the lead zero come
-        # first in their rows, so that those nets' tracks stay short
+        # devices on the X nodes, the outputs and the lead zero first in their rows, near the
+        # lane where the trunks of the nets that reach the MIMs run
         ("p", [("il", "ABBA", ["XMPC1", "XMPC2"]), ["XMP1", "XMP2"],
                ["XMPB", "XMPNB", "XMPCN", "XMPNT", "XMPNF", "XMPCP", "XMPR"]]),
         ("p", [["XMP1O", "XMP2O", "XMX1X", "XMX2X"]]),
