@@ -99,16 +99,15 @@ MATCHED = {
                   ("FB1", "FB2"), ("FT1", "FT2"), ("X1", "X2"), ("NZ1", "NZ2")],
     "odepot_cmota": [("S1", "S2")],
 }
-BANDW = 460.0     # um, widest band: a row wraps beyond it (the widest line of ROWS is the floor)
+BANDW = 470.0     # um, widest band: a row wraps beyond it (the widest line of ROWS is the floor)
 UGAP = 4.0        # um, between units in a band (NWell to the next ring 2 um, ThickGateOx 3.4 um)
-SEG = 100.0       # um, resistor segment: stretched or shrunk (SEG / 2 to 1.5 SEG) so that a
-                  # block's resistors fill whole bands (plan)
+SEG = 100.0       # um, longest resistor segment (segments stretched to 111 um left the extracted
+                  # core's operating point at fast to a transient start that did not end)
 FIELD_X = 2.0     # um, the first trunk's x (the field runs right from it)
 PITCH = 1.2       # um, Metal3 track pitch in a channel, Metal4 trunk and Metal5 channel pitch
 TW = 0.3          # um, track and trunk width
 SW = 0.2          # um, stub width
 GAP = 1.2         # um, between device parts in a row
-SEGL = SEG        # the block's segment length (plan)
 RGAP = 0.9        # um, between resistor segments (pitch is this plus w; SalBlock space 0.42, Sal.b)
 MINSPLIT = 2.0    # um, narrowest finger that splitting a one-finger device may make: narrower
                   # fingers simulate differently from the schematic's device (the OTA's 1 um
@@ -294,7 +293,7 @@ def res_part(dev, segs=None, a=None, b=None):
     p = Part("res", dev, si(dev["par"]["w"]))
     if segs is None:
         total = si(dev["par"]["l"]) * 1e6
-        n = max(1, math.ceil(total / SEGL - 1e-9))
+        n = max(1, math.ceil(total / SEG - 1e-9))
         seg = grid(total / n)
         segs = [seg] * (n - 1) + [round(total - seg * (n - 1), 4)]
     p.segs = segs
@@ -438,19 +437,6 @@ def plan(devs, rows_of):
                 raise LayoutError("%s: no row of kind %s" % (n, kind_of(d)))
             lists[last[kind_of(d)]].append([n])
             placed.add(n)
-    # the segment length that fills whole bands with the block's resistors
-    global SEGL
-    SEGL = SEG
-    rs = [devs[n] for i in lists if rows_of[i][0] == "r" for g in lists[i] for n in
-          (g if isinstance(g, list) else g[2])]
-    lines = {(i, j): group_parts(g, devs, rows_of[i][0]) for i in lists for j, g in enumerate(lists[i])
-             if rows_of[i][0] != "r"}
-    if rs:      # the width to fill: the widest line of MOS, at most BANDW
-        room = min(BANDW, max([unit_width(rows_of[i][0], [parts]) for (i, j), ls in lines.items()
-                               if rows_of[i][0] in "np" for parts in ls] or [BANDW])) - 2.0
-        total = sum(res_part(d).width for d in rs)
-        nb = max(1, round(total / room))
-        SEGL = grid(min(1.5 * SEG, max(0.5 * SEG, SEG * total / (nb * room) * 1.04)), 1.0)
     units = []
     for i, (kind, _) in enumerate(rows_of):
         cur, width = [], 0.0
@@ -460,8 +446,8 @@ def plan(devs, rows_of):
             if cur:
                 units.append((kind, cur))
             cur, width = [], 0.0
-        for j, g in enumerate(lists[i]):
-            for li, parts in enumerate(lines[i, j] if kind != "r" else group_parts(g, devs, kind)):
+        for g in lists[i]:
+            for li, parts in enumerate(group_parts(g, devs, kind)):
                 if li > 0:
                     flush()
                 if kind == "r":         # resistors one by one, cut where the unit is full
@@ -727,9 +713,8 @@ def draw_block(subs, name, end):
         channels.append((y + top, [(n, xt, yt + y, layer) for n, xt, yt, layer in terms], track, extent))
         y += top + (max(track.values()) + 1) * PITCH + 1.2
     block.flatten(1, True)
-    print("layout_core: %s: %d bands, %.1f um of devices and %d channel tracks in %.1f um height; "
-          "resistor segments %g um" % (name, len(bands), sum(t for _, _, t in drawn),
-                                       sum(max(c[2].values()) + 1 for c in channels), y, SEGL))
+    print("layout_core: %s: %d bands, %.1f um of devices and %d channel tracks in %.1f um height"
+          % (name, len(bands), sum(t for _, _, t in drawn), sum(max(c[2].values()) + 1 for c in channels), y))
     return block, route(channels, ports, end, tx)
 
 
