@@ -125,55 +125,58 @@ each other: on commit 7561065 the longest runs took a quarter to a half longer t
 ## 3. The drawn core's floorplan and the extracted figures
 
 scripts/layout_core.py packs each block's rows into bands: several units (a row of ROWS, or a
-line of it) side by side, at most BANDW (460 um) wide, with one channel above each band whose
+line of it) side by side, at most BANDW (470 um) wide, with one channel above each band whose
 tracks are shared by nets that do not overlap (left-edge packing), so a channel is as tall as its
 densest point needs. The trunks (Metal4) stand over the MOS and resistor units near their nets'
 terminals; only those that reach the MIMs keep a lane at the left, clear of the MIMs. The resistor
-rows flow as one serpentine, cut between two segments where a band is full (the pieces joined
-through the channel), and their segments are stretched or shrunk (50 to 150 um) so that they fill
-whole bands. The table below gives the blocks' sizes from `make layout-gds`, before (commit
-0895678's drawing) and after.
+rows flow as one serpentine of 100 um segments, cut between two segments where a band is full
+(the pieces joined through the channel). The table below gives the blocks' sizes from
+`make layout-gds`, before (commit 0895678's drawing) and after.
 
 | Cell | Before (um) | Before (mm2) | After (um) | After (mm2) |
 |---|---|---|---|---|
-| odepot_ca | 960.5 x 747.0 | 0.717 | 443.4 x 491.5 | 0.218 |
-| odepot_cmota | 146.6 x 229.2 | 0.034 | 142.0 x 156.3 | 0.022 |
-| odepot_core | 960.5 x 989.0 | 0.950 | 443.4 x 660.6 | 0.293 |
+| odepot_ca | 960.5 x 747.0 | 0.717 | 469.0 x 457.0 | 0.214 |
+| odepot_cmota | 146.6 x 229.2 | 0.034 | 142.0 x 204.3 | 0.029 |
+| odepot_core | 960.5 x 989.0 | 0.950 | 469.0 x 674.1 | 0.316 |
 
-Of the CA's 491.5 um of height, 304 um are devices (seven bands of MOS, one of resistors with
-111 um segments, one of MIMs) and 175 um are 146 channel tracks. Its widest lines set the width:
+Of the CA's 457.0 um of height, 277 um are devices (six bands of MOS, one of resistors, one of
+MIMs) and 169 um are 141 channel tracks. Its widest lines set the width:
 
 | Devices | Line | Width (um) |
 |---|---|---|
 | XMNFB1, XMNFB2, XMNNF (W 18, L 140, ng 2) | ACB / BCA, one finger a part (141 um each) | 435 |
-| XMT1N1, XMT1N2, XMT2N1, XMT2N2 (W 14, L 56), XMNNT (W 28, L 56, ng 2) | ABCDE / EDCBA | 299 |
 | the ten MIMs (four of them 58 x 58 um) | one band, right of a 19 um lane | 436 |
+| XMT1N1, XMT1N2, XMT2N1, XMT2N2 (W 14, L 56), XMNNT (W 28, L 56, ng 2) | ABCDE / EDCBA | 299 |
 
 A long channel is not folded by the drawing: more fingers of the same L make a part wider, not
-narrower. Drawing the folding sources in three lines (AC / BB / CA, also a common centroid) brings
-the floor to the tails' 299 um without a schematic change (the MIMs then wrap into two
-bands); at BANDW 300 the CA came out
-299.6 x 679.8 um (0.204 mm2, 7 % less, but 2.3 times taller than wide), at 340, 380 and 420 um
-0.229, 0.255 and 0.249 mm2 (resistors in two bands of 81 um segments). Each L 140 device as two
-of L 70 in series would give 71 um parts and put the floor at the tails; each tail as two of L 28
-in series, at about 150 um. At this size the area is set by what the bands hold, not by the
-width: the resistors take 0.050 mm2 (23 %; 1 MOhm of w 0.5 um rppd costs about 2,700 um2 at
-1.4 um pitch, of w 1 um about 7,300 um2 at 1.9 um) and the channels 36 % of the height.
+narrower. The folding sources drawn in three lines (AC / BB / CA, also a common centroid) put the
+floor at the tails' 299 um without a schematic change, but a narrower block is larger here (a
+copy of the script with that pattern: 299.6 x 738.0 um, 0.221 mm2, at BANDW 300; 0.245, 0.274 and
+0.268 mm2 at 340, 380 and 420 um). Each L 140 device as two of L 70 in series would give 71 um
+parts, and each tail as two of L 28, a floor near 150 um; that buys freedom of aspect, not area,
+since the area is set by what the bands hold: the resistors take 0.047 mm2 (22 %; 1 MOhm of w
+0.5 um rppd costs about 2,700 um2 at 1.4 um pitch, of w 1 um about 7,300 um2 at 1.9 um) and the
+channels 37 % of the height. Segments stretched to fill the resistor band (111 um, 443.4 x 491.5
+um) left core_dc's operating point at fast, in `signoff run signoff/odepot_core.toml`, to a
+transient start still running after 16 minutes (stopped; gmin and source stepping failed); with
+100 um segments every corner converges in its first gmin stepping.
+
+`signoff run signoff/odepot_core.toml` on this drawing (build/signoff/core_final): SIGNOFF PASS;
+DRC, LVS and extraction of the three cells, the five layout rules at zero, the planted layout fault
+caught, and core_dc's err_max_mv from the extracted core 0.585011, 1.06991, 0.684645, 0.497891 and
+1.52757 at typ, slow, slow_cold, fast and fast_hot_low (on the old drawing, main's
+build/signoff/odepot_core: 0.585007, 1.06991, 0.684644, 0.497896 and 1.52757).
 
 The loop bench at typ on the extracted core (`make extracted-nets`, then
 `signoff sim signoff/odepot.toml loop --corner typ --samples 0 -j 1`), before in run
-build/signoff/loop_typ_base (this layout's parent commit 0895678) and after in build/signoff/loop_typ:
+build/signoff/loop_typ_base (commit 0895678's drawing) and after in build/signoff/loop_typ:
 
 | vcmd | pm_diff_deg | fc_diff_khz | pm_cm_deg | fc_cm_khz |
 |---|---|---|---|---|
-| -1.0 | 62.112 -> 62.131 | 16.604 -> 16.614 | 81.532 -> 82.489 | 226.95 -> 229.68 |
-| 0.0 | 61.128 -> 61.139 | 25.246 -> 25.287 | 72.651 -> 73.308 | 398.78 -> 405.94 |
-| +1.0 | 72.783 -> 72.723 | 18.626 -> 18.660 | 59.940 -> 61.215 | 700.92 -> 716.98 |
+| -1.0 | 62.112 -> 62.088 | 16.604 -> 16.614 | 81.532 -> 82.677 | 226.95 -> 227.67 |
+| 0.0 | 61.128 -> 61.084 | 25.246 -> 25.283 | 72.651 -> 73.164 | 398.78 -> 404.10 |
+| +1.0 | 72.783 -> 72.683 | 18.626 -> 18.664 | 59.940 -> 60.861 | 700.92 -> 711.15 |
 
-The differential loop moves by at most 0.06 deg and 0.2 %; the common-mode loop gains 0.7 to
-1.3 deg and 1.2 to 2.3 % of crossover, with less wiring (Magic's capacitance on the CA 8.97 pF
-against 9.66 pF). The OTA's resistors in 100 um segments (run build/signoff/loop_typ_seg100)
-gave 60.972 deg at +1 V: the segment length accounts for 0.2 deg of it, the shorter wires for the
-rest. core_dc in `signoff run signoff/odepot_core.toml` (build/signoff/core_final) gave
-err_max_mv 0.586, 1.072, 0.686 and 1.531 at typ, slow, slow_cold and fast_hot_low, against
-0.585, 1.070, 0.685 and 1.528 on the old layout.
+The differential loop moves by at most 0.10 deg and 0.2 %; the common-mode loop gains 0.5 to
+1.1 deg and 0.3 to 1.5 % of crossover, with less wiring (Magic's capacitance on the CA 8.98 pF
+against 9.66 pF). Runs took 19 to 43 s each.
