@@ -2,7 +2,7 @@
 # layout_core.py: draws the core, CA and CM OTA, from PCells
 # ------------------------------------------------------------------------------
 # Draws odepot_core, the control amplifier odepot_ca and the common-mode OTA
-# odepot_cmota, from the kit's PCells. Each block is its own cell; the core places the OTA above
+# odepot_cmota, from the kit's PCells. Each block is its own cell; the core places the OTA below
 # the CA and joins their ports in a Metal5 channel between them. It writes
 #   build/gds/odepot_core.gds   the core (both blocks and the wires between them)
 #   build/gds/odepot_ca.gds, build/gds/odepot_cmota.gds   each block alone, its ports labelled
@@ -13,17 +13,23 @@
 #
 # Sizes and nets come from ip/odepot_core.spice, ip/odepot_ca.spice and ip/odepot_cmota.spice as
 # they stand: a resize needs no edit here. What is written here is the floorplan: which devices
-# share a row, in which order, and which are interleaved (ROWS below).
+# share a row, in which order, and which are interleaved (ROWS below); a new netlist needs only a
+# new ROWS table.
 #
-# Floorplan of a block: rows of devices, each row with a channel above it. Every terminal rises on
-# a Metal2 stub (Metal4 for the MIMs) into its row's channel, where each net of the row has one
-# Metal3 track; a net met in more than one channel, and every port, has one Metal4 trunk at the
-# left of the rows (tracks run only from the trunk to the net's last terminal, which keeps the
-# long parallel runs, and their coupling, short; the halves of a matched pair run equally far,
-# with a free pitch on each side: MATCHED). NMOS rows sit in a ring of substrate ties
-# (ptap1), PMOS rows in one NWell with a ring of well ties (ntap1); both rings are tied to their
-# rail. Long resistors are drawn as straight segments in series (LVS adds series lengths), joined
-# by Metal1 straps; the MIMs are 58 x 58 um at most (MIM.g).
+# Floorplan of a block: bands, bottom up, each of several units side by side and one channel above
+# them. A unit is one row of ROWS (or a wrapped piece of one): its devices side by side, NMOS in a
+# ring of substrate ties (ptap1), PMOS in one NWell with a ring of well ties (ntap1), both rings
+# tied to their rail. Units are packed first-fit into bands at most BANDW wide (MOS with MOS,
+# resistors with resistors, MIMs with MIMs). Every terminal rises on a Metal2 stub (Metal4 for
+# the MIMs) into its band's channel, where each net of the band has a Metal3 track, shared with
+# nets whose tracks lie apart, so that a channel is as tall as its densest point needs. A net met
+# in more than one channel, and every port, has one Metal4 trunk, drawn over the MOS and
+# resistor units near the mean x of its terminals; a trunk that reaches the MIMs runs in a lane at
+# the left, and the MIMs sit right of it. Tracks run only from the trunk to the net's farthest
+# terminal; the halves of a matched pair run equally far, with a free pitch on each side
+# (MATCHED). Long resistors are straight segments in series (LVS adds series lengths), joined by
+# Metal1 straps in a serpentine that flows on into the next unit where a band is full (the pieces
+# joined through the channel); the MIMs are 58 x 58 um at most (MIM.g).
 import math
 import os
 import re
@@ -39,17 +45,20 @@ TOP = "odepot_core"
 # A group is a list of device names (placed side by side) or ("cc", PATTERN, [names]):
 # the devices split into as many equal parallel parts as their letter appears in PATTERN
 # (A = first name), placed in that order; ("cc", ...) groups get a shorted dummy at each end.
-# ("il", ...) is the same without dummies (interleaved mirrors).
-# Devices not named here go to the last row of their kind, one after another.
+# ("il", ...) is the same without dummies (interleaved mirrors). A "/" in PATTERN starts a new
+# line, drawn as a unit of its own in the next band: a long group in two lines, the second the
+# mirror of the first, is a two-dimensional common centroid.
+# Devices not named here go to the last row of their kind, one after another. The order of ROWS
+# is the order in which units are packed into bands.
 ROWS = {
     "odepot_ca": [
         # input pairs: pair 1 (CMD against AGND) and pair 2 (RE against WE), NMOS halves
         ("n", [("cc", "ABBA", ["XM1NP", "XM1NM"]), ("cc", "ABBA", ["XM2NP", "XM2NM"])]),
         # the four NMOS tails and their bias diode, interleaved
-        ("n", [("il", "ABCDEEDCBA", ["XMT1N1", "XMT1N2", "XMT2N1", "XMT2N2", "XMNNT"])]),
-        # bottom folding sources (two fingers each, split) about their diode, kept whole so that
-        # its finger is as wide as theirs, as in the schematic
-        ("n", [("il", "ABCBA", ["XMNFB1", "XMNFB2", "XMNNF"])]),
+        ("n", [("il", "ABCDE/EDCBA", ["XMT1N1", "XMT1N2", "XMT2N1", "XMT2N2", "XMNNT"])]),
+        # bottom folding sources and their diode (two fingers each, one a part, its finger as
+        # wide as theirs, as in the schematic), in two lines (L 140 um: they set the width)
+        ("n", [("il", "ACB/BCA", ["XMNFB1", "XMNFB2", "XMNNF"])]),
         # cascodes; the X nodes' common-mode sense (followers XMSA on X and their replicas XMSR,
         # interleaved, each follower beside its replica; then their tails)
         ("n", [("il", "ABBA", ["XMNC1", "XMNC2"]),
@@ -59,15 +68,15 @@ ROWS = {
         ("n", [["XMN1O", "XMN2O"]]),           # the output sinks first, then every other NMOS
         # input pairs, PMOS halves
         ("p", [("cc", "ABBA", ["XM1PP", "XM1PM"]), ("cc", "ABBA", ["XM2PP", "XM2PM"])]),
-        ("p", [("il", "ABCDEEDCBA", ["XMT1P1", "XMT1P2", "XMT2P1", "XMT2P2", "XMPPT"])]),
+        ("p", [("il", "ABCDE/EDCBA", ["XMT1P1", "XMT1P2", "XMT2P1", "XMT2P2", "XMPPT"])]),
         # top folding sources about their diode, likewise
         ("p", [("il", "ABCBA", ["XMPFT1", "XMPFT2", "XMPTP"])]),
-        # the trunks are at the left: devices on the X nodes, the outputs and the lead zero come
-        # first in their rows, so that those nets' tracks stay short
+        # devices on the X nodes, the outputs and the lead zero first in their rows, near the
+        # lane where the trunks of the nets that reach the MIMs run
         ("p", [("il", "ABBA", ["XMPC1", "XMPC2"]), ["XMP1", "XMP2"],
                ["XMPB", "XMPNB", "XMPCN", "XMPNT", "XMPNF", "XMPCP", "XMPR"]]),
         ("p", [["XMP1O", "XMP2O", "XMX1X", "XMX2X"]]),
-        ("r", [["XRZ1", "XRZ2", "XRSD"]]),          # then every other resistor, rows wrapped at MAXW
+        ("r", [["XRZ1", "XRZ2", "XRSD"]]),          # then every other resistor, wrapped at BANDW
         ("c", [["XC21", "XC22"]]),                   # then every other MIM
     ],
     "odepot_cmota": [
@@ -90,13 +99,16 @@ MATCHED = {
                   ("FB1", "FB2"), ("FT1", "FT2"), ("X1", "X2"), ("NZ1", "NZ2")],
     "odepot_cmota": [("S1", "S2")],
 }
-MAXW = 620.0      # um, a row wraps beyond this width
-SEG = 100.0       # um, longest resistor segment
+BANDW = 470.0     # um, widest band: a row wraps beyond it (the widest line of ROWS is the floor)
+UGAP = 4.0        # um, between units in a band (NWell to the next ring 2 um, ThickGateOx 3.4 um)
+SEG = 100.0       # um, longest resistor segment (segments stretched to 111 um left the extracted
+                  # core's operating point at fast to a transient start that did not end)
+FIELD_X = 2.0     # um, the first trunk's x (the field runs right from it)
 PITCH = 1.2       # um, Metal3 track pitch in a channel, Metal4 trunk and Metal5 channel pitch
 TW = 0.3          # um, track and trunk width
 SW = 0.2          # um, stub width
 GAP = 1.2         # um, between device parts in a row
-RGAP = 1.6        # um, between resistor segments (pitch is this plus w)
+RGAP = 0.9        # um, between resistor segments (pitch is this plus w; SalBlock space 0.42, Sal.b)
 MINSPLIT = 2.0    # um, narrowest finger that splitting a one-finger device may make: narrower
                   # fingers simulate differently from the schematic's device (the OTA's 1 um
                   # mirror split in 0.5 um fingers moved the whole circuit's dc error by 0.26 mV)
@@ -276,14 +288,24 @@ def draw_mos(p, x, y):
     return wf + 0.6
 
 
-def res_part(dev):
+def res_part(dev, segs=None, a=None, b=None):
+    """A resistor, or a piece of one (segs, its end nets a and b): segments side by side."""
     p = Part("res", dev, si(dev["par"]["w"]))
-    total = si(dev["par"]["l"]) * 1e6
-    n = max(1, math.ceil(total / SEG - 1e-9))
-    seg = grid(total / n)
-    p.segs = [seg] * (n - 1) + [round(total - seg * (n - 1), 4)]
-    p.width = n * (p.w * 1e6 + RGAP)
+    if segs is None:
+        total = si(dev["par"]["l"]) * 1e6
+        n = max(1, math.ceil(total / SEG - 1e-9))
+        seg = grid(total / n)
+        segs = [seg] * (n - 1) + [round(total - seg * (n - 1), 4)]
+    p.segs = segs
+    p.a, p.b = a or dev["nets"]["a"], b or dev["nets"]["b"]
+    p.width = len(segs) * (p.w * 1e6 + RGAP)
     return p
+
+
+def res_cut(p, k, n):
+    """Part p cut after its k-th segment: two pieces joined by the net of the joint (NAME.n)."""
+    joint = "%s.%d" % (p.dev["name"], n)
+    return res_part(p.dev, p.segs[:k], p.a, joint), res_part(p.dev, p.segs[k:], joint, p.b)
 
 
 def draw_res(p, x, y):
@@ -295,11 +317,11 @@ def draw_res(p, x, y):
         pads.append(((xs, y - 0.28), (xs, y + s + 0.28)))
     for i in range(len(p.segs) - 1):        # straps: top between 0-1, bottom between 1-2, ...
         end = 1 if i % 2 == 0 else 0
-        (xa, ya), (xb, _) = pads[i][end], pads[i + 1][end]
-        box("Metal1", xa + 0.02, ya - 0.15, xb + w - 0.02, ya + 0.15)
+        (xa, ya), (xb, yb) = pads[i][end], pads[i + 1][end]     # a last segment may be longer
+        box("Metal1", xa + 0.02, min(ya, yb) - 0.15, xb + w - 0.02, max(ya, yb) + 0.15)
     a = pads[0][0]
     b = pads[-1][0 if len(p.segs) % 2 == 0 else 1]
-    for net, (xp, yp) in ((p.dev["nets"]["a"], a), (p.dev["nets"]["b"], b)):
+    for net, (xp, yp) in ((p.a, a), (p.b, b)):
         via(1, xp + w / 2, yp)
         p.terms.append((net, xp + w / 2, yp, "Metal2"))
     return max(p.segs) + 0.7
@@ -350,30 +372,34 @@ def split(dev, k):
 
 
 def group_parts(g, devs, kind):
+    """The parts of one group, as lines (a "/" in a pattern starts a new line)."""
     if isinstance(g, list):
-        return [make_part(devs[n]) for n in g]
+        return [[make_part(devs[n]) for n in g]]
     style, pattern, names = g
-    bad = [n for n in names if not splits(devs[n], pattern.count(chr(65 + names.index(n))))]
+    flat = pattern.replace("/", "")
+    bad = [n for n in names if not splits(devs[n], flat.count(chr(65 + names.index(n))))]
     if bad:     # a device too narrow to split (or resized so): the group drawn whole, in the
         # order of the pattern's first half, and said so
         print("layout_core: note: %s do not split as %s; drawn whole" % (" ".join(bad), pattern))
         order = []
-        for ch in pattern:
+        for ch in flat:
             if names[ord(ch) - 65] not in order:
                 order.append(names[ord(ch) - 65])
-        return [make_part(devs[n]) for n in order]
-    parts = []
-    for ch in pattern:
-        dev = devs[names[ord(ch) - 65]]
-        k = pattern.count(ch)
-        w, ng = split(dev, k)[0]
-        parts.append(mos_part(dev, w, ng))
-    if style == "cc":
-        rail = "VSS" if kind == "n" else "VDD"
-        first = parts[0]
-        parts = [mos_part(first.dev, first.w, first.ng, rail)] + parts + \
-                [mos_part(first.dev, first.w, first.ng, rail)]
-    return parts
+        return [[make_part(devs[n]) for n in order]]
+    lines = []
+    for line in pattern.split("/"):
+        parts = []
+        for ch in line:
+            dev = devs[names[ord(ch) - 65]]
+            w, ng = split(dev, flat.count(ch))[0]
+            parts.append(mos_part(dev, w, ng))
+        if style == "cc":
+            rail = "VSS" if kind == "n" else "VDD"
+            first = parts[0]
+            parts = [mos_part(first.dev, first.w, first.ng, rail)] + parts + \
+                    [mos_part(first.dev, first.w, first.ng, rail)]
+        lines.append(parts)
+    return lines
 
 
 def make_part(dev):
@@ -387,9 +413,11 @@ def kind_of(dev):
 
 
 def plan(devs, rows_of):
-    """Rows of part groups, wrapped at MAXW. A named device that is gone from the netlist (or has
-    changed kind) is skipped, and the rest of its group drawn whole, side by side; every device
-    not named joins the last row of its kind. Each device of the netlist is drawn exactly once."""
+    """Units: (kind, [group of parts, ...]), each at most BANDW wide where its groups allow. A
+    named device that is gone from the netlist (or has changed kind) is skipped, and the rest of
+    its group drawn whole, side by side; every device not named joins the last row of its kind.
+    A resistor row flows: a resistor that does not fit is cut between two segments and goes on in
+    the next unit. Each device of the netlist is drawn exactly once."""
     last = {kind: i for i, (kind, _) in enumerate(rows_of)}
     lists = {i: [] for i in range(len(rows_of))}
     placed, skipped = set(), []
@@ -409,23 +437,99 @@ def plan(devs, rows_of):
                 raise LayoutError("%s: no row of kind %s" % (n, kind_of(d)))
             lists[last[kind_of(d)]].append([n])
             placed.add(n)
-    rows = []
+    units = []
     for i, (kind, _) in enumerate(rows_of):
         cur, width = [], 0.0
+
+        def flush():
+            nonlocal cur, width
+            if cur:
+                units.append((kind, cur))
+            cur, width = [], 0.0
         for g in lists[i]:
-            parts = group_parts(g, devs, kind)
-            gw = sum(p.width + GAP for p in parts) + 2.0
-            if cur and width + gw > MAXW:
-                rows.append((kind, cur))
-                cur, width = [], 0.0
-            cur.append(parts)
-            width += gw
-        if cur:
-            rows.append((kind, cur))
-    drawn = {p.dev["name"] for _, groups in rows for parts in groups for p in parts if not p.dummy}
+            for li, parts in enumerate(group_parts(g, devs, kind)):
+                if li > 0:
+                    flush()
+                if kind == "r":         # resistors one by one, cut where the unit is full
+                    for p in parts:
+                        cuts = 0
+                        while p is not None:
+                            room = BANDW - 2.0 - width
+                            pitch = p.w * 1e6 + RGAP
+                            k = int(room // pitch)
+                            if p.width <= room:
+                                cur.append([p])
+                                width += p.width
+                                p = None
+                            elif k >= 2 or (k >= 1 and not cur):
+                                cuts += 1
+                                head, p = res_cut(p, k, cuts)
+                                cur.append([head])
+                                flush()
+                            else:
+                                flush()
+                    continue
+                gw = sum(p.width + GAP for p in parts) + 2.0
+                if cur and width + gw > BANDW - 6.0:
+                    flush()
+                cur.append(parts)
+                width += gw
+        flush()
+    drawn = {p.dev["name"] for _, groups in units for parts in groups for p in parts if not p.dummy}
     if drawn != set(devs):
         raise LayoutError("drawn and netlist devices differ: %s" % " ".join(sorted(drawn ^ set(devs))))
-    return rows
+    return units
+
+
+def gaps(kind):
+    """Space after each part and after each group of a unit: resistors abut at their segments'
+    pitch, so a row of them is one serpentine."""
+    return (0.0, 0.0) if kind == "r" else (GAP, 2.0)
+
+
+def unit_width(kind, groups):
+    pgap, ggap = gaps(kind)
+    inner = sum(sum(p.width + pgap for p in parts) + ggap for parts in groups)
+    return inner + (3.5 + 2.5 if kind in "np" else 1.0)
+
+
+def pack(units, room_c):
+    """Bands: lists of units, first-fit in ROWS order; MOS with MOS, resistors with resistors,
+    MIMs with MIMs (room_c: the width left to the MIMs beside the trunk field)."""
+    bands = []          # [class, width, [unit, ...]]
+    for kind, groups in units:
+        cls = "m" if kind in "np" else kind
+        w = unit_width(kind, groups)
+        room = room_c if cls == "c" else BANDW
+        for b in bands:
+            if b[0] == cls and b[1] + UGAP + w <= room:
+                b[1] += UGAP + w
+                b[2].append((kind, groups))
+                break
+        else:
+            bands.append([cls, w, [(kind, groups)]])
+    return [b[2] for b in bands]
+
+
+def part_nets(p):
+    if p.dummy:
+        return {p.dummy}
+    if p.kind == "res":
+        return {p.a, p.b}
+    if p.kind == "cap":
+        return {p.dev["nets"]["t"], p.dev["nets"]["bot"]}
+    return {p.dev["nets"][k] for k in ("d", "g", "s")}
+
+
+def band_nets(band):
+    nets = set()
+    for kind, groups in band:
+        if kind in "np":
+            nets.add("VSS" if kind == "n" else "VDD")
+        for parts in groups:
+            for p in parts:
+                nets |= part_nets(p)
+    return nets
 
 
 # ------------------------------------------------------------------ rows, rings, channels
@@ -446,45 +550,172 @@ def tap_ring(kind, x1, y1, x2, y2):
     return ("VSS" if kind == "n" else "VDD", x1 + 0.5, y2 - 0.5, "Metal2")
 
 
+def net_spans(bands, ports, end):
+    """{net: (first, last channel)} of each trunk: a net met in more than one channel, or a port
+    (its trunk runs on beyond the first channel, end "bottom", or the last, end "top")."""
+    where = {}
+    for i, band in enumerate(bands):
+        for n in band_nets(band):
+            where.setdefault(n, []).append(i)
+    missing = [p for p in ports if p not in where]
+    if missing:
+        raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
+    spans = {}
+    for n, idx in where.items():
+        if len(idx) > 1 or n in ports:
+            lo, hi = min(idx), max(idx)
+            if n in ports:
+                lo, hi = (-1, hi) if end == "bottom" else (lo, len(bands))
+            spans[n] = (lo, hi)
+    return spans
+
+
+def lane_nets(bands, spans):
+    """Trunks kept in the lane at the left, clear of the MIMs: every trunk that reaches a band of
+    MIMs or its channel."""
+    caps = [i for i, band in enumerate(bands) if band[0][0] == "c"]
+    return sorted(n for n, (lo, hi) in spans.items() if any(lo <= k <= hi for k in caps))
+
+
+def place_trunks(spans, lane, terms_x, width):
+    """x of each trunk: the lane's at the left in tracks() order; every other one on the free
+    pitch nearest the mean x of its terminals (over the units: nothing else there is on Metal4),
+    a matched one with a free pitch on each side, so that its halves couple alike."""
+    matched = {n for pair in MATCHED.get(CUR.name, []) for n in pair}
+    tx = {n: FIELD_X + i * PITCH for n, i in tracks(lane).items()}
+    k0 = int(round((max(tx.values()) - FIELD_X) / PITCH)) + 2 if tx else 0
+    kmax = int((width - 2.0 - FIELD_X) // PITCH)
+    used, blocked = set(), set()
+    rest = sorted((n for n in spans if n not in lane), key=lambda n: (n not in matched, n))
+    for n in rest:
+        want = (sum(terms_x[n]) / len(terms_x[n]) - FIELD_X) / PITCH
+        best = None
+        for k in sorted(range(k0, kmax + 1), key=lambda k: (abs(k - want), k)):
+            if k in used or k in blocked:
+                continue
+            if n in matched and ({k - 1, k + 1} & used or k - 1 < k0):
+                continue
+            best = k
+            break
+        if best is None:
+            raise LayoutError("%s: no room for the trunk of %s" % (CUR.name, n))
+        used.add(best)
+        if n in matched:
+            blocked |= {best - 1, best + 1}
+        tx[n] = FIELD_X + best * PITCH
+    return tx
+
+
+def assign_tracks(nets, extent):
+    """Track index of each net in a channel: nets whose extents (x1, x2) are apart share a track
+    (left-edge packing); a matched net keeps its tracks' neighbours free over its extent, so that
+    what it couples to is mostly its own band's devices, not a neighbour's track."""
+    matched = {n for pair in MATCHED.get(CUR.name, []) for n in pair}
+    on = {}             # track -> [(x1, x2, matched)]
+    idx = {}
+
+    def clash(i, x1, x2, m):
+        for j in (i - 1, i, i + 1):
+            for a, b, mm in on.get(j, []):
+                if a < x2 + 0.6 and x1 < b + 0.6 and (j == i or m or mm):
+                    return True
+        return False
+    for n in sorted(nets, key=lambda n: (n not in matched, extent[n][0], n)):
+        x1, x2 = extent[n]
+        i = 0
+        while clash(i, x1, x2, n in matched):
+            i += 1
+        on.setdefault(i, []).append((x1, x2, n in matched))
+        idx[n] = i
+    return idx
+
+
+def draw_unit(kind, groups, x0, y):
+    """One unit with its lower left corner at (x0, y): its terminals and its top edge."""
+    terms = []
+    if kind in "np":
+        y_dev, x = y + 3.0, x0 + 3.5
+    else:
+        y_dev, x = y + (1.5 if kind == "r" else 0.0), x0 + 1.0
+    height = 0.0
+    for parts in groups:
+        for p in parts:
+            h = {"mos": draw_mos, "res": draw_res, "cap": draw_cap}[p.kind](p, x, y_dev)
+            height = max(height, h)
+            terms += p.terms
+            x += p.width + gaps(kind)[0]
+        x += gaps(kind)[1]
+    if kind in "np":
+        y_top = y_dev + height + 2.0
+        terms.append(tap_ring(kind, x0, y, x + 1.5, y_top))
+        box("ThickGateOx", x0 - 0.3, y - 0.3, x + 1.8, y_top + 0.3)
+        if kind == "p":
+            box("NWell", x0 - 1.0, y - 1.0, x + 2.5, y_top + 1.0)
+        return terms, y_top + 1.5
+    return terms, y_dev + height + (1.5 if kind == "r" else 0.5)
+
+
 def draw_block(subs, name, end):
-    """One block in its own cell: rows, rings, channels, trunks; returns the cell and its ports'
-    trunks {port: (x, y_end)}, each trunk ending 3 um beyond the block's bottom or top edge (end)."""
+    """One block in its own cell: bands of units, rings, channels, trunks; returns the cell and
+    its ports' trunks {port: (x, y_end)}, each trunk ending 3 um beyond the block's bottom or top
+    edge (end)."""
     global CUR
-    CUR = ly.create_cell(name)
+    block = CUR = ly.create_cell(name)
     devs = {d["name"]: d for d in flatten(subs, name)}
-    rows = plan(devs, ROWS[name])
+    units = plan(devs, ROWS[name])
+    ports = subs[name]["ports"]
+    # the lane's width sets where the MIMs start: pack, find the lane's trunks, pack again
+    x_c = 0.0
+    for _ in range(4):
+        bands = pack(units, BANDW - x_c)
+        spans = net_spans(bands, ports, end)
+        lane = lane_nets(bands, spans)
+        x_new = FIELD_X + (max(tracks(lane).values()) + 1) * PITCH + 1.0 if lane else 0.0
+        if x_new == x_c:
+            break
+        x_c = x_new
+    # each band drawn at y = 0 in a cell of its own, placed once the channels below are known
+    drawn, terms_x, width = [], {}, 0.0
+    for i, band in enumerate(bands):
+        CUR = ly.create_cell("%s_band%d" % (name, i))
+        terms, top = [], 0.0
+        x = x_c if band[0][0] == "c" else 0.0
+        for kind, groups in band:
+            t, y_top = draw_unit(kind, groups, x, 0.0)
+            terms += t
+            top = max(top, y_top)
+            x += unit_width(kind, groups) + UGAP
+        width = max(width, x - UGAP)
+        for t in terms:
+            terms_x.setdefault(t[0], []).append(t[1])
+        drawn.append((CUR, terms, top))
+    CUR = block
+    tx = place_trunks(spans, lane, terms_x, width)
+    mate = {}
+    for a, b in MATCHED.get(name, []):
+        mate[a], mate[b] = b, a
     y = 0.0
-    channels = []        # (y0, terms, {net: track index})
-    for kind, groups in rows:
-        terms = []
-        x0 = 0.0
-        if kind in "np":
-            y_dev = y + 3.0
-            x = x0 + 3.5
-        else:
-            y_dev = y + (1.5 if kind == "r" else 0.0)
-            x = x0 + 1.0
-        height = 0.0
-        for parts in groups:
-            for p in parts:
-                h = {"mos": draw_mos, "res": draw_res, "cap": draw_cap}[p.kind](p, x, y_dev)
-                height = max(height, h)
-                terms += p.terms
-                x += p.width + GAP
-            x += 2.0
-        if kind in "np":
-            y_top = y_dev + height + 2.0
-            terms.append(tap_ring(kind, x0, y, x + 1.5, y_top))
-            box("ThickGateOx", x0 - 0.3, y - 0.3, x + 1.8, y_top + 0.3)
-            if kind == "p":
-                box("NWell", x0 - 1.0, y - 1.0, x + 2.5, y_top + 1.0)
-            y_ch = y_top + 2.0
-        else:
-            y_ch = y_dev + height + (1.5 if kind == "r" else 0.5)
-        track = tracks(sorted({t[0] for t in terms}))
-        channels.append((y_ch, terms, track))
-        y = y_ch + (max(track.values()) + 1) * PITCH + 3.5
-    return CUR, route(channels, subs[name]["ports"], end)
+    channels = []        # (y0, terms, {net: track index}, {net: (x1, x2)})
+    for i, (cell, terms, top) in enumerate(drawn):
+        block.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, y)))
+        here = {t[0] for t in terms}
+        extent = {}
+        for n in here:
+            xs = [t[1] for t in terms if t[0] == n]
+            if mate.get(n) in here and (n in tx) == (mate[n] in tx):
+                xs += [t[1] for t in terms if t[0] == mate[n]]
+                if mate[n] in tx:
+                    xs.append(tx[mate[n]])
+            if n in tx:
+                xs.append(tx[n])
+            extent[n] = (min(xs) - 0.3, max(xs) + 0.3)    # at least 0.6 um long (M3.d)
+        track = assign_tracks(here, extent)
+        channels.append((y + top, [(n, xt, yt + y, layer) for n, xt, yt, layer in terms], track, extent))
+        y += top + (max(track.values()) + 1) * PITCH + 1.2
+    block.flatten(1, True)
+    print("layout_core: %s: %d bands, %.1f um of devices and %d channel tracks in %.1f um height"
+          % (name, len(bands), sum(t for _, _, t in drawn), sum(max(c[2].values()) + 1 for c in channels), y))
+    return block, route(channels, ports, end, tx)
 
 
 def spread(names):
@@ -508,34 +739,18 @@ def tracks(nets):
     return idx
 
 
-def route(channels, ports, end):
-    """Channel tracks (Metal3), stubs, and the Metal4 trunks at the left of the rows: one for each
-    net met in more than one channel and for each port; the ports' trunks run on to y_end, 3 um
-    below the rows (end "bottom") or 3 um above the last channel (end "top")."""
-    count = {}
-    for _, _, nets in channels:
-        for n in nets:
-            count[n] = count.get(n, 0) + 1
-    missing = [p for p in ports if p not in count]
-    if missing:
-        raise LayoutError("%s: ports with no device: %s" % (CUR.name, " ".join(missing)))
-    trunk_nets = sorted(n for n, c in count.items() if c > 1 or n in ports)
-    tx = {n: -3.0 - i * PITCH for n, i in tracks(trunk_nets).items()}
+def route(channels, ports, end, tx):
+    """Channel tracks (Metal3), stubs, and the Metal4 trunks (x: tx): one for each net met in
+    more than one channel and for each port; the ports' trunks run on to y_end, 3 um below the
+    bands (end "bottom") or 3 um above the last channel (end "top")."""
     y_end = -3.0 if end == "bottom" else channels[-1][0] + 0.5 + (max(channels[-1][2].values()) + 1) * PITCH + 2.0
     span = {n: (y_end, y_end) for n in ports}
     labelled = set()
-    mate = {}
-    for a, b in MATCHED.get(CUR.name, []):
-        mate[a], mate[b] = b, a
-    for y_ch, terms, track in channels:
+    for y_ch, terms, track, extent in channels:
         ty = {n: y_ch + 0.5 + i * PITCH for n, i in track.items()}
         for n in sorted(track):
-            xs = [t[1] for t in terms if t[0] == n]
-            if mate.get(n) in track and (n in tx) == (mate[n] in tx):
-                xs += [t[1] for t in terms if t[0] == mate[n]]
-            x1, x2 = min(xs) - 0.15, max(xs) + 0.15
+            x1, x2 = extent[n]
             if n in tx:
-                x1 = tx[n] - 0.15
                 via(3, tx[n], ty[n])
                 lo, hi = span.get(n, (ty[n], ty[n]))
                 span[n] = (min(lo, ty[n]), max(hi, ty[n]))
@@ -564,7 +779,10 @@ def assemble(subs, blocks):
     y_tr = {n: -5.0 - i * PITCH for i, n in enumerate(joined)}
     y_cm_end = -5.0 - len(joined) * PITCH - 1.5                 # where the OTA's trunks end
     dy = y_cm_end - max(y for _, y in cm_ports.values())
-    dx = 2.0 - min(x for x, _ in cm_ports.values())             # its trunks right of x = 2
+    # the OTA's trunks at least 1 um from every CA trunk, so that no two risers meet
+    dx = 2.0 - min(x for x, _ in cm_ports.values())
+    while any(abs(xc - xm - dx) < 1.0 for xc, _ in ca_ports.values() for xm, _ in cm_ports.values()):
+        dx += 0.1
     CUR.insert(pya.DCellInstArray(ca.cell_index(), pya.DTrans(0, 0)))
     CUR.insert(pya.DCellInstArray(cm.cell_index(), pya.DTrans(dx, dy)))
     ends = {"odepot_ca": {p: (x, y, -1) for p, (x, y) in ca_ports.items()},

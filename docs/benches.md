@@ -121,3 +121,62 @@ node to ground (rshunt). The AC sweeps keep 500 points a decade, so the printed 
 of the same frequency grid as before. In a whole `signoff run` the benches share the 8 cores with
 each other: on commit 7561065 the longest runs took a quarter to a half longer than above (wake
 156 s, reset 209 s, release 247 s), the rows at five corners 947 s and the faults 212 s.
+
+## 3. The drawn core's floorplan and the extracted figures
+
+scripts/layout_core.py packs each block's rows into bands: several units (a row of ROWS, or a
+line of it) side by side, at most BANDW (470 um) wide, with one channel above each band whose
+tracks are shared by nets that do not overlap (left-edge packing), so a channel is as tall as its
+densest point needs. The trunks (Metal4) stand over the MOS and resistor units near their nets'
+terminals; only those that reach the MIMs keep a lane at the left, clear of the MIMs. The resistor
+rows flow as one serpentine of 100 um segments, cut between two segments where a band is full
+(the pieces joined through the channel). The table below gives the blocks' sizes from
+`make layout-gds`, before (commit 0895678's drawing) and after.
+
+| Cell | Before (um) | Before (mm2) | After (um) | After (mm2) |
+|---|---|---|---|---|
+| odepot_ca | 960.5 x 747.0 | 0.717 | 469.0 x 457.0 | 0.214 |
+| odepot_cmota | 146.6 x 229.2 | 0.034 | 142.0 x 204.3 | 0.029 |
+| odepot_core | 960.5 x 989.0 | 0.950 | 469.0 x 674.1 | 0.316 |
+
+Of the CA's 457.0 um of height, 277 um are devices (six bands of MOS, one of resistors, one of
+MIMs) and 169 um are 141 channel tracks. Its widest lines set the width:
+
+| Devices | Line | Width (um) |
+|---|---|---|
+| XMNFB1, XMNFB2, XMNNF (W 18, L 140, ng 2) | ACB / BCA, one finger a part (141 um each) | 435 |
+| the ten MIMs (four of them 58 x 58 um) | one band, right of a 19 um lane | 436 |
+| XMT1N1, XMT1N2, XMT2N1, XMT2N2 (W 14, L 56), XMNNT (W 28, L 56, ng 2) | ABCDE / EDCBA | 299 |
+
+A long channel is not folded by the drawing: more fingers of the same L make a part wider, not
+narrower. The folding sources drawn in three lines (AC / BB / CA, also a common centroid) put the
+floor at the tails' 299 um without a schematic change, but a narrower block is larger here (a
+copy of the script with that pattern: 299.6 x 738.0 um, 0.221 mm2, at BANDW 300; 0.245, 0.274 and
+0.268 mm2 at 340, 380 and 420 um). Each L 140 device as two of L 70 in series would give 71 um
+parts, and each tail as two of L 28, a floor near 150 um; that buys freedom of aspect, not area,
+since the area is set by what the bands hold: the resistors take 0.047 mm2 (22 %; 1 MOhm of w
+0.5 um rppd costs about 2,700 um2 at 1.4 um pitch, of w 1 um about 7,300 um2 at 1.9 um) and the
+channels 37 % of the height. Segments stretched to fill the resistor band (111 um, 443.4 x 491.5
+um) left core_dc's operating point at fast, in `signoff run signoff/odepot_core.toml`, to a
+transient start still running after 16 minutes (stopped; gmin and source stepping failed); with
+100 um segments every corner converges in its first gmin stepping.
+
+`signoff run signoff/odepot_core.toml` on this drawing (build/signoff/core_final): SIGNOFF PASS;
+DRC, LVS and extraction of the three cells, the five layout rules at zero, the planted layout fault
+caught, and core_dc's err_max_mv from the extracted core 0.585011, 1.06991, 0.684645, 0.497891 and
+1.52757 at typ, slow, slow_cold, fast and fast_hot_low (on the old drawing, main's
+build/signoff/odepot_core: 0.585007, 1.06991, 0.684644, 0.497896 and 1.52757).
+
+The loop bench at typ on the extracted core (`make extracted-nets`, then
+`signoff sim signoff/odepot.toml loop --corner typ --samples 0 -j 1`), before in run
+build/signoff/loop_typ_base (commit 0895678's drawing) and after in build/signoff/loop_typ:
+
+| vcmd | pm_diff_deg | fc_diff_khz | pm_cm_deg | fc_cm_khz |
+|---|---|---|---|---|
+| -1.0 | 62.112 -> 62.088 | 16.604 -> 16.614 | 81.532 -> 82.677 | 226.95 -> 227.67 |
+| 0.0 | 61.128 -> 61.084 | 25.246 -> 25.283 | 72.651 -> 73.164 | 398.78 -> 404.10 |
+| +1.0 | 72.783 -> 72.683 | 18.626 -> 18.664 | 59.940 -> 60.861 | 700.92 -> 711.15 |
+
+The differential loop moves by at most 0.10 deg and 0.2 %; the common-mode loop gains 0.5 to
+1.1 deg and 0.3 to 1.5 % of crossover, with less wiring (Magic's capacitance on the CA 8.98 pF
+against 9.66 pF). Runs took 19 to 43 s each.
