@@ -23,6 +23,10 @@ XPDA  ib_dda ib_dda vdd vdd sg13_hv_pmos w=4u l=4u
 XDUT  vdd 0 cmd agnd we re outn ib_ca ib_cm run runb odepot_core
 XRS   outn ce 0 odepot_rsense
 XCELL we re ce dummy_cell
+* numerics: 1 TOhm from every node to ground (rshunt): Magic's netlist of the core gives each rppd
+* segment's body a net that touches only capacitors, and at slow the operating point stopped on a
+* singular matrix there (docs/failures.md, 79)
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -240,6 +240,47 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     the design's figures (85.7 to 100.3 us). What would reach it is another compensation (a zero that
     follows the load, or a switched Rz during an overload): later work.
 
+70. **A resistive reference electrode collapsed the common-mode loop (review E2).** With 100 kOhm
+    in series with RE, the RE pin's 2 to 3 pF make a pole near 0.7 MHz, inside the common-mode
+    crossover at fast, +1 V (0.8 MHz; the OTA's Rz of 450 kOhm set the gain above its zero):
+    pm_common_mode 13.8 deg into the resistive cell and 35.3 deg into the dummy, and the
+    differential loop into the resistive cell fell to 28.0 deg with it. Fix: Rz 150 kOhm with
+    15 pF (zero 71 kHz), crossover 0.33 to 0.39 MHz at fast, +1 V: 61.6 and 79.8 deg there, and
+    the differential loop back at 62.4 deg. 10 pF with 150 kOhm left the zero above the crossover at
+    slow_cold, -1 V (50.0 deg into the dummy with 100 kOhm); 100 and 50 kOhm gave 49.6 and
+    49.0 deg. The trial runs are in docs/loops.md, section 5 (schematic).
+71. **The double layers of real electrodes are out of reach of the lead zero (review E1).** The
+    differential loop's lead zero near the dummy's cell pole gives 45 deg only for poles above
+    f_z / K, some 5 to 6 nF on the dummy's 10 kOhm (trial, schematic: 44.2 deg with 6 nF at typ,
+    -1 V; 44.4 deg with 10 nF at fast, +1 V). Three attempts for 100 nF (docs/loops.md, section 4:
+    13.5, 26.4 and 38.7 deg at best, the third one breaking the dummy's margin, 17.4 deg at fast,
+    -1 V) and the analysis (section 3) show the bound of a linear compensation that keeps the
+    dummy's wake-up: dl100n and dl1u stay pending with their best figures.
+72. **An input stage of undegenerated pairs, first cut: the loops fought and the noise rose.**
+    Pair A taking CMD against WE and pair B RE against AGND, undegenerated (I/gm 0.17 V instead of
+    some 1.3 V), brought the offset sigma to 1.4 mV at +-1 V and the supply at fast_hot_low to
+    105 uA (schematic, 30 samples and operating points). Met on the way: (a) without more, a half
+    of pair A turning off moved the folding currents and the X loop let the bridge's current rise
+    (132 uA at typ, +1 V); tail diverters, which take such a half's tail into the folding nodes
+    evenly, held it (82.6 uA); (b) the PMOS half lacked tail headroom at 3.0 V with its bulk at
+    VDD (body effect); bulk tied to the pair's source; (c) with pair B one NMOS half, gm_B is half
+    gm_A at 0 V, so half of the common-mode OTA's offset and noise reached WE - RE: sigma 2.97 mV
+    and 39.5 uV rms at typ, 0 V; the OTA's larger devices (74) brought them to 1.38 mV and
+    15.5 uV; (d) the common-mode loop gain measured with the differential loop closed then fell
+    with its phase climbing through +180 deg (pm_cm printed 372 to 423 deg: no margin at all), with
+    the compensation scaled to the new gm and at 10 pF alike; the same climb appears on today's CA
+    with Rz / 4 and Cz x 4. Not adopted while (d) is open.
+73. **The CA's own potential noise (review E6).** 29.4 uV rms from 1 Hz to 1 kHz at typ, 0 V (33.8
+    and 54.7 uV at -1 and +1 V; trial .noise of V(WE,RE) referred to the command, schematic): the
+    1.25 MOhm degeneration and the flicker of the folding sources through a gm1 near 1 uS. With the
+    undegenerated first cut of 72: 18.6 uV at +-1 V; doubling the pairs' area gave 13.9 uV, four
+    times the folding sources' 14.8 uV (trial, typ, +1 V): both halves of the rest are flicker.
+74. **The common-mode OTA's offset and flicker reach the cell.** Its pair (W 10 L 4), tails
+    (W 2 L 4) and mirror (W 1 L 16) were small; the tails' mismatch flows through its 500 kOhm.
+    Larger devices at the same W/L (pair W 20 L 8, tails W 8 L 20, mirror W 2 L 32; same gm and
+    loop) brought the sigma at typ, 0 V with 72's stage from 2.97 to 1.38 mV and the noise from 39.5
+    to 15.5 uV (schematic, 30 samples; trial .noise).
+
 ## Layout of the core (scripts/layout_core.py)
 
 27. **No GDS, yet the target passed.** KLayout exits 0 when a `-r` script raises. Fix: the script
@@ -292,6 +333,26 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     Not looked into yet: listed in signoff/pending (layout). Gone on the project's extraction
     (66): model_agreement 0.026 to 0.282 % at the five corners (`signoff run signoff/odepot.toml`
     on commit 7561065, extracted core).
+
+75. **Resistor segments 0.8 um apart broke Sal.b (303 errors).** The rppd's salicide block reaches
+    0.2 um beyond the poly on each side and the rule wants 0.42 um between blocks. Fix: segments
+    0.9 um apart (the compact floorplan of signoff/odepot_core.toml's drawing).
+76. **Stretched resistor segments left LVS open ends.** Segments stretched to fill a band made a
+    resistor's last segment up to 0.74 um longer than the others, and the top strap missed its
+    pad. Fix: the strap spans both pads' heights.
+77. **A track of one terminal under its trunk broke M3.d (minimum area):** 0.3 x 0.3 um. Fix:
+    every track at least 0.6 um long.
+78. **Segments of 111 um cost the extracted core its operating point at fast.** Stretched to fill
+    a band of 443 um, core_dc at fast did not converge (gmin and source stepping failed; the
+    transient start still ran after 16 minutes) and every corner warned of singular joints; the
+    cause is not proven. Fix: segments of 100 um again, bands 470 um wide; core_dc at the five
+    corners matches the former drawing's to 1e-5 mV (extracted).
+79. **core_dc stopped on a singular matrix at slow.** With the compact floorplan (75 to 78) and the
+    common-mode OTA's larger devices (74), the core's own bench on Magic's netlist (signoff's
+    extraction of odepot_core, floating rppd bodies and all) found no operating point at slow:
+    gmin and source stepping failed on a segment's net, and the transient start ran 17 minutes
+    before it was stopped. Fix: `.option rshunt=1e12` in benches/core_dc.sp, as the IP's benches
+    have (61): 0.592 mV at slow, 0.264 at typ, each run some 10 s.
 
 ## Switches (odepot_sw)
 
