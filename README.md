@@ -102,7 +102,7 @@ pm_differential_cells and pm_common_mode_cells (bench loop_cells), step_cells_ov
 step_cells_ringing (bench step_cells, which also prints the settling time, gating nothing),
 supply_current_active_all (bench hold_supply), error_sigma_corners (bench dc_point at every corner)
 and noise_ca (bench noise_ca), over the cells of benches/cells/cell_family.spice; their baseline
-figures are in [docs/benches.md](docs/benches.md), section 3, and those missed stand in
+figures are in [docs/benches.md](docs/benches.md), section 4, and those missed stand in
 signoff/pending. The two stretch rows (wake-up in 50 us, input noise 100 pA) are printed and gate
 nothing. The curves of the main function are in [docs/datasheet.md](docs/datasheet.md). `make docs
 RUN=build/signoff/NAME` remakes this table, the datasheet's table of every row at every corner and
