@@ -11,6 +11,9 @@ VCM   cmsrc agsrc {vcmd}
 RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
+* numerics: rshunt, as benches/loop.sp (docs/failures.md, 61): on the compact floorplan's
+* extraction one mismatch sample at typ, 0 V found no operating point without it (84)
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
