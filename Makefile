@@ -184,7 +184,7 @@ crossings: rtl pydeps extracted-nets
 RUN  ?= build/signoff/odepot
 NOTE ?=
 DOCS_STAGE := build/docs
-DOCS_PNG   := wake.png dc_error.png readout.png loop.png
+DOCS_PNG   := wake.png dc_error.png readout.png loop.png loop_cells.png
 .PHONY: docs
 docs: plotdeps
 	@[ -d "$(RUN)" ] || { echo "make docs: no run folder $(RUN) (run make signoff, or give RUN=build/signoff/NAME); nothing was written" >&2; exit 2; }
@@ -194,6 +194,7 @@ docs: plotdeps
 	$(PYTHON) scripts/readme_table.py $(RUN) --readme $(DOCS_STAGE)/README.md --note "$(NOTE)"
 	$(PYTHON) scripts/datasheet_tables.py $(RUN) $(DOCS_STAGE)/docs/datasheet.md --note "$(NOTE)"
 	$(PYTHON) scripts/main_figures.py $(RUN) $(DOCS_STAGE)/docs/datasheet.md --pending signoff/pending --note "$(NOTE)"
+	$(PYTHON) scripts/family_table.py $(RUN) $(DOCS_STAGE)/docs/datasheet.md --note "$(NOTE)"
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) $(DOCS_STAGE)/docs --note "$(NOTE)"
 	$(PYTHON) scripts/plot_wake.py $(RUN)/spec/wake/typ/wake.txt $(DOCS_STAGE)/docs/wake.png --run $(RUN) --note "$(NOTE)"
 	cp $(DOCS_STAGE)/README.md README.md

@@ -7,7 +7,7 @@ usage: python3 scripts/plot_datasheet.py RUN_DIR OUT_DIR [--note TEXT]
 RUN_DIR: the run's folder (build/signoff/NAME); its records are read from RUN_DIR/spec. Writes, at
 the five corners: dc_error.png (potential error against command, dummy cell), readout.png (readout
 deviation from its line, 100 kOhm cell), loop.png (gain and phase of both loops into the dummy cell
-at vcmd = 0). Each title says schematic or extracted core (scripts/run_info.py, from the run's
+at vcmd = 0); and loop_cells.png, both loops into each cell of the electrode family at typ, +1 V. Each title says schematic or extracted core (scripts/run_info.py, from the run's
 configuration), and a footer names this script and the run (NOTE added). Fails on a missing run,
 report or configuration, or a missing or garbled table.
 """
@@ -23,6 +23,9 @@ import run_info  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("typ", "slow", "slow_cold", "fast", "fast_hot_low")
+# the cells of benches/cells/cell_family.spice, by the parameter cell
+CELLS = ((1, "dummy"), (2, "dl100n"), (3, "dl1u"), (4, "res"), (5, "low"), (6, "re100k_dummy"),
+         (7, "re100k_res"))
 
 
 def main(argv=None):
@@ -91,6 +94,25 @@ def main(argv=None):
         fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
         fig.tight_layout(rect=(0, 0.06, 1, 1))
         fig.savefig(os.path.join(out, "loop.png"))
+        fig, axes = plt.subplots(2, 2, figsize=(7.6, 4.6), dpi=90, sharex=True)
+        for col, (name, title) in enumerate((("diff", "differential loop"), ("cm", "common-mode loop"))):
+            a1, a2 = axes[0][col], axes[1][col]
+            for n, cell in CELLS:
+                t = meas.read_table(os.path.join(spec, "loop_cells", f"typ_cell_{n}_vcmd_1.0", f"loop_{name}.txt"),
+                                    ["frequency", "tmag", "tph"])
+                a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=cell)
+                a2.semilogx(t["frequency"], t["tph"], label=cell)
+            a1.axhline(0, color="grey", lw=0.6)
+            a1.set_ylim(-60, 140)
+            a1.set_title(f"{title}, typ, vcmd = +1 V", fontsize=9)
+            a2.set_xlabel("frequency (Hz)")
+        axes[0][0].set_ylabel("|T| (dB)")
+        axes[1][0].set_ylabel("phase of T (deg)")
+        axes[0][1].legend(fontsize=6)
+        fig.suptitle(f"loop gain into the electrode family ({kind}, bench loop_cells; low cell at +20 mV)", fontsize=9)
+        fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
+        fig.tight_layout(rect=(0, 0.06, 1, 1))
+        fig.savefig(os.path.join(out, "loop_cells.png"))
     except meas.MeasError as exc:
         sys.stderr.write(f"error: {exc}\n")
         return 2

@@ -244,11 +244,16 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     in series with RE, the RE pin's 2 to 3 pF make a pole near 0.7 MHz, inside the common-mode
     crossover at fast, +1 V (0.8 MHz; the OTA's Rz of 450 kOhm set the gain above its zero):
     pm_common_mode 13.8 deg into the resistive cell and 35.3 deg into the dummy, and the
-    differential loop into the resistive cell fell to 28.0 deg with it. Fix: Rz 150 kOhm with
-    15 pF (zero 71 kHz), crossover 0.33 to 0.39 MHz at fast, +1 V: 61.6 and 79.8 deg there, and
-    the differential loop back at 62.4 deg. 10 pF with 150 kOhm left the zero above the crossover at
-    slow_cold, -1 V (50.0 deg into the dummy with 100 kOhm); 100 and 50 kOhm gave 49.6 and
-    49.0 deg. The trial runs are in docs/loops.md, section 5 (schematic).
+    differential loop into the resistive cell fell to 28.0 deg with it (schematic, trial). Rz
+    sets the crossover where the outputs are stiffest. Attempts (docs/loops.md, section 5):
+    150 kOhm with 10 pF gave 54.4 deg into re100k_res at fast, +1 V and 50.0 into re100k_dummy at
+    slow_cold, -1 V (schematic); 100 and 50 kOhm, 49.6 and 49.0 deg; 150 kOhm with 15 pF (zero
+    71 kHz) held more at slow_cold, -1 V (60.3 deg) but the release of 0.5 V then overshot
+    12.1 to 12.6 % at slow_cold (wake_overshoot, max 10; 6.6 % with 450 kOhm and 10 pF; extracted,
+    wake and `signoff run`), and 200 kOhm with 15 pF 11.9 %. Fix: 150 kOhm with 10 pF, extracted:
+    wake_overshoot 0.23 % at slow_cold, re100k_res 67.3 deg (differential 51.9) and re100k_dummy
+    78.3 deg at fast, +1 V; dummy 53.3 and re100k_dummy 48.1 deg at slow_cold, -1 V (`signoff sim`
+    wake and loop_cells, extracted; the whole run is named in docs/loops.md, section 6).
 71. **The double layers of real electrodes are out of reach of the lead zero (review E1).** The
     differential loop's lead zero near the dummy's cell pole gives 45 deg only for poles above
     f_z / K, some 5 to 6 nF on the dummy's 10 kOhm (trial, schematic: 44.2 deg with 6 nF at typ,
@@ -256,30 +261,46 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     13.5, 26.4 and 38.7 deg at best, the third one breaking the dummy's margin, 17.4 deg at fast,
     -1 V) and the analysis (section 3) show the bound of a linear compensation that keeps the
     dummy's wake-up: dl100n and dl1u stay pending with their best figures.
-72. **An input stage of undegenerated pairs, first cut: the loops fought and the noise rose.**
-    Pair A taking CMD against WE and pair B RE against AGND, undegenerated (I/gm 0.17 V instead of
-    some 1.3 V), brought the offset sigma to 1.4 mV at +-1 V and the supply at fast_hot_low to
-    105 uA (schematic, 30 samples and operating points). Met on the way: (a) without more, a half
-    of pair A turning off moved the folding currents and the X loop let the bridge's current rise
-    (132 uA at typ, +1 V); tail diverters, which take such a half's tail into the folding nodes
-    evenly, held it (82.6 uA); (b) the PMOS half lacked tail headroom at 3.0 V with its bulk at
-    VDD (body effect); bulk tied to the pair's source; (c) with pair B one NMOS half, gm_B is half
-    gm_A at 0 V, so half of the common-mode OTA's offset and noise reached WE - RE: sigma 2.97 mV
-    and 39.5 uV rms at typ, 0 V; the OTA's larger devices (74) brought them to 1.38 mV and
-    15.5 uV; (d) the common-mode loop gain measured with the differential loop closed then fell
-    with its phase climbing through +180 deg (pm_cm printed 372 to 423 deg: no margin at all), with
-    the compensation scaled to the new gm and at 10 pF alike; the same climb appears on today's CA
-    with Rz / 4 and Cz x 4. Not adopted while (d) is open.
+72. **An input stage of undegenerated pairs, not adopted.** Pair A taking CMD against WE and pair
+    B RE against AGND, undegenerated (I/gm 0.17 V instead of some 1.3 V), brought the offset sigma
+    to 1.4 mV at +-1 V and the supply at fast_hot_low to 105 uA (schematic, 30 samples and
+    operating points). Met on the way:
+    (a) a half of pair A turning off moved the folding currents, and the X loop let the bridge's
+    current rise (132 uA at typ, +1 V); tail diverters, which take such a half's tail into the
+    folding nodes evenly, held it (82.6 uA);
+    (b) the PMOS half lacked tail headroom at 3.0 V with its bulk at VDD; bulk tied to its source;
+    (c) with pair B one NMOS half, gm_B is half gm_A at 0 V, so half of the common-mode OTA's
+    offset and noise reached WE - RE: sigma 2.97 mV and 39.5 uV rms at typ, 0 V (74 brought them to
+    1.38 mV and 15.5 uV);
+    (d) the common-mode loop gain, measured with the differential loop closed, fell with its
+    phase climbing through +180 deg (pm_cm printed 372 to 423 deg). Cause: the sink mirrors at
+    1:5.5 against the sources' 5 make the bridge's common-mode gain from X non-inverting, so Rz-Cz
+    feeds the outputs' common mode back into X positively; today's X loop holds it, the new
+    stage's weaker one (top sources at 1.5 uA) with Rz / 4 and Cz x 4 did not (today's CA with its
+    compensation scaled the same way climbs too). With CMC held, a 20 fC kick ran away; mirrors at
+    1:4.75 with 0.5 uA of fixed surplus from IB gave true margins of 73.9 to 115.1 deg (loop,
+    loop_res; typ, fast, slow_cold; -1, 0, +1 V) and disturb 0.3 to 6.6 %;
+    (e) but in the wake-up the common-mode slot put 16.1 mV (typ) and 43.2 mV (fast) on the cell
+    (row max 5; 2.3 mV today), since at 0 V gm_A = 2 gm_B lets the outputs' 0.6 V common-mode
+    swing through, and wake_time read 107.8 and 104.9 us (max 100); a pair B that tracks pair A
+    through a replica of its tails (equal gm, 2.93/2.97, 5.73/5.70, 2.91/2.81 uS at -1/0/+1 V,
+    typ) brought the slot to 5.9 and 6.8 mV but left the replica's diodes without current at
+    +-1 V: no operating point at slow_cold, +1 V in 28 of 30 samples; and on (d)'s version 7 of 30
+    samples found none at slow_cold, +1 V.
+    Not adopted: (e) breaks met rows. The work is kept on the repository's branches `input`, `p1`
+    (d) and `p1-track` (e), schematic only (`signoff sim --schematic`).
 73. **The CA's own potential noise (review E6).** 29.4 uV rms from 1 Hz to 1 kHz at typ, 0 V (33.8
     and 54.7 uV at -1 and +1 V; trial .noise of V(WE,RE) referred to the command, schematic): the
     1.25 MOhm degeneration and the flicker of the folding sources through a gm1 near 1 uS. With the
-    undegenerated first cut of 72: 18.6 uV at +-1 V; doubling the pairs' area gave 13.9 uV, four
+    undegenerated stage of 72: 18.6 uV at +-1 V; doubling the pairs' area gave 13.9 uV, four
     times the folding sources' 14.8 uV (trial, typ, +1 V): both halves of the rest are flicker.
 74. **The common-mode OTA's offset and flicker reach the cell.** Its pair (W 10 L 4), tails
-    (W 2 L 4) and mirror (W 1 L 16) were small; the tails' mismatch flows through its 500 kOhm.
-    Larger devices at the same W/L (pair W 20 L 8, tails W 8 L 20, mirror W 2 L 32; same gm and
-    loop) brought the sigma at typ, 0 V with 72's stage from 2.97 to 1.38 mV and the noise from 39.5
-    to 15.5 uV (schematic, 30 samples; trial .noise).
+    (W 2 L 4) and mirror (W 1 L 16) are small; the tails' mismatch flows through its 500 kOhm.
+    Larger devices at the same W/L (pair W 20 L 8, tails W 8 L 20, mirror W 2 L 32; same gm)
+    brought the sigma at typ, 0 V with 72's stage from 2.97 to 1.38 mV and the noise from 39.5 to
+    15.5 uV (schematic, 30 samples; trial .noise). With today's input stage, where the OTA's offset
+    reaches WE - RE only in part at +-1 V, they were not kept: their run was not repeated with the
+    lead of 70 that the IP keeps.
 
 ## Layout of the core (scripts/layout_core.py)
 
@@ -374,6 +395,25 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     benches/post/meas_step.py fits damped exponentials to the response (a matrix pencil) and gives
     the decrement of the least damped oscillation above 10 % of the first peak; synthetic rings with
     and without 8 or 20 us tails read within 0.5 point (tests/test_meas_step.py).
+80. **A loop gain that turns once round read as a margin of 420 to 441 deg.** Into the 100 nF and
+    1 uF cells the common-mode loop's T, with the differential loop closed, rises to +264 to
+    +300 deg below its crossover: with that loop open the rest of the circuit is not stable, and
+    no single crossing's margin means anything. ca_loop.py read 420 to 441 deg, a pass. Fix:
+    benches/post/meas.py's phase_margin refuses a T whose phase passes +180 deg below a crossing
+    (test added); such a point gives no figure and fails (loop_cells on the extracted core of
+    commit 0895678).
+81. **The differential loop reads negative at DC from 0.1 Hz.** At fast, -1 V (dummy, dl100n, dl1u,
+    re100k_dummy) and slow, -1 V (res, re100k_res) its T is -2.6e5 with -180 deg below 30 mHz,
+    turning to -90 deg by 3 Hz: a right-half-plane pole near 0.2 Hz with the loop open. The locked
+    loop bench starts at 10 Hz and reads 56.4 deg there; from 0.1 Hz ca_loop.py refuses the phase.
+    Cause not found; the family rows starting at 0.1 Hz give no figure there and are pending.
+82. **ngspice's .if chose wrongly with the kit's libraries loaded.** .elseif, '<' and a .param
+    inside a block did not select as written. Fix: separate '==' blocks in
+    benches/cells/cell_family.spice, the command scale as a ternary parameter, and a resistor that
+    divides by zero for an unknown cell number.
+83. **step_cells into dl1u took 390 s at fast** (111 s at typ): ngspice takes some 40 ns steps for
+    0.8 ms around the first swing (41,000 points against 13,000 at typ), with no oscillation above
+    1.4 uV: a step-size effect. The record is 100 ms; the run stays under the 5 minutes at typ.
 
 ## Readout DDA (odepot_dda) and its loop bench
 

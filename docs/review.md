@@ -95,6 +95,28 @@ here on the extracted core, except where a row of this project's runs says so.
 | E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic); now the rows supply_current_active_all (bench hold_supply, every corner and command) and noise_ca (bench noise_ca), extracted (docs/benches.md, 4.1), pending | open |
 | E7 | The CA takes 0.717 mm2, 55 % of it empty beside short rows; one unfolded device (W 18 L 140) sets the width, routing takes 45 % of the height | low | Fold long devices, rows side by side, fewer MOhm (0.2 to 0.25 mm2 within reach) | scripts/layout_core.py's drawing, CA 960.5 x 747.0 um (signoff/odepot_core.toml) | open |
 
+## Review of the compensation for the electrode family (C)
+
+One fresh reviewer, given the specification, the work's brief and the plan (docs/loops.md and a
+summary of the design), worked the family through the IP at the worst corners on the extracted
+core of commit 1373347 (the CA as before, the common-mode OTA with its new lead, the compact
+floorplan), with the project's benches and copies of them with one thing changed (trial decks,
+not committed). What it found sound: the family's margins at fast, fast_hot_low and slow_cold are
+at least 45 deg into dummy, res, low and the re100k cells (but C2 and C3), dl100n (10.6 to
+15.6 deg) and dl1u (4.0 to 19.9 deg) unmet as the plan says; steps into res and re100k settle
+without overshoot in 67 to 73 us at +-1 V. Not run by it: slow and typ, steps and wake-up into
+dl100n, dl1u and low, hold_supply, noise_ca, the sigma rows.
+
+| # | Failing case | Severity | Fix | Run or test | Status |
+|---|---|---|---|---|---|
+| C1 | Waking into the resistive cells misses the wake-up rows: into res and re100k_res at fast, READY at 96.2 us with the potential 8.3 mV short of 0.5 V, 4.6 mV off 20 us later, within 2 mV at 144 us; the common-mode slot puts 111.6 mV on res and -398.9 mV on re100k_res (RE slewing from 2.0 to 0.65 V); 1.5 mV into the dummy | high | Wake rows on the family; a common-mode slot that puts no potential on any cell; the lead's tail cured before READY | the reviewer's copy of bench wake with the cell from cell_family.spice, fast, extracted | open (E5: the modes' work) |
+| C2 | With 10 pF on the RE pin behind 100 kOhm (pad, ESD, wiring), the common-mode margin falls: re100k_dummy 36.3 deg at fast_hot_low, -1 V (54.5 at 2 pF), 39.0 at slow_cold, -1 V, 48.9 at fast, +1 V; re100k_res 57.1 deg at fast, +1 V | medium | A family cell with 10 pF on RE in the rows, the largest RE capacitance stated; a lower crossover at -1 V and slow_cold, or an RE buffer | the reviewer's copy of bench loop_cells with the RE pad's capacitance a parameter, extracted | open; the datasheet states the 2 pF of the family |
+| C3 | No bench reads gain margin: the common-mode loop into re100k_res has 71.4 deg of phase margin but reaches -180 deg near 0.8 MHz with about 11 dB of gain margin at fast, +1 V; the differential loop into re100k_dummy about 17 dB | medium | The gain margin printed by benches/post/ca_loop.py and a row (at least 10 dB) | the reviewer's reading of loop_cells' tables (fast, fast_hot_low, slow_cold), extracted | open |
+| C4 | The differential margin is read from one antiphase break of both outputs, not the return ratio of either output's path: breaking OUTP alone is refused at every point (T at -180 deg at DC, or its phase climbing to 200 to 223 deg), breaking OUTN alone reads -148.7 and -183.1 deg into the dummy at fast | medium | A break where both outputs' paths meet (inside the CA), or stability from closed-loop poles at every point; docs/loops.md to say why the antiphase T stands for the margin | the reviewer's copy of bench loop with one output broken, fast, extracted | open |
+| C5 | The step rows run at 0 V only; at -1 V the ring at fast is three times larger: dummy 3.5 % overshoot, 15.3 % decrement at 39.5 kHz, re100k_dummy 2.5 and 14.0 % (limit 20 %); 0 at +1 V | low | step_cells at -1, 0 and +1 V | the reviewer's run of bench step_cells at +-1 V, fast, extracted | open: three commands triple the bench's share of CI (some 20 minutes more); the figures above are the record |
+| C6 | docs/loops.md section 5 gave schematic trial figures as if they held extracted: at slow_cold, -1 V the common-mode margins read 4.5 to 5.3 deg lower extracted (dummy 60.4, re100k_dummy 55.7 deg), the crossover (65 to 75 kHz) is at the lead zero (71 kHz), not above it; the differential margin into re100k_res at fast, +1 V reads 53.4 deg, not 62.4; the res crossover at fast, -1 V 870 kHz, above section 3's 0.8 MHz | low | Restate from extracted runs, or label each figure | the reviewer's runs of loop_cells at slow_cold and fast, extracted | fixed: docs/loops.md section 6 gives the extracted figures of the run named there |
+| C7 | Stale records: signoff/pending's disturb_ringing cited 21.8 % at fast, +1 V (7.45 % extracted now); docs/benches.md 4.1's family baseline is on commit 0895678 | low | Rerun and update | the reviewer's run of disturb at fast, extracted | fixed: pending and docs/benches.md from the run of the current design named there |
+
 ## Found in the project's own runs (F)
 
 The findings of the project's own runs while the IP moved onto its drawn core's extraction. "The
