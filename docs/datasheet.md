@@ -262,8 +262,8 @@ Loop gain and phase of both loops into each cell at typ, +1 V (bench loop_cells)
 
 ## 7. Area
 
-The drawn core (CA and CM OTA): 469.0 x 685.0 um bounding box, 0.321 mm2 (CA 469.0 x 457.0 um,
-0.214 mm2; CM OTA 246.0 x 215.1 um, 0.053 mm2), from scripts/layout_core.py (`make layout-gds`;
+The drawn core (CA and CM OTA): 469.0 x 674.0 um bounding box, 0.316 mm2 (CA 469.0 x 457.0 um,
+0.214 mm2; CM OTA 142.0 x 204.1 um, 0.029 mm2), from scripts/layout_core.py (`make layout-gds`;
 signoff/odepot_core.toml's area figures).
 The bias, switches, level shifters, control, sense resistor and DDA are not drawn yet.
 

@@ -106,18 +106,29 @@ with these three attempts, and their best figures are printed.
 
 E2's case was 100 kOhm in the RE lead into the res cell: pm_common_mode 13.8 deg at fast, +1 V.
 The OTA's lead resistor R_zc sets the gain above its zero, and so the crossover where the outputs
-are stiffest (fast, +1 V: 0.8 MHz before). Trial runs:
+are stiffest (fast, +1 V: 0.8 MHz before). The loop gain from CMC to the outputs moves some four
+to five times between slow_cold, -1 V and fast, +1 V, so one R_zc sets both ends. Trial runs
+(schematic):
 
 | R_zc, C_zc | fast, +1 V: dummy / res / re100k_res / re100k_dummy | slow_cold, -1 V: same cells |
 |---|---|---|
 | 450 kOhm, 10 pF (before) | 64.4 / 50.8 / 13.8 / 35.3 deg | 79.2 / 76.0 / 57.4 / 68.3 deg |
-| 150 kOhm, 10 pF | 85.8 / 76.3 / 54.4 / - | 55.2 / 63.8 / 61.0 / 50.0 |
-| 150 kOhm, 15 pF (the IP) | 94.0 / 83.7 / 61.6 / 79.8 | 64.9 / 73.4 / 70.9 / 60.3 |
+| 150 kOhm, 10 pF (the IP) | 85.8 / 76.3 / 54.4 / - | 55.2 / 63.8 / 61.0 / 50.0 |
+| 150 kOhm, 15 pF | 94.0 / 83.7 / 61.6 / 79.8 | 64.9 / 73.4 / 70.9 / 60.3 |
 
-The crossover falls from about 0.8 MHz to 0.33 to 0.39 MHz at fast, +1 V. At slow_cold, -1 V, where
-the loop is slowest (some 70 to 80 kHz), 15 pF keeps the zero (71 kHz) below the crossover. The
-differential loop into re100k_res recovers as well, from 28.0 to 62.4 deg at fast, +1 V. That
-loop's low margin came from the common-mode loop's ring through RE, not from the RE pole alone.
-In the whole IP (schematic, trial), disturb's ringing at fast falls from 21.8 % to 11.8 % at +1 V
-and reads 17.5 % at -1 V. The wake-up keeps its rows: at fast, cm_slot_cell_potential 3.25 mV,
-t_ready 96.2 us, overshoot 1.1 %.
+15 pF kept the zero (71 kHz) under the slowest crossover and read higher, but in the whole IP the
+release of 0.5 V then overshot 12.1 to 12.6 % at slow_cold (wake_overshoot, max 10; extracted),
+against 0.23 % with 10 pF (docs/failures.md, 70). The IP keeps 150 kOhm with 10 pF (zero
+106 kHz). The differential loop into re100k_res recovers as well (28.0 deg before at fast, +1 V,
+schematic): its low margin came from the common-mode loop's ring through RE, not from the RE pole
+alone.
+
+The family's RE cells hold the RE pad's 2 pF. With 10 pF on the RE pin behind 100 kOhm the
+common-mode margin falls to 36.3 to 48.9 deg at fast_hot_low, slow_cold and fast (the review's
+finding C2, with the lead of 15 pF): the IP's RE range is 100 kOhm with some 2 to 3 pF.
+
+## 6. On the extracted core
+
+The figures above are schematic trials. A fresh review (docs/review.md, C6) found them 4.5 to
+5.3 deg above the extracted core's at slow_cold, -1 V; the run named below gives the extracted
+figures of the IP as it stands.
