@@ -414,6 +414,13 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
 83. **step_cells into dl1u took 390 s at fast** (111 s at typ): ngspice takes some 40 ns steps for
     0.8 ms around the first swing (41,000 points against 13,000 at typ), with no oscillation above
     1.4 uV: a step-size effect. The record is 100 ms; the run stays under the 5 minutes at typ.
+84. **Operating points lost on the compact floorplan's extraction.** One mismatch sample of
+    dc_point (typ, 0 V, sample 20) found none: ngspice's transient start ended in NaN. Fix:
+    `.option rshunt=1e12` in benches/dc_point.sp, as in the other benches (61): 30 of 30 at typ,
+    0 V (sigma 1.87 mV) and 90 of 90 at slow_cold. Open: step_cells into the 1 uF cell at
+    slow_cold finds none with 1 TOhm nor with 10 GOhm of rshunt (gmin and source stepping fail,
+    then the transient start); that point gives no figure, and the step rows, pending for dl100n and
+    dl1u anyway, print none.
 
 ## Readout DDA (odepot_dda) and its loop bench
 

@@ -132,3 +132,26 @@ finding C2, with the lead of 15 pF): the IP's RE range is 100 kOhm with some 2 t
 The figures above are schematic trials. A fresh review (docs/review.md, C6) found them 4.5 to
 5.3 deg above the extracted core's at slow_cold, -1 V; the run named below gives the extracted
 figures of the IP as it stands.
+
+The clean-clone CI of commit 5655df0 (`signoff run signoff/odepot.toml`, extracted core, bench
+loop_cells from 0.1 Hz, five corners, -1 and +1 V) gives the least margin of each loop into each
+cell, and where:
+
+| Cell | Differential, least | Common mode, least | Points without a figure |
+|---|---|---|---|
+| dummy | 62.1 deg (typ, -1 V) | 53.3 deg (slow_cold, -1 V) | fast, -1 V |
+| dl100n | 10.6 deg (slow_cold, -1 V) | 53.0 deg (slow_cold, -1 V) | six (the common-mode T turns once round) |
+| dl1u | 4.1 deg (slow_cold, -1 V) | 54.9 deg (slow_cold, -1 V) | six (likewise) |
+| res | 57.3 deg (fast, -1 V) | 59.0 deg (fast_hot_low, -1 V) | slow, -1 V |
+| low (+-20 mV) | 101.5 deg (slow, -1 V) | 57.8 deg (fast_hot_low, -1 V) | none |
+| re100k_dummy | 62.0 deg (typ, -1 V) | 48.1 deg (slow_cold, -1 V) | fast, -1 V |
+| re100k_res | 51.9 deg (fast, +1 V) | 55.6 deg (fast_hot_low, -1 V) | slow, -1 V |
+
+The four single points without a figure in the dummy, res and re100k cells are the differential
+loop's T read negative at DC from 0.1 Hz (docs/failures.md, 81; the locked loop bench, from
+10 Hz, reads 54.6 deg into the dummy at fast, -1 V). The res cell's crossover reaches 870 kHz at
+fast, -1 V (the review's run), above section 3's round 0.8 MHz. In the time domain the same run
+reads disturb's ring at 34.1 % at typ, -1 V (21.8 % at worst before the common-mode lead
+changed): the RE step's differential response rings near the common-mode crossover at -1 V,
+which the loop-gain margins (67 deg there on the schematic) do not show; the review's C4 asks why
+one antiphase break stands for both loops.

@@ -82,18 +82,18 @@ window that the resistor's corners allow. Remove it.
 
 One reviewer's findings on the IP with its core drawn, from copies of the project's benches with
 one cell or stimulus changed (schematic, `signoff sim`; ../shared/design-review.md gives each case
-in full). None is fixed yet; the rows give the case as found and the fix the review asks. Not rerun
+in full). The rows give the case as found, the fix the review asks and, in the last column, what was done. Not rerun
 here on the extracted core, except where a row of this project's runs says so.
 
 | # | Failing case | Severity | Fix | Run or test | Status |
 |---|---|---|---|---|---|
-| E1 | The differential loop is compensated for one double layer: the dummy cell with 100 nF instead of 1 nF gives pm_differential 14.8 deg at typ (14.1 at fast, 15.6 at slow), and a 20 mV step overshoots 67 % and rings at 1.1 kHz for milliseconds | high | A compensation whose margin does not rest on the cell's pole, over a stated double-layer range | the reviewer's copy of bench loop with CDL 100 nF (schematic); now the rows pm_differential_cells, step_cells_overshoot and step_cells_ringing (benches loop_cells and step_cells, cells dl100n and dl1u, every corner, extracted; docs/benches.md, 4.1), pending | open |
-| E2 | A resistive reference electrode collapses the common-mode loop: 100 kOhm in series with RE, 100 kOhm cell, fast, +1 V: pm_common_mode 13.8 deg at 787 kHz (50.8 without), ringing decrement 75.8 % | high | A common-mode crossover below the pole of the RE resistance and the RE pin's capacitance, or a lower-capacitance RE input | the reviewer's copy of bench loop_res with 100 kOhm in the RE lead (schematic); now the row pm_common_mode_cells (bench loop_cells, cells re100k_dummy and re100k_res, every corner, extracted; docs/benches.md, 4.1), pending | open |
+| E1 | The differential loop is compensated for one double layer: the dummy cell with 100 nF instead of 1 nF gives pm_differential 14.8 deg at typ (14.1 at fast, 15.6 at slow), and a 20 mV step overshoots 67 % and rings at 1.1 kHz for milliseconds | high | A compensation whose margin does not rest on the cell's pole, over a stated double-layer range | the reviewer's copy of bench loop with CDL 100 nF (schematic); now the rows pm_differential_cells, step_cells_overshoot and step_cells_ringing (benches loop_cells and step_cells, cells dl100n and dl1u, every corner, extracted; docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted): dl100n 10.6 to 15.6 deg, dl1u 4.1 to 19.9 deg | open: out of reach with a linear compensation of this loop that keeps the dummy's wake-up (docs/loops.md, sections 3 and 4: three attempts, best 38.7 deg into dl100n with the dummy then at 17.4 deg; docs/failures.md, 71); the IP states a range of some 5 to 6 nF on 10 kOhm (datasheet 6.7); rows pending |
+| E2 | A resistive reference electrode collapses the common-mode loop: 100 kOhm in series with RE, 100 kOhm cell, fast, +1 V: pm_common_mode 13.8 deg at 787 kHz (50.8 without), ringing decrement 75.8 % | high | A common-mode crossover below the pole of the RE resistance and the RE pin's capacitance, or a lower-capacitance RE input | the reviewer's copy of bench loop_res with 100 kOhm in the RE lead (schematic); now the row pm_common_mode_cells (bench loop_cells, cells re100k_dummy and re100k_res, every corner, extracted; docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted), bench loop_cells | fixed: the common-mode OTA's lead 150 kOhm with 10 pF (docs/failures.md, 70); the common-mode margin into the re100k cells at least 48.1 deg where read (slow_cold, -1 V), 67.3 deg into re100k_res at fast, +1 V; the RE pin's capacitance it holds is some 2 to 3 pF (C2) |
 | E3 | The readout goes silent when CE is polarised: a source in series with CE, -5 uA, slow_cold: error 69 nA at AGND + 0.35 V, 345 nA at 1.95 V, zero from 2.45 V, with the potential held | high | A sense input whose range covers the CA's output range | the reviewer's copy of bench lin with a source in series with CE (schematic) | open |
-| E4 | The offset sigma misses at the corners: 4.56 mV at slow_cold, -1 V (13 of 30 samples beyond 3 mV), 3.88 mV at fast_hot_low, +1 V; the row judges typ alone | high | More gm1 for its current (an input scheme whose pairs see no large differential voltage), the sigma shown at every corner | the reviewer's dc_point runs with 30 samples at slow_cold and fast_hot_low (schematic); at typ, extracted: 3.61 mV at +1 V (CI of commit b85c1f7); now the row error_sigma_corners (every corner, extracted; docs/benches.md, 4.1), pending | open |
+| E4 | The offset sigma misses at the corners: 4.56 mV at slow_cold, -1 V (13 of 30 samples beyond 3 mV), 3.88 mV at fast_hot_low, +1 V; the row judges typ alone | high | More gm1 for its current (an input scheme whose pairs see no large differential voltage), the sigma shown at every corner | the reviewer's dc_point runs with 30 samples at slow_cold and fast_hot_low (schematic); at typ, extracted: 3.61 mV at +1 V (CI of commit b85c1f7); now the row error_sigma_corners (every corner, extracted; docs/benches.md, 4.1), pending; `signoff sim signoff/odepot.toml dc_point --corner slow_cold --samples 30` on commit 5655df0's circuit, extracted | open: the undegenerated input stage (docs/failures.md, 72: 1.4 mV at +-1 V) broke the wake rows and was not adopted; 4.90 mV at slow_cold, -1 V; row error_sigma_corners pending |
 | E5 | Into the 100 kOhm cell READY comes early, after a kick: at fast READY rises with the potential 8.0 mV off (within 2 mV at 143 us); the common-mode slot puts +94.8 and -49.5 mV on the cell | medium | A quiet common-mode start and a loop that settles into any cell; the wake rows into the resistive cell too | the reviewer's copy of bench wake into the resistive cell (schematic) | open |
-| E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic); now the rows supply_current_active_all (bench hold_supply, every corner and command) and noise_ca (bench noise_ca), extracted (docs/benches.md, 4.1), pending | open |
-| E7 | The CA takes 0.717 mm2, 55 % of it empty beside short rows; one unfolded device (W 18 L 140) sets the width, routing takes 45 % of the height | low | Fold long devices, rows side by side, fewer MOhm (0.2 to 0.25 mm2 within reach) | scripts/layout_core.py's drawing, CA 960.5 x 747.0 um (signoff/odepot_core.toml) | open |
+| E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic); now the rows supply_current_active_all (bench hold_supply, every corner and command) and noise_ca (bench noise_ca), extracted (docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted), benches hold_supply and noise_ca | open: as E4 (the stage of docs/failures.md, 72 held 105 to 107 uA at fast_hot_low and 18.6 uV at +-1 V); 156.4 uA at fast_hot_low, +1 V and 29.4 uV at typ; rows pending |
+| E7 | The CA takes 0.717 mm2, 55 % of it empty beside short rows; one unfolded device (W 18 L 140) sets the width, routing takes 45 % of the height | low | Fold long devices, rows side by side, fewer MOhm (0.2 to 0.25 mm2 within reach) | scripts/layout_core.py's drawing, CA 960.5 x 747.0 um (signoff/odepot_core.toml); signoff/odepot_core.toml, SIGNOFF PASS in the CI of commit 5655df0 | fixed: the compact floorplan (scripts/layout_core.py: units side by side in bands, serpentine resistors, shared channel tracks), CA 469.0 x 457.0 um (0.214 mm2), core 0.316 mm2; DRC, LVS and the layout rules clean |
 
 ## Review of the compensation for the electrode family (C)
 
@@ -128,6 +128,9 @@ the drawn core from the project's extraction, the other blocks from their schema
 | F1 | CI could not run the IP on the extracted core: on Magic's netlist one operating point took 117 s, a loop_res run more than 6 min, and a clean clone under a load of 11 to 12 ran 5082 s and failed (re_open_low at typ, -20 mV, stopped at signoff's 30 min; the met rows re_open_low_cell_voltage and re_open_low_current gave no value) | high | The project's extraction (scripts/merge_rppd.py: Magic's floating resistor-body nets removed exactly, resistor segments merged two a device; docs/failures.md, 66 and 67); records cut to what their figures read (wake 300 us, reset 340 us, re_open and re_open_low at 100 ns steps, re_open_low from the operating point; 68); CI runs the tests, the core's sign-off and the IP's side by side | docs/benches.md (the extraction against Magic's on dc, loop_res and wake; the bench-time table, longest run 167 s at typ); the extracted run: 947 s for all rows at five corners; CI of commit b85c1f7 in a clean clone with an empty HOME: green in 1088 s, every row extracted (SIGNOFF OPEN, 34 of 43, faults 3 of 3; the core SIGNOFF PASS) | fixed |
 | F2 | A merged netlist can pass for an extraction while moving the figures: one device a resistor put the rppd model's whole body capacitance at its ends and read 84.7 deg against Magic's 76.7 (loop_res, typ, -1 V) | medium | Two segments a device; the comparison with Magic's netlist kept in docs/benches.md | docs/benches.md: margins within 0.07 deg of Magic's at typ and 0.015 deg at fast; tests/test_merge_rppd.py (known answers: merged length, capacitance moved by position, star-mesh values, refused input) | fixed |
 | F3 | On the extracted core three benches stopped where the schematic ran: pd at slow, slow_cold and fast_hot_low ('timestep too small' at copy 3's enable edges: the locked row supply_current_powerdown gave no value), drive at fast_hot_low (no operating point), and the planted fault model_dda_on_re was not caught (the faulty circuit's readout sweep found no operating point at slow_cold, and a crash is no catch) | high | pd with trapezoidal integration; drive and lin with 1e15 Ohm to ground from every node (rshunt); each deck says why, and that the figures agree where both ran (docs/failures.md, 69) | the extracted run (the failures); `signoff sim` of pd at five corners, drive at typ, slow_cold and fast_hot_low, lin at five corners and the faulty lin at five corners with the changed decks (all gave values); CI of commit b85c1f7 in a clean clone: every run of pd, drive and the fault gave values, model_dda_on_re caught | fixed |
+| F4 | A loop gain that turns once round read as a margin of 420 to 441 deg: the common-mode loop into dl100n and dl1u (differential loop closed), and both loops' T with the new input stage's first cut (372 to 423 deg) | high | phase_margin refuses a T whose phase passes +180 deg below a crossing; such a point gives no figure and fails | tests/test_meas.py; bench loop_cells (docs/failures.md, 72 and 80) | fixed (measurement); the circuit's side open with E1 |
+| F5 | The differential loop's T from 0.1 Hz is negative at DC at fast and slow, -1 V (dummy, res and their re100k cells): a right-half-plane pole near 0.2 Hz with the loop open, which the locked loop bench, from 10 Hz, does not see | medium | Find the slow positive feedback (the output common mode and the mirrors' surplus are suspects, docs/failures.md, 72 (d)) | bench loop_cells, CI of commit 5655df0 (four points without a figure) | open |
+| F6 | On the compact floorplan's extraction, operating points were lost: core_dc at slow (a singular matrix on a segment's net), one dc_point mismatch sample at typ, 0 V, and step_cells into dl1u at slow_cold | medium | rshunt in core_dc and dc_point (docs/failures.md, 79, 84); step_cells' point still open | signoff/odepot_core.toml and the CI of commit 5655df0 | fixed for core_dc and dc_point; open for step_cells (dl1u, slow_cold) |
 
 ## Second design review of the plan (S)
 
