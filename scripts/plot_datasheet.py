@@ -58,6 +58,27 @@ def main(argv=None):
         fig.tight_layout(rect=(0, 0.06, 1, 1))
         fig.savefig(os.path.join(out, name))
 
+    def loops(name, curves, where, ylim, legend, suptitle):
+        """Gain and phase of both loops, one curve a (label, run folder) of curves."""
+        fig, axes = plt.subplots(2, 2, figsize=(7.6, 4.6), dpi=90, sharex=True)
+        for col, (kind_, title) in enumerate((("diff", "differential loop"), ("cm", "common-mode loop"))):
+            a1, a2 = axes[0][col], axes[1][col]
+            for label, folder in curves:
+                t = meas.read_table(os.path.join(folder, f"loop_{kind_}.txt"), ["frequency", "tmag", "tph"])
+                a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=label)
+                a2.semilogx(t["frequency"], t["tph"], label=label)
+            a1.axhline(0, color="grey", lw=0.6)
+            a1.set_ylim(*ylim)
+            a1.set_title(f"{title}, {where}", fontsize=9)
+            a2.set_xlabel("frequency (Hz)")
+        axes[0][0].set_ylabel("|T| (dB)")
+        axes[1][0].set_ylabel("phase of T (deg)")
+        axes[0][col].legend(fontsize=legend)
+        fig.suptitle(suptitle, fontsize=9)
+        fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
+        fig.tight_layout(rect=(0, 0.06, 1, 1))
+        fig.savefig(os.path.join(out, name))
+
     try:
         series = []
         for c in CORNERS:
@@ -75,44 +96,13 @@ def main(argv=None):
         single("readout.png", "cell current (uA)", "deviation from line (% FS)",
                f"readout transfer, 100 kOhm cell ({kind}, bench lin)", series)
 
-        fig, axes = plt.subplots(2, 2, figsize=(7.6, 4.6), dpi=90, sharex=True)
-        for col, (name, title) in enumerate((("diff", "differential loop"), ("cm", "common-mode loop"))):
-            a1, a2 = axes[0][col], axes[1][col]
-            for c in CORNERS:
-                t = meas.read_table(os.path.join(spec, "loop", f"{c}_vcmd_0.0", f"loop_{name}.txt"),
-                                    ["frequency", "tmag", "tph"])
-                a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=c)
-                a2.semilogx(t["frequency"], t["tph"], label=c)
-            a1.axhline(0, color="grey", lw=0.6)
-            a1.set_ylim(-60, 100)
-            a1.set_title(f"{title}, dummy cell, vcmd = 0", fontsize=9)
-            a2.set_xlabel("frequency (Hz)")
-        axes[0][0].set_ylabel("|T| (dB)")
-        axes[1][0].set_ylabel("phase of T (deg)")
-        axes[0][0].legend(fontsize=7)
-        fig.suptitle(f"loop gain of both loops ({kind}, bench loop, five corners)", fontsize=9)
-        fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
-        fig.tight_layout(rect=(0, 0.06, 1, 1))
-        fig.savefig(os.path.join(out, "loop.png"))
-        fig, axes = plt.subplots(2, 2, figsize=(7.6, 4.6), dpi=90, sharex=True)
-        for col, (name, title) in enumerate((("diff", "differential loop"), ("cm", "common-mode loop"))):
-            a1, a2 = axes[0][col], axes[1][col]
-            for n, cell in CELLS:
-                t = meas.read_table(os.path.join(spec, "loop_cells", f"typ_cell_{n}_vcmd_1.0", f"loop_{name}.txt"),
-                                    ["frequency", "tmag", "tph"])
-                a1.semilogx(t["frequency"], 20 * np.log10(t["tmag"]), label=cell)
-                a2.semilogx(t["frequency"], t["tph"], label=cell)
-            a1.axhline(0, color="grey", lw=0.6)
-            a1.set_ylim(-60, 140)
-            a1.set_title(f"{title}, typ, vcmd = +1 V", fontsize=9)
-            a2.set_xlabel("frequency (Hz)")
-        axes[0][0].set_ylabel("|T| (dB)")
-        axes[1][0].set_ylabel("phase of T (deg)")
-        axes[0][1].legend(fontsize=6)
-        fig.suptitle(f"loop gain into the electrode family ({kind}, bench loop_cells; low cell at +20 mV)", fontsize=9)
-        fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
-        fig.tight_layout(rect=(0, 0.06, 1, 1))
-        fig.savefig(os.path.join(out, "loop_cells.png"))
+        loops("loop.png", [(c, os.path.join(spec, "loop", f"{c}_vcmd_0.0")) for c in CORNERS],
+              "dummy cell, vcmd = 0", (-60, 100), 7,
+              f"loop gain of both loops ({kind}, bench loop, five corners)")
+        loops("loop_cells.png",
+              [(cell, os.path.join(spec, "loop_cells", f"typ_cell_{n}_vcmd_1.0")) for n, cell in CELLS],
+              "typ, vcmd = +1 V", (-60, 140), 6,
+              f"loop gain into the electrode family ({kind}, bench loop_cells; low cell at +20 mV)")
     except meas.MeasError as exc:
         sys.stderr.write(f"error: {exc}\n")
         return 2

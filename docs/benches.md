@@ -354,3 +354,27 @@ circuit.
 Not run: a whole `signoff run` with these rows (the pending rows follow the figures above); the
 schematic (--schematic) of the new benches; make bench-times (section 2's table holds none of the
 new benches).
+
+### 4.2 The family on the design as it stands
+
+The clean-clone CI of commit 5655df0 (`signoff run signoff/odepot.toml`, extracted core: the
+common-mode OTA's lead of 150 kOhm with 10 pF and the compact floorplan) runs every family row at
+five corners. The least margins per cell are in docs/loops.md, section 6, and the datasheet's
+section 6.7 (scripts/family_table.py). The step into each cell (0 to +20 mV, held 0 V) reads as
+follows; the settling time gates nothing:
+
+| Cell | Overshoot | Ring decrement | Settling to 2 % (typ; range) |
+|---|---|---|---|
+| dummy | 0.03 to 2.9 % | 0 to 6.8 % | 23.4 us; 23.4 to 36.5 us |
+| dl100n | 65.8 to 68.5 % | 64.5 to 67.4 % | 4.25 ms; 3.65 to 4.43 ms |
+| dl1u | 83.8 to 85.3 % | 80.0 to 86.2 % | 32.5 ms; 20.6 to 36.6 ms (slow_cold: no operating point, docs/failures.md, 84) |
+| res | 0 | 0 | 95.0 us; 75.2 to 117.7 us |
+| low | 0 | 0 | 715 us; 526 to 963 us |
+| re100k_dummy | 0.03 to 2.7 % | 0 to 6.7 % | 23.5 us; 23.5 to 36.5 us |
+| re100k_res | 0 | 0 | 95.0 us; 75.2 to 117.7 us |
+
+Supply while holding the dummy cell (hold_supply): 59.1 to 122.9 uA, except 156.4 uA at
+fast_hot_low, +1 V. The CA's own noise (noise_ca): 29.4 uV rms at typ. The error sigma at every
+corner: 4.90 and 4.17 mV at slow_cold, -1 and +1 V (`signoff sim ... dc_point --corner slow_cold
+--samples 30`, extracted), 2.37, 1.87 and 3.38 mV at typ. The CI ran in 1518 s on 8 cores.
+Section 4.1 above is the baseline of commit 0895678, before these changes.
