@@ -365,12 +365,12 @@ follows; the settling time gates nothing:
 
 | Cell | Overshoot | Ring decrement | Settling to 2 % (typ; range) |
 |---|---|---|---|
-| dummy | 0.03 to 2.9 % | 0 to 6.8 % | 23.4 us; 23.4 to 36.5 us |
+| dummy | 0.03 to 2.9 % | 0 to 6.9 % | 23.4 us; 23.4 to 36.5 us |
 | dl100n | 65.8 to 68.5 % | 64.5 to 67.4 % | 4.25 ms; 3.65 to 4.43 ms |
 | dl1u | 83.8 to 85.3 % | 80.0 to 86.2 % | 32.5 ms; 20.6 to 36.6 ms (slow_cold: no operating point, docs/failures.md, 84) |
 | res | 0 | 0 | 95.0 us; 75.2 to 117.7 us |
 | low | 0 | 0 | 715 us; 526 to 963 us |
-| re100k_dummy | 0.03 to 2.7 % | 0 to 6.7 % | 23.5 us; 23.5 to 36.5 us |
+| re100k_dummy | 0.03 to 2.9 % | 0 to 6.7 % | 23.5 us; 23.5 to 36.5 us |
 | re100k_res | 0 | 0 | 95.0 us; 75.2 to 117.7 us |
 
 Supply while holding the dummy cell (hold_supply): 59.1 to 122.9 uA, except 156.4 uA at
