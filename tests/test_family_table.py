@@ -2,8 +2,8 @@
 # test_family_table.py: tests of scripts/family_table.py
 # ------------------------------------------------------------------------------
 """Tests of scripts/family_table.py: the least margin and the largest step figure of each cell in
-both orders, points without a figure counted; a missing or garbled input or marker fails and
-writes nothing."""
+both orders of the records, points without a figure counted (a refused point among them); a
+missing or garbled record or marker fails and writes nothing."""
 import json
 import os
 import sys
@@ -44,30 +44,30 @@ max = 20
 unit = "%"
 at = {cell = [1, 2]}
 """
-HEAD = "row,where,value,unit,netlist\n"
-LINES = [
-    "pm_differential_cells,typ cell=1 vcmd=-1.0,61.4,deg,schematic",
-    "pm_differential_cells,typ cell=1 vcmd=1.0,71.3,deg,schematic",
-    "pm_differential_cells,fast cell=1 vcmd=-1.0,54.6,deg,schematic",
-    "pm_differential_cells,fast cell=1 vcmd=1.0,61.1,deg,schematic",
-    "pm_differential_cells,typ cell=2 vcmd=1.0,13.5,deg,schematic",
-    "pm_common_mode_cells,typ cell=1 vcmd=-1.0,68.6,deg,schematic",
-    "pm_common_mode_cells,fast cell=1 vcmd=1.0,88.5,deg,schematic",
-    "step_cells_overshoot,typ cell=1,2.9,%,schematic",
-    "step_cells_overshoot,fast cell=1,1.1,%,schematic",
-    "step_cells_overshoot,typ cell=2,65.8,%,schematic",
-    "step_cells_overshoot,fast cell=2,68.5,%,schematic",
-    "step_cells_ringing,typ cell=1,6.9,%,schematic",
+# (bench, folder, post.log text)
+POINTS = [
+    ("loop_cells", "typ_cell_1_vcmd_-1.0", "pm_diff_cells_deg = 61.4\npm_cm_cells_deg = 68.6\n"),
+    ("loop_cells", "typ_cell_1_vcmd_1.0", "pm_diff_cells_deg = 71.3\n"),
+    ("loop_cells", "fast_cell_1_vcmd_-1.0", "pm_diff_cells_deg = 54.6\n"),
+    ("loop_cells", "fast_cell_1_vcmd_1.0", "pm_diff_cells_deg = 61.1\npm_cm_cells_deg = 88.5\n"),
+    ("loop_cells", "typ_cell_2_vcmd_1.0", "pm_diff_cells_deg = 13.5\n"),
+    ("loop_cells", "fast_cell_2_vcmd_1.0", "error: phase margin: refused\n"),
+    ("step_cells", "typ_cell_1", "overshoot_pct = 2.9\nring_pct = 6.9\n"),
+    ("step_cells", "fast_cell_1", "overshoot_pct = 1.1\n"),
+    ("step_cells", "typ_cell_2", "overshoot_pct = 65.8\n"),
+    ("step_cells", "fast_cell_2", "overshoot_pct = 68.5\n"),
 ]
 MD = "head\n%s\nold\n%s\ntail\n" % (ft.BEGIN, ft.END)
 
 
-def make_run(tmp_path, csv_text, md=MD):
+def make_run(tmp_path, points, md=MD):
     (tmp_path / "c.toml").write_text(CONFIG)
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True, exist_ok=True)
-    if csv_text is not None:
-        (spec / "values.csv").write_text(csv_text)
+    for bench, name, text in points:
+        d = spec / bench / name
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "post.log").write_text(text)
     (tmp_path / "run" / "report.json").write_text(json.dumps(
         {"name": "c", "verdict": "OPEN", "inputs": {str(tmp_path / "c.toml"): "0"}}))
     (tmp_path / "d.md").write_text(md)
@@ -86,7 +86,7 @@ def two_cells(monkeypatch):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_extremes_in_both_orders(tmp_path, two_cells, reverse):
-    args = make_run(tmp_path, HEAD + "\n".join(LINES[::-1] if reverse else LINES) + "\n")
+    args = make_run(tmp_path, POINTS[::-1] if reverse else POINTS)
     assert ft.main(args) == 0
     md = (tmp_path / "d.md").read_text()
     assert md.startswith("head\n") and md.endswith("tail\n") and "old" not in md
@@ -104,25 +104,25 @@ def test_extremes_in_both_orders(tmp_path, two_cells, reverse):
     assert r[5] == "9 of 12"
 
 
-def test_missing_values_fails(tmp_path, two_cells):
-    args = make_run(tmp_path, None)
+def test_missing_records_fails(tmp_path, two_cells):
+    args = make_run(tmp_path, [])
     assert ft.main(args) == 2
     assert (tmp_path / "d.md").read_text() == MD
 
 
 def test_garbled_value_fails(tmp_path, two_cells):
-    args = make_run(tmp_path, HEAD + "pm_differential_cells,typ cell=1 vcmd=1.0,abc,deg,schematic\n")
+    args = make_run(tmp_path, POINTS + [("loop_cells", "typ_cell_2_vcmd_-1.0", "pm_diff_cells_deg = abc\n")])
     assert ft.main(args) == 2
     assert (tmp_path / "d.md").read_text() == MD
 
 
 def test_missing_marker_fails(tmp_path, two_cells):
-    args = make_run(tmp_path, HEAD + "\n".join(LINES) + "\n", md="no markers\n")
+    args = make_run(tmp_path, POINTS, md="no markers\n")
     assert ft.main(args) == 2
     assert (tmp_path / "d.md").read_text() == "no markers\n"
 
 
 def test_missing_row_in_config_fails(tmp_path, two_cells, monkeypatch):
-    monkeypatch.setattr(ft, "COLUMNS", ft.COLUMNS + [("Other", "no_such_row", "max")])
-    args = make_run(tmp_path, HEAD + "\n".join(LINES) + "\n")
+    monkeypatch.setattr(ft, "COLUMNS", ft.COLUMNS + [("Other", "no_such_row", "max", "x", "y")])
+    args = make_run(tmp_path, POINTS)
     assert ft.main(args) == 2

@@ -375,6 +375,7 @@ follows; the settling time gates nothing:
 
 Supply while holding the dummy cell (hold_supply): 59.1 to 122.9 uA, except 156.4 uA at
 fast_hot_low, +1 V. The CA's own noise (noise_ca): 29.4 uV rms at typ. The error sigma at every
-corner: 4.90 and 4.17 mV at slow_cold, -1 and +1 V (`signoff sim ... dc_point --corner slow_cold
---samples 30`, extracted), 2.37, 1.87 and 3.38 mV at typ. The CI ran in 1518 s on 8 cores.
+corner (the CI of commit a7a28d9, 1593 s, where the row first ran at every corner): 4.90 and
+4.17 mV at slow_cold, -1 and +1 V, 4.13 and 4.07 mV at slow, 1.86 to 3.38 mV elsewhere. The CI of
+5655df0 ran in 1518 s on 8 cores.
 Section 4.1 above is the baseline of commit 0895678, before these changes.
