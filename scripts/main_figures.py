@@ -85,6 +85,15 @@ def read_specs(configs):
     return specs
 
 
+def read_corners(configs):
+    """The corners' names of the configuration files given, in their order."""
+    corners = []
+    for path in configs:
+        with open(path, "rb") as fh:
+            corners += [c["name"] for c in tomllib.load(fh).get("corner", [])]
+    return corners
+
+
 def read_points(path):
     """row -> [(value, corner, {parameter: value})] from signoff's values.csv, in file order."""
     out = {}
@@ -232,10 +241,7 @@ def main(argv=None):
         info = run_info.read_run(a.run, a.note)
         configs = run_info.config_files(info["config"])[::-1]   # the locked rows first
         specs = read_specs(configs)
-        all_corners = []
-        for path in configs:
-            with open(path, "rb") as fh:
-                all_corners += [c["name"] for c in tomllib.load(fh).get("corner", [])]
+        all_corners = read_corners(configs)
         points = read_points(os.path.join(a.run, "spec", "values.csv"))
         pending = read_pending(a.pending, info["name"])
         body = table(MAIN, specs, points, pending, all_corners)

@@ -73,7 +73,7 @@ def main(argv=None):
             a2.set_xlabel("frequency (Hz)")
         axes[0][0].set_ylabel("|T| (dB)")
         axes[1][0].set_ylabel("phase of T (deg)")
-        axes[0][col].legend(fontsize=legend)
+        axes[0][1].legend(fontsize=legend)
         fig.suptitle(suptitle, fontsize=9)
         fig.text(0.005, 0.005, footer, fontsize=6, color="grey")
         fig.tight_layout(rect=(0, 0.06, 1, 1))
