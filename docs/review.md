@@ -97,7 +97,7 @@ here on the extracted core, except where a row of this project's runs says so.
 
 ## Review of the compensation for the electrode family (C)
 
-One fresh reviewer, given the specification, the work's brief and the plan (docs/loops.md and a
+One fresh reviewer, given the specification, the statement of the work asked for and the plan (docs/loops.md and a
 summary of the design), worked the family through the IP at the worst corners on the extracted
 core of commit 1373347 (the CA as before, the common-mode OTA with its new lead, the compact
 floorplan), with the project's benches and copies of them with one thing changed (trial decks,
