@@ -28,6 +28,7 @@ XCELL we re ce dummy_cell
 * singular matrix there (docs/failures.md, 79)
 .option rshunt=1e12
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VCM -1 1 0.05

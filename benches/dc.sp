@@ -12,6 +12,7 @@ RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VCM -1 1 0.05

@@ -15,6 +15,7 @@ XCELL we re ce dummy_cell
 * extraction one mismatch sample at typ, 0 V found no operating point without it (84)
 .option rshunt=1e12
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

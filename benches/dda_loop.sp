@@ -85,6 +85,7 @@ VPF3 fo3 foot3 dc 0 ac 0
 IPF3 0   fo3   dc 0 ac 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out0 oa1 out1 fo1 foot1 oa2 out2 fo2 foot2 oa3 out3 fo3 foot3 ag vpd1#branch vpd2#branch vpd3#branch vpf1#branch vpf2#branch vpf3#branch

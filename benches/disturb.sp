@@ -30,6 +30,7 @@ IDRE  0 re PWL(0 0 65u 0 65.02u 0.5u)
 * 61); 21.941 % with it at fast, +1 V, 21.94 % without it where both converge
 .option rshunt=1e12
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(we) v(re) v(agnd)

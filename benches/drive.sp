@@ -60,6 +60,7 @@ RSH   shn re 100
 * slow_cold, where both run, the figures agree to 0.01 uA and 0.01 us
 .option rshunt=1e15
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VCM -1 1 5m

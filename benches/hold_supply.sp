@@ -17,6 +17,7 @@ RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
 .control
+set num_threads=1
 save i(vdd)
 op
 let i_hold_op_ua = -1e6 * i(vdd)

@@ -20,6 +20,7 @@ XCELL we re ce res_cell
 * its printed digits but agnd_pin_ua, which the shunts move by about 0.01 nA
 .option rshunt=1e15
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VCM -1 1 0.02

@@ -15,6 +15,7 @@ XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
 IIN   we ce dc 0 ac 1
 .control
+set num_threads=1
 noise v(iout) IIN dec 20 1 1k
 setplot noise2
 let in_rms_pa = 1e12 * inoise_total

@@ -17,6 +17,7 @@ RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
 .control
+set num_threads=1
 noise v(we,re) VCM dec 20 1 1k
 setplot noise2
 let vn_ca_uv = 1e6 * inoise_total

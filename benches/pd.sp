@@ -46,6 +46,7 @@ XCELL3 we3 re3 ce3 dummy_cell
 * extracted core); at typ and fast, where both run, the currents agree to 0.02 %
 .option method=trap
 .control
+set num_threads=1
 save i(vdd) i(vdd2) i(vdd3)
 tran 0.5u 400u uic
 meas tran ipd1 avg i(vdd) from=380u to=400u > /dev/null

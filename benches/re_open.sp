@@ -45,6 +45,7 @@ SRE   rec re sw 0 swlead
 * the floating pin's leakage while the lead is open (bench stimulus)
 ILEAK 0 re PWL(0 0 20u 0 20.1u {ileak*sgn(vcmd)} 220u {ileak*sgn(vcmd)} 220.1u 0)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(we) v(re) v(rec) v(ce) i(vdd) i(viwe) v(sw) v(cmsrc) v(agsrc)

@@ -40,6 +40,7 @@ CPWE  we 0 2p
 CPRE  re 0 2p
 CPCE  ce 0 2p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rst_n) v(en) v(ready) v(we) v(re) v(wec) i(viwe) i(vidl)

@@ -44,6 +44,7 @@ Crel diff_rel 0 50f
 Crdy ready 0 50f
 
 .control
+set num_threads=1
 save v(vddd) v(en) v(bias_en) v(cm_en) v(diff_rel) v(ready)
 * d_cosim opens $ROOT/build/rtl/odepot_seq.vvp (signoff links it into the run folder).
 * meas results go to /dev/null: only the figures below are printed as name = number.

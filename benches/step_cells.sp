@@ -17,14 +17,16 @@
 .include benches/cells/bench_enables_on.spice
 .param family_cell={cell}
 .include benches/cells/cell_family.spice
-* record length and largest time step a cell, each long enough for the record to settle where
-* it can within the bench's 5 minutes: the double layers of 100 nF and 1 uF ring near 1 kHz and
-* 0.4 kHz and settle over ms (20 ms at 1 us, 100 ms at 10 us); into the low cell the loop crosses
-* near 1 kHz and the lead zero's tail is slow (3 ms at 100 ns); the others settle within some
-* 100 us (400 us), with the common-mode loop's ring near 0.6 MHz behind 100 kOhm of RE resolved
-* by 20 ns steps (80 a period)
-.param tstop={family_cell == 2 ? 20m : family_cell == 3 ? 100m : family_cell == 5 ? 3m : 400u}
-.param tmax={family_cell == 2 ? 1u : family_cell == 3 ? 10u : family_cell == 5 ? 100n : 20n}
+* record length and largest time step a cell, each record some 2.5 to 4 times the slowest settling
+* seen at the five corners (extracted), so that its last quarter, where the post script asks for a
+* settled value, lies past it: dl100n rings near 1 kHz and settles within 4.4 ms (12 ms at 1 us);
+* dl1u rings near 0.4 kHz and settles within 37 ms (100 ms at 10 us); into the low cell the loop
+* crosses near 1 kHz and the lead zero's tail settles within 1 ms (3 ms at 200 ns); res and
+* re100k_res settle within 120 us with a slow tail that 300 us leaves unsettled at slow (400 us),
+* dummy and re100k_dummy within 40 us (250 us: 150 us moved t_settle by 0.6 us); the common-mode
+* loop's ring near 0.6 MHz behind 100 kOhm of RE resolved by 20 ns steps (80 a period)
+.param tstop={family_cell == 2 ? 12m : family_cell == 3 ? 100m : family_cell == 5 ? 3m : family_cell == 4 ? 400u : family_cell == 7 ? 400u : 250u}
+.param tmax={family_cell == 2 ? 1u : family_cell == 3 ? 10u : family_cell == 5 ? 200n : 20n}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 VCM   cmsrc agsrc PWL(0 {vcmd} {tstep0} {vcmd} {tstep0+1u} {vcmd+vstep})
@@ -33,6 +35,7 @@ XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 * numerics: rshunt, as benches/disturb.sp
 .option rshunt=1e12
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(we) v(re) v(agnd) v(cmsrc) v(agsrc)

@@ -25,6 +25,7 @@ Rrst  rst_s rst_n 50
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(we) v(re) v(bias_en) v(cm_en) v(diff_rel) v(vddd) i(vdd)

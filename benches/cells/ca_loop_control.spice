@@ -10,6 +10,7 @@
 * The sweep starts at the variable loop_fstart (Hz), 10 unless a deck sets it in a .control block
 * before this file (a cell whose pole lies lower needs the loop's phase from lower down).
 .control
+set num_threads=1
 if $?loop_fstart = 0
   set loop_fstart = 10
 end

@@ -15,6 +15,7 @@
 .include benches/cells/ca_loop_fixture.spice
 XCELL we re ce dummy_cell
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VCM -1 1 0.05

@@ -34,6 +34,7 @@ RSN   sns   sn  10k
 XDUT  vdd 0 sp sn ref out ib run runb odepot_dda
 CL    out   0   5p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VD -0.25 0.25 0.005

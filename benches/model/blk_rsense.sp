@@ -9,6 +9,7 @@ VB    b 0 {vdd/2}
 IT    a 0 0
 XRS   a b 0 odepot_rsense
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc IT -12u 12u 1u

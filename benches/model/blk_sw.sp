@@ -22,6 +22,7 @@ CCMD  cmd2 0 0.2p
 RWE2  we2 ag 100k
 RCE2  ce2 ag 100k
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n 62u 0 20n

@@ -122,6 +122,17 @@ of the same frequency grid as before. In a whole `signoff run` the benches share
 each other: on commit 7561065 the longest runs took a quarter to a half longer than above (wake
 156 s, reset 209 s, release 247 s), the rows at five corners 947 s and the faults 212 s.
 
+Threads: ngspice here is built with OpenMP and, unless told otherwise, evaluates the devices on
+two threads (its variable num_threads defaults to 2). Every deck but bias_start and ctl ran so
+until this was found, against the 'one thread each' stated above; each deck's .control now starts
+with `set num_threads=1`. One dc_point operating point (typ, extracted, mismatch sample 1) took
+5.3 s of CPU in 3.2 s with two threads and 2.7 s in 2.8 s with one, with the same output; wake at
+typ, disturb and loop at typ and -1 V printed the same figures to every digit with one thread as
+in a whole `signoff run` of the decks before (run folders build/signoff/thr1a, thr1c against
+build/signoff/timing, extracted core). A whole run of signoff/odepot.toml at -j 6 on 8 cores
+(timing) had spent 242 min of CPU in 44 min, with a few other simulations beside it; the row
+figures above are unchanged by the thread count.
+
 ## 3. The drawn core's floorplan and the extracted figures
 
 scripts/layout_core.py packs each block's rows into bands: several units (a row of ROWS, or a
@@ -343,7 +354,7 @@ review E6.
 
 ### 4.2 Run times and what was not run
 
-Wall times of one run, one thread, two of these runs at once beside other work: loop_cells 16 to 27
+Wall times of one run, two threads (ngspice's default then, section 2), two of these runs at once beside other work: loop_cells 16 to 27
 s (typ 17 to 25 s); step_cells 74 to 117 s, and dl1u 45 to 111 s, but dl1u at fast 390 s (over the 5
 minutes; at typ 111 s); hold_supply 5 to 12 s; noise_ca 3 s; dc_point 2 to 8 s a sample. ngspice
 takes steps of about 40 ns for some 0.8 ms around dl1u's first swing at fast (41,000 points against

@@ -421,6 +421,17 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     slow_cold finds none with 1 TOhm nor with 10 GOhm of rshunt (gmin and source stepping fail,
     then the transient start); that point gives no figure, and the step rows, pending for dl100n and
     dl1u anyway, print none.
+85. **Every bench ran on two threads.** ngspice here links OpenMP and its num_threads defaults to
+    2, so each run held two cores (a dc_point operating point: 5.3 s of CPU in 3.2 s), against the
+    one thread a run that the project states; a whole `signoff run` of the IP at -j 6 spent 242 min
+    of CPU in 44 min (run timing). Fix: `set num_threads=1` first in every deck's .control (two
+    decks had it): 2.7 s of CPU in 2.8 s, the same figures (docs/benches.md, section 2).
+86. **step_cells' records were longer than their settling needed.** Fix: each record some 2.5 to 4
+    times the slowest settling at the five corners (extracted): dl100n 12 ms (was 20), dummy and
+    re100k_dummy 250 us (was 400), the low cell at 200 ns steps (was 100); the same figures to
+    0.03 us (runs stepchk, stepchk2 against timing). Tried and not kept: 300 us for res and
+    re100k_res left the record unsettled at slow and slow_cold (no t_settle); 150 us for the dummy
+    moved its t_settle by 0.6 us.
 
 ## Readout DDA (odepot_dda) and its loop bench
 
