@@ -366,7 +366,7 @@ Not run: a whole `signoff run` with these rows (the pending rows follow the figu
 schematic (--schematic) of the new benches; make bench-times (section 2's table holds none of the
 new benches).
 
-### 4.2 The family on the design as it stands
+### 4.3 The family on the design as it stands
 
 The clean-clone CI of commit 5655df0 (`signoff run signoff/odepot.toml`, extracted core: the
 common-mode OTA's lead of 150 kOhm with 10 pF and the compact floorplan) runs every family row at

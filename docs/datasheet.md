@@ -184,7 +184,7 @@ SIGNOFF PASS) and its area from the layout; this table is written by hand and `m
 | Figure | typ | worst corner | limit | bench |
 |---|---|---|---|---|
 | Core alone, systematic error, extracted | 0.582 mV | 1.52 mV at fast_hot_low | at most 3 mV | core_dc (odepot_core.toml) |
-| Drawn core's area (bounding box, from the layout) | 0.316 mm2 (CA 0.214 mm2, CM OTA 0.029 mm2) | | | odepot_core.toml |
+| Drawn core's area (bounding box, from the layout) | 0.323 mm2 (CA 0.214 mm2, CM OTA 0.042 mm2) | | | odepot_core.toml |
 
 ## 6. Curves
 
@@ -280,9 +280,9 @@ Loop gain and phase of both loops into each cell at typ, +1 V (bench loop_cells)
 
 ## 7. Area
 
-The drawn core (CA and CM OTA): 469.0 x 674.0 um bounding box, 0.316 mm2 (CA 469.0 x 457.0 um,
-0.214 mm2; CM OTA 142.0 x 204.1 um, 0.029 mm2), from scripts/layout_core.py (`make layout-gds`;
-signoff/odepot_core.toml's area figures).
+The drawn core (CA and CM OTA): 469.0 x 689.0 um bounding box, 0.323 mm2 (CA 469.0 x 457.0 um,
+0.214 mm2; CM OTA 190.0 x 219.1 um, 0.042 mm2), from scripts/layout_core.py (`make layout-gds`;
+signoff/odepot_core.toml's area figures, `make layout` on this commit's netlists).
 The bias, switches, level shifters, control, sense resistor and DDA are not drawn yet.
 
 ## 8. What is not characterised
