@@ -456,7 +456,10 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     its tail current into Cz, so at the release RE still sits near 0.35 V at slow_cold; any
     slower common-mode start (a larger Cz, a slower mirror node) turns that into a swing of
     RE from 2.2 to 0.6 V and 150 mV of overshoot. The common-mode start is the modes' work (design
-    review E5); until it is quiet, the OTA keeps its dynamics.
+    review E5); until it is quiet, the OTA keeps its dynamics. A common-mode slot of 16 sequencer
+    cycles instead of 8 (a trial build of rtl/odepot_seq.sv, not kept) brought (c) to 7.6 % at
+    slow_cold but 12.5 % at fast_hot_low, with READY at 104.2 us (limit 100): a longer slot alone
+    does not settle the start.
     Fix: the OTA's tails W 10 L 20 from a W 20 L 20 diode (they only hold a static bias, so its
     dynamics are unchanged: wake_overshoot 0 and 9.06 % at slow_cold and fast_hot_low against 0
     and 9.09, disturb within 0.1 %; schematic). Extracted (run build/signoff/x_sig, 30 samples):
@@ -480,7 +483,9 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     quiescent current. Tried, on a trial circuit that also had 87's larger folding sources and OTA
     devices: 100 kOhm in the comparator (more X-loop gain) brought 157.6 to 139.6 uA, but disturb
     read 42.3 to 62.9 % against 33.7 to 44.3 % at 200 kOhm (schematic; typ, fast and fast_hot_low
-    at -1 and 0 V). Not adopted; the row stays pending.
+    at -1 and 0 V); the output sources' replica at 4 times (W 5 instead of 4) with 150 kOhm in the
+    comparator: 138.7 uA, disturb 30.5 and 34.6 % at typ and fast_hot_low, -1 V against 22.5 and
+    26.2 % (schematic, run folders tr_g_hs, tr_g_dist). Not adopted; the row stays pending.
 
 ## Readout DDA (odepot_dda) and its loop bench
 
