@@ -388,5 +388,12 @@ Supply while holding the dummy cell (hold_supply): 59.1 to 122.9 uA, except 156.
 fast_hot_low, +1 V. The CA's own noise (noise_ca): 29.4 uV rms at typ. The error sigma at every
 corner (the CI of commit a7a28d9, 1593 s, where the row first ran at every corner): 4.90 and
 4.17 mV at slow_cold, -1 and +1 V, 4.13 and 4.07 mV at slow, 1.86 to 3.38 mV elsewhere. The CI of
-5655df0 ran in 1518 s on 8 cores.
+5655df0 ran in 1518 s on 8 cores. With the common-mode OTA's larger tails (commit 6d3f72b;
+docs/failures.md, 87) the error sigma reads 3.86 and 3.42 mV at slow_cold, -1 and +1 V, 3.40 and
+3.24 mV at slow, 1.86 to 2.94 mV elsewhere (`signoff sim ... dc_point`, 30 samples, five corners,
+extracted core, run folder build/signoff/x_sig). The other benches moved little (extracted, five
+corners, against the run timing of the commit before; run folders x_chk, x_chk2, x_hs, x_noise):
+phase margins by at most 0.17 deg, disturb's decrements by at most 1.0 % (slow, +1 V: 2.4 %
+against 3.5 %), wake's overshoot by 0.76 % (slow_cold: 0.99 % against 0.23 %), settling times by
+at most 0.4 us; hold_supply at fast_hot_low, +1 V (156.4 uA) and noise_ca (29.4 uV) as before.
 Section 4.1 above is the baseline of commit 0895678, before these changes.
