@@ -486,6 +486,13 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     at -1 and 0 V); the output sources' replica at 4 times (W 5 instead of 4) with 150 kOhm in the
     comparator: 138.7 uA, disturb 30.5 and 34.6 % at typ and fast_hot_low, -1 V against 22.5 and
     26.2 % (schematic, run folders tr_g_hs, tr_g_dist). Not adopted; the row stays pending.
+90. **step_cells lost an operating point at slow_cold, in another cell each time.** With 1 TOhm of
+    rshunt the low cell found none at slow_cold after the OTA's new tails (CI of commit 11cedc9),
+    where dl1u had found none before (84); with 100 TOhm dl1u fails and the low cell converges
+    (operating points alone, all 35 points of each, extracted). Fix: the deck sets 1 TOhm into
+    dl1u and 100 TOhm into the others, where each converges at every corner: all 35 points give
+    figures, within 0.05 % (and dl100n's t_settle within 1.8 us of 4.2 ms) of the CI's where both
+    ran (signoff sim step_cells, run folder build/signoff/step_rsh).
 
 ## Readout DDA (odepot_dda) and its loop bench
 
