@@ -131,7 +131,10 @@ typ, disturb and loop at typ and -1 V printed the same figures to every digit wi
 in a whole `signoff run` of the decks before (run folders build/signoff/thr1a, thr1c against
 build/signoff/timing, extracted core). A whole run of signoff/odepot.toml at -j 6 on 8 cores
 (timing) had spent 242 min of CPU in 44 min, with a few other simulations beside it; the row
-figures above are unchanged by the thread count.
+figures above are unchanged by the thread count. The clean-clone CI took 1629 s on commit 11cedc9
+and 1711 s on commit b873cd7, against 1715 s on commit 439cc9b with two threads a run: a run's
+wall time is what it was, and the CI's length, set by its longest runs and the three jobs side by
+side, hardly fell with its CPU.
 
 ## 3. The drawn core's floorplan and the extracted figures
 
