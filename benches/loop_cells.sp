@@ -17,7 +17,6 @@
 * numerics: rshunt, as benches/loop.sp
 .option rshunt=1e12
 .control
-set num_threads=1
 set loop_fstart = 0.1
 .endc
 .include benches/cells/ca_loop_control.spice

@@ -22,9 +22,9 @@
 * settled value, lies past it: dl100n rings near 1 kHz and settles within 4.4 ms (12 ms at 1 us);
 * dl1u rings near 0.4 kHz and settles within 37 ms (100 ms at 10 us); into the low cell the loop
 * crosses near 1 kHz and the lead zero's tail settles within 1 ms (3 ms at 200 ns); res and
-* re100k_res settle within 120 us with a slow tail that 300 us leaves unsettled at slow (400 us),
-* dummy and re100k_dummy within 40 us (250 us: 150 us moved t_settle by 0.6 us); the common-mode
-* loop's ring near 0.6 MHz behind 100 kOhm of RE resolved by 20 ns steps (80 a period)
+* re100k_res settle within 120 us but keep a slow tail (400 us), dummy and re100k_dummy within
+* 40 us (250 us; docs/failures.md, 86); the common-mode loop's ring near 0.6 MHz behind 100 kOhm
+* of RE resolved by 20 ns steps (80 a period)
 .param tstop={family_cell == 2 ? 12m : family_cell == 3 ? 100m : family_cell == 5 ? 3m : family_cell == 4 ? 400u : family_cell == 7 ? 400u : 250u}
 .param tmax={family_cell == 2 ? 1u : family_cell == 3 ? 10u : family_cell == 5 ? 200n : 20n}
 .csparam tstop={tstop}
