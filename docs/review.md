@@ -130,7 +130,8 @@ the drawn core from the project's extraction, the other blocks from their schema
 | F3 | On the extracted core three benches stopped where the schematic ran: pd at slow, slow_cold and fast_hot_low ('timestep too small' at copy 3's enable edges: the locked row supply_current_powerdown gave no value), drive at fast_hot_low (no operating point), and the planted fault model_dda_on_re was not caught (the faulty circuit's readout sweep found no operating point at slow_cold, and a crash is no catch) | high | pd with trapezoidal integration; drive and lin with 1e15 Ohm to ground from every node (rshunt); each deck says why, and that the figures agree where both ran (docs/failures.md, 69) | the extracted run (the failures); `signoff sim` of pd at five corners, drive at typ, slow_cold and fast_hot_low, lin at five corners and the faulty lin at five corners with the changed decks (all gave values); CI of commit b85c1f7 in a clean clone: every run of pd, drive and the fault gave values, model_dda_on_re caught | fixed |
 | F4 | A loop gain that turns once round read as a margin of 420 to 441 deg: the common-mode loop into dl100n and dl1u (differential loop closed), and both loops' T with the new input stage's first cut (372 to 423 deg) | high | phase_margin refuses a T whose phase passes +180 deg below a crossing; such a point gives no figure and fails | tests/test_meas.py; bench loop_cells (docs/failures.md, 72 and 80) | fixed (measurement); the circuit's side open with E1 |
 | F5 | The differential loop's T from 0.1 Hz is negative at DC at fast and slow, -1 V (dummy, res and their re100k cells): a right-half-plane pole near 0.2 Hz with the loop open, which the locked loop bench, from 10 Hz, does not see | medium | Find the slow positive feedback (the output common mode and the mirrors' surplus are suspects, docs/failures.md, 72 (d)) | bench loop_cells, CI of commit 5655df0 (four points without a figure) | open |
-| F6 | On the compact floorplan's extraction, operating points were lost: core_dc at slow (a singular matrix on a segment's net), one dc_point mismatch sample at typ, 0 V, and step_cells into dl1u at slow_cold | medium | rshunt in core_dc and dc_point (docs/failures.md, 79, 84); step_cells' point still open | signoff/odepot_core.toml and the CI of commit 5655df0 | fixed for core_dc and dc_point; open for step_cells (dl1u, slow_cold) |
+| F6 | On the compact floorplan's extraction, operating points were lost: core_dc at slow (a singular matrix on a segment's net), one dc_point mismatch sample at typ, 0 V, and step_cells into dl1u at slow_cold | medium | rshunt in core_dc and dc_point (docs/failures.md, 79, 84); step_cells' point still open | signoff/odepot_core.toml and the CI of commit 5655df0; step_cells: the CI of commit 11cedc9 (the low cell's point lost at slow_cold instead) and `signoff sim step_cells` at 35 points (run folder step_rsh), then the CI of commit b873cd7 | fixed: step_cells sets its rshunt a cell, 1 TOhm into dl1u and 100 TOhm into the others; all 35 points give figures (docs/failures.md, 90) |
+| F7 | Every bench ran on two threads: ngspice here links OpenMP and its num_threads defaults to 2, against the one thread a run that docs/benches.md states (a dc_point operating point: 5.3 s of CPU in 3.2 s) | low | `set num_threads=1` first in every deck's .control | a dc_point run by hand with both settings (same output); wake, disturb and loop at typ printing the same figures (run folders thr1a, thr1c against timing); docs/benches.md, section 2; docs/failures.md, 85 | fixed; the CI's length hardly fell (1711 s on commit b873cd7, 1715 s before) |
 
 ## Second design review of the plan (S)
 
