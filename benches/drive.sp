@@ -40,7 +40,7 @@ XBIAS vdd 0 bias biasb ib_ca ib_cm ib_dda odepot_bias
 * the readout's bias input, left without its block: a PMOS diode as the DDA's (4u/4u)
 XPDA  ib_dda ib_dda vdd vdd sg13_hv_pmos w=4u l=4u
 XSW   vdd 0 vcmd agnd cmd we ce run runb run runb odepot_sw
-XCORE vdd 0 cmd agnd wec re outn ib_ca ib_cm run runb odepot_core
+XCORE vdd 0 cmd agnd wec re outn ib_ca ib_cm run runb run runb odepot_core
 VAP   wec we 0
 VAN   outn outnc 0
 * the low-impedance cell (bench elements)

@@ -1,27 +1,27 @@
 * ------------------------------------------------------------------------------
-* release.sp: whole circuit waking to -1 V, dummy cell
+* release.sp: whole circuit waking to a command of -1 V or +1 V, dummy cell
 * ------------------------------------------------------------------------------
-* Design review DR4 at the far end of the range: the overshoot of V(WE) - V(RE) when a -1 V
-* command is released (diff_rel), within 10 % of the step. The wake bench does the same with
-* +0.5 V; -1 V is the largest step the specification allows, so the double layer asks the most
-* charge (1 nC) and OUTN swings the furthest: the case where CMC wound up before it was clamped.
-* -1 V rather than +1 V: at -1 V WE sits 1 V under AGND and OUTN, carrying the charging current
-* through the 20 kOhm sense resistor, is driven toward VDD, where at 3.0 V the output sources have
-* the least headroom (slow_cold); the +1 V step is the mirror image on the sinking side.
+* The wake-up at the ends of the command range (vcmd = -1 or +1 V; the wake bench does the same
+* with +0.5 V): the largest steps the specification allows, so the double layer asks the most charge
+* (1 nC) and the outputs swing the furthest. At -1 V WE sits 1 V under AGND and OUTN, carrying the
+* charging current through the 20 kOhm sense resistor, is driven toward VDD, where at 3.0 V the
+* output sources have the least headroom (slow_cold); +1 V is the mirror image on the sinking side.
 * Set-up as benches/wake.sp: the sequencer (rtl/odepot_seq.sv, build/rtl/odepot_seq.vvp from
 * `make rtl`) in d_cosim (Icarus), 1 MHz clock, bridged at VDDD with 5 ns edges through 50 Ohm;
 * supplies rise over the first 1 us with every enable low (uic), RST_N is released at 1.3 us, EN
-* rises at 3.3 us. VCMD = AGND - 1 V through 1 kOhm.
+* rises at 3.3 us. VCMD = AGND + vcmd through 1 kOhm.
 * The record runs 400 us so that its final value is a settled one (benches/post/wake.py refuses a
 * record whose V(WE) - V(RE) still moves by more than 0.2 mV over its last 50 us).
-* Figures (benches/post/wake.py --cmd -1): overshoot_pct, the largest excursion of V(WE) - V(RE)
-* beyond -1 V (more negative) after EN, in % of the 1 V step; also t_settle_us, t_ready_us,
-* hold_err_mv and i_active_ua at -1 V.
+* Figures (benches/post/wake.py --cmd vcmd): t_settle_us (EN to the last exit from 2 mV of the
+* final value), overshoot_pct (the largest excursion of V(WE) - V(RE) beyond the command after EN,
+* in % of the step), ready_err_mv (how far from the final value the potential is when READY
+* rises), t_ready_us, hold_err_mv and i_active_ua.
+.param vcmd=-1
 .include benches/cells/odepot_top.spice
 .include benches/cells/dummy_cell.spice
 .include benches/cells/bench_supplies_powerup.spice
 .include benches/cells/seq_drive.spice
-VCM   cmsrc agsrc -1
+VCM   cmsrc agsrc {vcmd}
 RCM   cmsrc vcmd 1k
 Vrst  rst_s 0 PWL(0 0 1.3u 0 1.305u {vddd})
 Rrst  rst_s rst_n 50

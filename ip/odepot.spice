@@ -13,7 +13,7 @@
 XCTL  VDD VDDD VSS BIAS_EN CM_EN DIFF_REL BIAS BIASB RUN RUNB REL RELB odepot_ctl
 XBIAS VDD VSS BIAS BIASB IB_CA IB_CM IB_DDA odepot_bias
 XSW   VDD VSS VCMD AGND CMD WE CE REL RELB RUN RUNB odepot_sw
-XCORE VDD VSS CMD AGND WE RE OUTN IB_CA IB_CM RUN RUNB odepot_core
+XCORE VDD VSS CMD AGND WE RE OUTN IB_CA IB_CM RUN RUNB BIAS BIASB odepot_core
 * sense resistor: CE current flows from the CE pin (SP) into OUTN (SN)
 XRS   OUTN CE VSS odepot_rsense
 XDDA  VDD VSS CE OUTN AGND IOUT IB_DDA RUN RUNB odepot_dda

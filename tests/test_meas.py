@@ -398,6 +398,8 @@ def test_wake_known(tmp_path):
     assert fig["hold_err_mv"] == pytest.approx(1.3, abs=1e-3)
     assert fig["i_active_ua"] == pytest.approx(100.0, abs=1e-3)
     assert fig["overshoot_pct"] == pytest.approx(10.26, abs=1e-3)
+    # READY rises at 80 us, 55 us into the 5 us tail: 50 mV * exp(-11) from the final value
+    assert fig["ready_err_mv"] == pytest.approx(50 * np.exp(-11), abs=1e-4)
 
 
 def test_wake_thresholds_are_used(tmp_path):

@@ -19,7 +19,7 @@ VRUN  run   0 {vdd}
 VRUNB runb  0 0
 XBIAS vdd 0 bias biasb ib_ca ib_cm ib_dda odepot_bias
 XSW   vdd 0 vcmd agnd cmd we ce run runb run runb odepot_sw
-XCA   vdd 0 cmd we re agnd op on cmcl ib_ca run runb odepot_ca
+XCA   vdd 0 cmd we re agnd op on cmcl ib_ca run runb run runb odepot_ca
 XCM   vdd 0 agnd re cmcd ib_cm run runb odepot_cmota
 XRS   outn ce 0 odepot_rsense
 XDDA  vdd 0 ce outn agnd iout ib_dda run runb odepot_dda

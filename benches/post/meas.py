@@ -348,6 +348,7 @@ def wake(path, cmd=0.5, en_thr=0.6, ready_thr=0.6):
                    whose V(WE)-V(RE) still moves by more than 0.2 mV (max - min) over its
                    last 50 us has not settled: an error, no figure.
       t_ready_us:  EN's rise to READY's rise.
+      ready_err_mv: |V(WE)-V(RE) - final| * 1000 at READY's rise.
       hold_err_mv: |V(WE)-V(RE) - cmd| * 1000 at READY's rise + 20 us.
       i_active_ua: mean supply current from READY + 10 us to READY + 20 us.
       overshoot_pct: max(0, largest excursion of V(WE)-V(RE) past the command after EN,
@@ -399,6 +400,7 @@ def wake(path, cmd=0.5, en_thr=0.6, ready_thr=0.6):
         notes.append("wake: READY never rises: no t_ready_us, hold_err_mv, i_active_ua")
         return figures, notes
     figures["t_ready_us"] = (t_rdy - t_en) * 1e6
+    figures["ready_err_mv"] = abs(_interp(time, d, t_rdy) - final) * 1e3
     if t_rdy + 20e-6 > t_end:
         notes.append("wake: the record ends before READY + 20 us: no hold_err_mv, i_active_ua")
         return figures, notes

@@ -4,9 +4,10 @@ Odepot is a duty-cycled, fully differential potentiostat front end for an implan
 electrochemical sensor chip on IHP SG13G2, built from 3.3 V sg13_hv devices. From one 3.0 to
 3.6 V supply it holds a bipolar cell potential of +-1.0 V between the working (WE) and reference
 (RE) electrodes, reads the cell current of up to +-10 uA as a voltage on IOUT, and wakes from
-power-down within 100 us. A control amplifier drives WE and the counter electrode (CE) in
-antiphase; a common-mode amplifier compares RE with the analog ground and moves both outputs until
-RE sits there. A 1 MHz SystemVerilog sequencer wakes it: bias, then the common-mode loop, then the
+power-down to a 0.5 V command within 100 us (to -1 V and +1 V it takes longer, up to 180 us:
+row wake_time_ends, open in signoff/pending). A control amplifier drives WE and the counter
+electrode (CE) in antiphase; a common-mode amplifier compares RE with the analog ground and moves
+both outputs until RE sits there. A 1 MHz SystemVerilog sequencer wakes it: bias, then the common-mode loop, then the
 command, then READY.
 
 Every analog block is on transistors, the sequencer in RTL, with a bench for every transistor row

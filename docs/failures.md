@@ -302,6 +302,45 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     reaches WE - RE only in part at +-1 V, they were not kept: their run was not repeated with the
     lead of 70 that the IP keeps.
 
+93. **The common-mode start: the loops were not running when the command was released.** In the
+    wake record (schematic, slow_cold, 0.5 V; build/t_b0) RUN rose 8 us before diff_rel, and the
+    CA's long-device bias lines (VNT, VPT, VNF, VCN, VCP: several pF of gate each on 1 to 3 uA)
+    took 11 to 13 us to settle after it, while CMC slewed up from VSS on the OTA's 1 uA into Cz.
+    The outputs first drifted up (RE 1.69 V at 16 us) and then fell when the bias arrived: RE stood
+    at 0.31 V when the command was released. Fix (design review E5): (a) the CA's bias lines and
+    their power-down switches follow BIAS, the sequencer's bias slot, and not RUN (new ports BIAS,
+    BIASB on odepot_ca and odepot_core; RUN still holds the X nodes, VTP, VREF and the mirrors);
+    (b) the OTA's Cz is split, 7 pF to VSS and 3 pF to RUN, which lifts NZ to 0.3 VDD when RUN
+    rises, near where CMC holds (0.88 V at slow_cold, 3.0 V). Schematic (build/t_bk): RE at 1.59 V
+    (AGND 1.5 V) at the release; wake_overshoot 0.10 % at slow_cold and 7.45 % at fast_hot_low (0 and 9.06
+    before), the -1 V wake at typ 69.8 us (119.5 before). (a) alone gave 0 and 8.34 %. The loops
+    are unchanged (RUN is at VDD while they run, so Cz is 10 pF to the rails). Extracted (signoff
+    sim wake and release, build/signoff/qs_wake and qs_rel): wake_overshoot 0 to 6.78 % (fast_hot_low;
+    8.79 before), wake_time 49.1 to 81.8 us, cm_slot_cell_potential 1.40 to 2.30 mV; waking to
+    -1 / +1 V typ 70.9 / 138.7 us, slow 127.4 / 160.3, slow_cold -1 V 139.2 (119.5 / 157.0,
+    165.2 / 171.2 and 174.1 before).
+94. **The offset sigma over 100 samples (design review R5): 4.66 mV at slow_cold, -1 V.**
+    error_sigma_slow (dc_point, 100 fixed-seed samples, extracted core, run build/signoff/dcp_all):
+    slow -1 / 0 / +1 V 4.02 / 2.09 / 4.15 mV, slow_cold 4.66 / 2.07 / 4.25 mV (+1 V: 98 samples,
+    88 and 99 found no operating point, 92); CMC 0.59 to 1.05 V in every sample (cmc_off_clamps met). The
+    schematic core draws other samples: one of 100 at slow_cold, -1 V puts CMC at 0.23 V (the
+    OTA's floor, the steal devices off) and errs by 44.6 mV, sigma 6.04 mV. Two mechanisms: at
+    +-1 V one half of each input pair is off, so the folding sources' and tails' mismatch is
+    referred through half the gm (87); and at slow_cold, -1 V the steal devices keep about an
+    eleventh of the mirror's current, which a mismatch sample can use up. Attempts, each with the
+    quiet start of 93:
+    1. the OTA's mirror W 2 L 32 (four times the area): extracted, 4.34 mV at slow_cold, -1 V (98
+       of 100 samples; the run was stopped), 4.04 at slow_cold, +1 V, 3.84 at slow, -1 V; and
+       pm_common_mode_resistive 50.003 deg at fast_hot_low, 0 V (52.8 before): the mirror's pole;
+    2. with it the CA's NMOS mirrors 1:6 (W 12) for a sixth of the current in the steal devices:
+       schematic, slow_cold, -1 V 3.89 mV with CMC 0.67 V or more in every sample; but the
+       common-mode loop's T at 0 V passes -180 deg with gain above 1 near 5 kHz at every corner
+       (ca_loop refuses it: a conditionally stable loop);
+    3. 1:5.75 (W 11.5): pm_common_mode 49.8 deg at fast_hot_low, 0 V (schematic; limit 50).
+    None kept. The first mechanism needs gm1 beyond what the degenerated halves give (design
+    review E4's input stage); the steal share needs a common-mode loop with margin to spare.
+    error_sigma_slow stays pending with its figures.
+
 ## Layout of the core (scripts/layout_core.py)
 
 27. **No GDS, yet the target passed.** KLayout exits 0 when a `-r` script raises. Fix: the script
@@ -493,6 +532,15 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     dl1u and 100 TOhm into the others, where each converges at every corner: all 35 points give
     figures, within 0.05 % (and dl100n's t_settle within 1.8 us of 4.2 ms) of the CI's where both
     ran (signoff sim step_cells, run folder build/signoff/step_rsh).
+
+92. **dc_point found no operating point for two of 100 samples at slow_cold, +1 V** (extracted
+    core, samples 88 and 99, run build/signoff/dcp_all: gmin and source stepping failed, then the
+    transient start). With 10 or 100 GOhm of rshunt they converge, but rshunt moves the error:
+    sample 87 reads +1.157 mV with 1 TOhm and -0.228 mV with 10 GOhm. Fix: the operating point by
+    continuation, a DC sweep of the command source from 0 V to vcmd in four steps (from -0.1 V
+    for 0 V), the figures from its last point: sample 88 converges (-3.2 mV), sample 87 reads
+    +1.157 mV as with op, and at 0 V the table is the same as op's to every printed digit. A run
+    costs about what one op did (3.9 s).
 
 ## Readout DDA (odepot_dda) and its loop bench
 
@@ -705,6 +753,45 @@ All figures are from schematic runs (`signoff sim signoff/odepot.toml BENCH --co
     operating point converges at all ten runs, and re_open_low starts from it with the enables
     held on (800 us instead of 1600, 40 to 120 s a run; the same figures as before within 4 us and
     1 uA: `signoff sim signoff/odepot.toml re_open_low --corner typ,slow,slow_cold,fast,fast_hot_low`).
+
+91. **Waking to -1 V or +1 V takes 97 to 182 us, and READY rises with the potential up to 17.5 mV
+    off** (bench release, now run at vcmd -1 and +1 V, row wake_time_ends, limit 100 us; extracted
+    core, the design before 93; `signoff sim signoff/odepot.toml release --corner C --at
+    vcmd=-1.0,1.0`, run folder build/signoff/rel_base). EN to within 2 mV, -1 / +1 V: typ 119.5 /
+    157.0, slow 165.2 / 171.2, slow_cold 174.1 / 181.9, fast 96.8 / 103.4, fast_hot_low 132.7 /
+    150.3 us; off at READY up to 17.5 mV (slow_cold, -1 V); overshoot 8.9 to 25.4 %. Woken after
+    300 us of power-down instead (EN at 303.3 us, a 700 us record, 12 min a run) typ gives 120.8 /
+    157.2 us. Three causes, read from records with more nodes saved (schematic trials in
+    build/t_*, 250 us records, EN at 3.3 us):
+    (a) at diff_rel the common-mode loop is still starting: the CA's long-device bias lines settle
+    11 to 13 us after RUN, CMC slews up from VSS, and the outputs fall to 0.3 V and come back
+    (slow_cold, 0.5 V: RE at 0.31 V when the command is released);
+    (b) the 6 us exponential release asks the 1 nF for 167 uA at once, against about 45 uA that
+    OUTN can pass through 30 kOhm with RE at AGND: OUTN and then WE go to their rails, RE swings by
+    1.2 V and CMC to a clamp;
+    (c) with (a) and (b) removed the potential still trails by 5 to 20 mV for 100 us and more at
+    the corners: the Miller branches' common-mode charge. At +1 V the outputs' common mode rises
+    0.5 V, and the two Cz (10 pF) take up that charge through their Rz (3.5 MOhm, 35 us): NZ1 and
+    NZ2 stand together 0.3 to 0.6 V from their final values after the ramp and decay with a 35 to
+    42 us time constant, the X nodes follow by 10 to 40 mV in common (the X loop holds them to
+    about 100 kOhm), and through the input stage's low gm1 (0.7 uS a half) the potential moves by
+    5 to 11 mV with them.
+    Attempts (each with the release slew-limited at 40 mV/us by an ideal element, 0.4 uA
+    tanh(V / 40 mV) into the ramp's 10 pF, standing in for a limiter not built; figures +1 / -1 V):
+    1. the limiter alone (extracted core): typ 69.4 / 75.4 us, overshoot 2.6 and 5.6 %; fast
+       101.9 / 97.5; fast_hot_low 124.0 / 118.7; slow and slow_cold: not settled in 250 us;
+    2. with the CA's crossover doubled (Rz 7 MOhm, Cz 5 pF, Cp 0.15 pF; schematic): fast_hot_low
+       83.3 (+1 V) and 103.0 us (-1 V, 13.4 % overshoot); slow not settled; Rz x2 and Cz / 2 also
+       cost pm_differential_resistive (failures 26);
+    3. with the common-mode OTA's gm doubled (250 kOhm between its sources, Rz 75 kOhm;
+       schematic): fast_hot_low 124.2 / 119.8 us, slow not settled: the common-mode loop's own
+       speed is not the tail;
+    and the quiet start of 93 with the limiter (schematic): fast_hot_low 122.7 / 117.5 us, slow
+    and slow_cold not settled. The quiet start alone (93) brings typ at -1 V to 69.8 us but leaves
+    (b) and (c). Out of reach of this CA: (c) needs gm1 well above 1 uS (design review E4 and E6's
+    input stage) or Miller branches whose common-mode charge does not pass through the X nodes;
+    then (b) needs a slew-limited release in transistors. wake_time_ends stays pending with its
+    figures.
 
 ## The model (benches/model/, model/odepot_model.sv)
 

@@ -91,7 +91,7 @@ here on the extracted core, except where a row of this project's runs says so.
 | E2 | A resistive reference electrode collapses the common-mode loop: 100 kOhm in series with RE, 100 kOhm cell, fast, +1 V: pm_common_mode 13.8 deg at 787 kHz (50.8 without), ringing decrement 75.8 % | high | A common-mode crossover below the pole of the RE resistance and the RE pin's capacitance, or a lower-capacitance RE input | the reviewer's copy of bench loop_res with 100 kOhm in the RE lead (schematic); now the row pm_common_mode_cells (bench loop_cells, cells re100k_dummy and re100k_res, every corner, extracted; docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted), bench loop_cells | fixed: the common-mode OTA's lead 150 kOhm with 10 pF (docs/failures.md, 70); the common-mode margin into the re100k cells at least 48.1 deg where read (slow_cold, -1 V), 67.3 deg into re100k_res at fast, +1 V; the RE pin's capacitance it holds is some 2 to 3 pF (C2) |
 | E3 | The readout goes silent when CE is polarised: a source in series with CE, -5 uA, slow_cold: error 69 nA at AGND + 0.35 V, 345 nA at 1.95 V, zero from 2.45 V, with the potential held | high | A sense input whose range covers the CA's output range | the reviewer's copy of bench lin with a source in series with CE (schematic) | open |
 | E4 | The offset sigma misses at the corners: 4.56 mV at slow_cold, -1 V (13 of 30 samples beyond 3 mV), 3.88 mV at fast_hot_low, +1 V; the row judges typ alone | high | More gm1 for its current (an input scheme whose pairs see no large differential voltage), the sigma shown at every corner | the reviewer's dc_point runs with 30 samples at slow_cold and fast_hot_low (schematic); at typ, extracted: 3.61 mV at +1 V (CI of commit b85c1f7); now the row error_sigma_corners (every corner, extracted; docs/benches.md, 4.1), pending; row error_sigma_corners in the CI of commit a7a28d9 (clean clone, extracted) | fixed: the common-mode OTA's tails W 10 L 20 (commit 6d3f72b; docs/failures.md, 87, with the offset of each group of devices and the larger devices tried): 3.86 mV at slow_cold, -1 V at worst, every one of the 15 points under 4 mV (signoff sim dc_point, 30 samples, extracted, run folder build/signoff/x_sig, and row error_sigma_corners in the clean-clone CI of commit b873cd7; was 4.90 mV); the undegenerated input stage (docs/failures.md, 72: 1.4 mV at +-1 V) broke the wake rows and was not adopted |
-| E5 | Into the 100 kOhm cell READY comes early, after a kick: at fast READY rises with the potential 8.0 mV off (within 2 mV at 143 us); the common-mode slot puts +94.8 and -49.5 mV on the cell | medium | A quiet common-mode start and a loop that settles into any cell; the wake rows into the resistive cell too | the reviewer's copy of bench wake into the resistive cell (schematic) | open |
+| E5 | Into the 100 kOhm cell READY comes early, after a kick: at fast READY rises with the potential 8.0 mV off (within 2 mV at 143 us); the common-mode slot puts +94.8 and -49.5 mV on the cell | medium | A quiet common-mode start and a loop that settles into any cell; the wake rows into the resistive cell too | the reviewer's copy of bench wake into the resistive cell (schematic) | open; the dummy cell's common-mode start made quiet (docs/failures.md, 93) |
 | E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic); now the rows supply_current_active_all (bench hold_supply, every corner and command) and noise_ca (bench noise_ca), extracted (docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted), benches hold_supply and noise_ca | open: the stage of docs/failures.md, 72 held 105 to 107 uA at fast_hot_low and 18.6 uV at +-1 V; 156.4 uA at fast_hot_low, +1 V and 29.4 uV at typ; rows pending. Causes found (docs/failures.md, 88 and 89): the noise is the top folding sources' flicker and the degenerated stage's resistors (some 9 to 10 uV alone: out of reach of this stage); the supply is the X loop's offset when the PMOS halves' tails go into triode at +1 V (more X-loop gain: 139.6 uA but disturb 42 to 63 %, schematic) |
 | E7 | The CA takes 0.717 mm2, 55 % of it empty beside short rows; one unfolded device (W 18 L 140) sets the width, routing takes 45 % of the height | low | Fold long devices, rows side by side, fewer MOhm (0.2 to 0.25 mm2 within reach) | scripts/layout_core.py's drawing, CA 960.5 x 747.0 um (signoff/odepot_core.toml); signoff/odepot_core.toml, SIGNOFF PASS in the CI of commit 5655df0 | fixed: the compact floorplan (scripts/layout_core.py: units side by side in bands, serpentine resistors, shared channel tracks), CA 469.0 x 457.0 um (0.214 mm2), core 0.316 mm2; DRC, LVS and the layout rules clean |
 
@@ -132,6 +132,8 @@ the drawn core from the project's extraction, the other blocks from their schema
 | F5 | The differential loop's T from 0.1 Hz is negative at DC at fast and slow, -1 V (dummy, res and their re100k cells): a right-half-plane pole near 0.2 Hz with the loop open, which the locked loop bench, from 10 Hz, does not see | medium | Find the slow positive feedback (the output common mode and the mirrors' surplus are suspects, docs/failures.md, 72 (d)) | bench loop_cells, CI of commit 5655df0 (four points without a figure) | open |
 | F6 | On the compact floorplan's extraction, operating points were lost: core_dc at slow (a singular matrix on a segment's net), one dc_point mismatch sample at typ, 0 V, and step_cells into dl1u at slow_cold | medium | rshunt in core_dc and dc_point (docs/failures.md, 79, 84); step_cells' point still open | signoff/odepot_core.toml and the CI of commit 5655df0; step_cells: the CI of commit 11cedc9 (the low cell's point lost at slow_cold instead) and `signoff sim step_cells` at 35 points (run folder step_rsh), then the CI of commit b873cd7 | fixed: step_cells sets its rshunt a cell, 1 TOhm into dl1u and 100 TOhm into the others; all 35 points give figures (docs/failures.md, 90) |
 | F7 | Every bench ran on two threads: ngspice here links OpenMP and its num_threads defaults to 2, against the one thread a run that docs/benches.md states (a dc_point operating point: 5.3 s of CPU in 3.2 s) | low | `set num_threads=1` first in every deck's .control | a dc_point run by hand with both settings (same output); wake, disturb and loop at typ printing the same figures (run folders thr1a, thr1c against timing); docs/benches.md, section 2; docs/failures.md, 85 | fixed; the CI's length hardly fell (1711 s on commit b873cd7, 1715 s before) |
+| F8 | Wake-up to -1 or +1 V took 97 to 182 us (limit 100), READY up to 17.5 mV off | high | Quiet common-mode start (docs/failures.md, 93); release ramp and Miller tail open (91) | bench release, row wake_time_ends | open, pending |
+| F9 | Sigma over 100 samples: 4.66 mV at slow_cold, -1 V (30 gave 3.86); a schematic sample put CMC at its floor | high | Not found in this input stage (docs/failures.md, 94) | rows error_sigma_slow, cmc_off_clamps | open, pending |
 
 ## Second design review of the plan (S)
 
