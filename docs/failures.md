@@ -540,7 +540,10 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     continuation, a DC sweep of the command source from 0 V to vcmd in four steps (from -0.1 V
     for 0 V), the figures from its last point: sample 88 converges (-3.2 mV), sample 87 reads
     +1.157 mV as with op, and at 0 V the table is the same as op's to every printed digit. A run
-    costs about what one op did (3.9 s).
+    costs about what one op did (3.9 s). Still open: in the CI of commit 4e329f7 (the quiet start's
+    netlist, whose samples draw otherwise) sample 56 at slow_cold, -1 and +1 V found none, the
+    sweep failing at its first point, 0 V, where the same sample's 0 V run, swept from -0.1 V,
+    converges; error_sigma_slow and cmc_off_clamps give no figure there (pending).
 
 ## Readout DDA (odepot_dda) and its loop bench
 
