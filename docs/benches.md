@@ -134,7 +134,11 @@ build/signoff/timing, extracted core). A whole run of signoff/odepot.toml at -j 
 figures above are unchanged by the thread count. The clean-clone CI took 1629 s on commit 11cedc9
 and 1711 s on commit b873cd7, against 1715 s on commit 439cc9b with two threads a run: a run's
 wall time is what it was, and the CI's length, set by its longest runs and the three jobs side by
-side, hardly fell with its CPU.
+side, hardly fell with its CPU. The clean-clone CI of commit 4e329f7 took 4258 s, far over the
+specification's aim of 30 minutes: its run folders hold 494 min of ngspice wall time over 8 cores
+(dc_point 870 runs, 90 min, with the 600 of error_sigma_slow's 100 samples; step_cells 92 min;
+release 10 runs at -1 and +1 V, 69 min, 415 s each; wake 404 s and reset 361 s a run, over the
+5-minute budget of a run while 8 share the machine). Not yet brought back under the aim.
 
 ## 3. The drawn core's floorplan and the extracted figures
 
