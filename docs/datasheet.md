@@ -194,7 +194,7 @@ SIGNOFF PASS) and its area from the layout; this table is written by hand and `m
 | Figure | typ | worst corner | limit | bench |
 |---|---|---|---|---|
 | Core alone, systematic error, extracted | 0.582 mV | 1.52 mV at fast_hot_low | at most 3 mV | core_dc (odepot_core.toml) |
-| Drawn core's area (bounding box, from the layout) | 0.324 mm2 (CA 0.214 mm2, CM OTA 0.042 mm2) | | | odepot_core.toml |
+| Drawn core's area (bounding box, from the layout) | 0.371 mm2 (CA 0.254 mm2, CM OTA 0.050 mm2) | | | odepot_core.toml |
 
 ## 6. Curves
 
@@ -294,8 +294,8 @@ Loop gain and phase of both loops into each cell at typ, +1 V (bench loop_cells)
 
 ## 7. Area
 
-The drawn core (CA and CM OTA): 469.0 x 690.2 um bounding box, 0.324 mm2 (CA 469.0 x 457.0 um,
-0.214 mm2; CM OTA 190.0 x 220.3 um, 0.042 mm2), from scripts/layout_core.py (`make layout-gds`;
+The drawn core (CA and CM OTA): 465.7 x 796.5 um bounding box, 0.371 mm2 (CA 465.7 x 546.4 um,
+0.254 mm2; CM OTA 212.7 x 237.3 um, 0.050 mm2), from scripts/layout_core.py (`make layout-gds`;
 signoff/odepot_core.toml's area figures, `make layout` on this commit's netlists).
 The bias, switches, level shifters, control, sense resistor and DDA are not drawn yet.
 
