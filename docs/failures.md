@@ -354,19 +354,29 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     (b) 0.2 uA from the bias into each mirror diode (XMSU1, XMSU2), which the steal devices take
         back: CMC 0.82 to 0.89 V in every sample (0.19 V before in sample 90), and pm_common_mode
         at fast_hot_low, 0 V 57.6 deg (52.9 before; loop_res 56.6 against 52.2);
-    (c) the bottom folding sources W 25.5 L 198 and the tails W 20 L 80 (NMOS) and W 31 L 25.5
-        (PMOS), twice the area at the same W/L, their diodes at the same current per square: 3.46 mV with (a), (b) and the
-        steal devices at L 20 (the run before the choice of L 10 below).
+    (c) the bottom folding sources W 25.5 L 198, twice the area at the same W/L, their diode
+        VNF at twice their current (6 uA into W 36 L 140) so that the line settles as fast as
+        before under twice the gate. With the tails at twice the area too (W 20 L 80 and
+        W 31 L 25.5): 3.46 mV (with (a), (b) and the steal devices at L 20, the run before the
+        choice of L 10 below).
     Not kept: the bridge's NMOS mirrors at L 4 (four times the area) held CMC at 0.66 V or more
     but put pm_common_mode at 47.6 deg (fast_hot_low, 0 V), at L 3 49.8 deg, and the PMOS side
     alone left two samples at the floor; the steal devices at L 20 with (b) raised CMC to 1.2 V
     at fast_hot_low, where the upper clamp's leakage moved the potential by 3.2 to 4.2 mV; the
-    bias diodes at twice the current (faster lines under the larger gates): wake_overshoot 6.4 %
-    at fast_hot_low against 7.9 %, but 7 uA more supply; VNF's diode alone at twice the current:
-    0 % at slow_cold, but cm_slot_cell_potential 3.9 mV (1.2 without). The top folding sources,
-    the largest group, stay (87 (b)). Extracted (signoff sim, run folder build/signoff/x_dcp,
-    x_dcp_all): slow_cold, -1 V 3.58 mV with CMC 0.81 to 0.91 V; slow, -1 V 3.25 mV; the loops at
-    fast_hot_low and slow_cold: pm_common_mode 60.4 deg at least (x_loop). Numerics: at slow_cold, +1 V
+    tails at twice the area (extracted, the clean-clone CI of commit 5b4f4b4): their lines, twice
+    the gate on the same diodes, settle later, and wake_overshoot read 8.3 % at slow, slow_cold and
+    fast_hot_low (1.3, 0 and 6.8 before), the wake to +1 V at fast 102.1 us (96.5 before, limit
+    100) and to -1 V at typ 127.2 us (70.9); with their diodes at twice the current as well
+    (extracted, signoff sim) the wakes came back (fast 96.4 / 96.5 us, typ 70.7 / 136.9 us) but
+    the supply at slow, +1 V read 129.74 uA (limit 130; 122.9 before). With the tails as they were
+    and VNF's diode at twice the current (the design kept; extracted, signoff sim, run folders
+    build/signoff/xd_*): wake_overshoot 0 % at slow and slow_cold and 5.96 % at fast_hot_low,
+    cm_slot_cell_potential 1.22 to 1.25 mV, the wake to -1 / +1 V at fast 96.3 / 96.9 us and at
+    typ 70.1 / 139.1 us, the supply at slow, +1 V 125.4 uA. The top folding sources,
+    the largest group, stay (87 (b)). Extracted, with the larger tails (signoff sim,
+    run folders build/signoff/x_dcp, x_dcp_all): slow_cold, -1 V 3.58 mV with CMC 0.81 to 0.91 V;
+    slow, -1 V 3.25 mV; the loops at fast_hot_low and slow_cold: pm_common_mode 60.4 deg at least
+    (x_loop). Numerics: at slow_cold, +1 V
     ngspice's op found no solution (NaN in every node; gmin and source stepping and the transient
     start failed, with 1 TOhm or 1 GOhm of rshunt too) in loop on the schematic and in loop_res on
     the extraction, where a DC sweep of the command from 0 V reaches the point (dc_point: CMC
