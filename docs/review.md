@@ -133,7 +133,7 @@ the drawn core from the project's extraction, the other blocks from their schema
 | F6 | On the compact floorplan's extraction, operating points were lost: core_dc at slow (a singular matrix on a segment's net), one dc_point mismatch sample at typ, 0 V, and step_cells into dl1u at slow_cold | medium | rshunt in core_dc and dc_point (docs/failures.md, 79, 84); step_cells' point still open | signoff/odepot_core.toml and the CI of commit 5655df0; step_cells: the CI of commit 11cedc9 (the low cell's point lost at slow_cold instead) and `signoff sim step_cells` at 35 points (run folder step_rsh), then the CI of commit b873cd7 | fixed: step_cells sets its rshunt a cell, 1 TOhm into dl1u and 100 TOhm into the others; all 35 points give figures (docs/failures.md, 90) |
 | F7 | Every bench ran on two threads: ngspice here links OpenMP and its num_threads defaults to 2, against the one thread a run that docs/benches.md states (a dc_point operating point: 5.3 s of CPU in 3.2 s) | low | `set num_threads=1` first in every deck's .control | a dc_point run by hand with both settings (same output); wake, disturb and loop at typ printing the same figures (run folders thr1a, thr1c against timing); docs/benches.md, section 2; docs/failures.md, 85 | fixed; the CI's length hardly fell (1711 s on commit b873cd7, 1715 s before) |
 | F8 | Wake-up to -1 or +1 V took 97 to 182 us (limit 100), READY up to 17.5 mV off | high | Quiet common-mode start (docs/failures.md, 93); release ramp and Miller tail open (91) | bench release, row wake_time_ends | open, pending |
-| F9 | Sigma over 100 samples: 4.66 mV at slow_cold, -1 V (30 gave 3.86); a schematic sample put CMC at its floor | high | Not found in this input stage (docs/failures.md, 94) | rows error_sigma_slow, cmc_off_clamps | open, pending |
+| F9 | 100-sample sigma 4.66 mV at slow_cold, -1 V; a sample put CMC at its floor | high | OTA pair 250 kOhm, 0.2 uA bridge-mirror surplus, larger bottom folding sources (docs/failures.md, 95) | error_sigma_slow, cmc_off_clamps | fixed: 3.05 / 3.19 mV at slow_cold |
 
 ## Second design review of the plan (S)
 
