@@ -381,7 +381,11 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     across the cell, CMC 1 V, the X nodes at VDD - 1.1 V), and loop_res takes loop.sp's 1 TOhm of
     rshunt (the extraction's loop_res needed both); op then converges to the sweep's solution to
     every printed digit, and the other loop points read as without them (extracted, fast_hot_low
-    and slow_cold; run folders build/signoff/x_loop, x_loopns, x_lrns).
+    and slow_cold; run folders build/signoff/x_loop, x_loopns, x_lrns). disturb found none there
+    either (the clean-clone CI of commit 3dc51ca), with its 1 TOhm rshunt and with or without the
+    same starts; with the starts and no rshunt every point converges, and the others read as
+    with rshunt within 0.02 %-points (slow_cold, -1 V 21.718 against 21.703 %), except slow, +1 V
+    (4.58 against 4.73 %; run folders build/signoff/xd_dist_c, xd_dist_c2).
 
 ## Layout of the core (scripts/layout_core.py)
 
