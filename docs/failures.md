@@ -385,7 +385,10 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     either (the clean-clone CI of commit 3dc51ca), with its 1 TOhm rshunt and with or without the
     same starts; with the starts and no rshunt every point converges, and the others read as
     with rshunt within 0.02 %-points (slow_cold, -1 V 21.718 against 21.703 %), except slow, +1 V
-    (4.58 against 4.73 %; run folders build/signoff/xd_dist_c, xd_dist_c2).
+    (4.58 against 4.73 %; run folders build/signoff/xd_dist_c, xd_dist_c2). Still open:
+    hold_supply at slow_cold, +1 V finds no operating point (CI of commit 3dc51ca; with the same
+    starts too, run folder build/signoff/xd_hold_ns), so supply_current_active_all has no figure
+    there (101.3 uA before).
 
 ## Layout of the core (scripts/layout_core.py)
 
