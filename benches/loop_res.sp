@@ -7,9 +7,5 @@
 .include benches/cells/res_cell.spice
 .include benches/cells/ca_loop_fixture.spice
 XCELL we re ce res_cell
-* numerics: 1 TOhm from every node to ground (rshunt), as benches/loop.sp; with the fixture's
-* nodesets it lets the operating point at slow_cold, +1 V converge on the extracted core (neither
-* alone did; docs/failures.md, 95); figures where both converge agree within 0.01 deg
-.option rshunt=1e12
 .include benches/cells/ca_loop_control.spice
 .end

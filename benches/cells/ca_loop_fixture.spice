@@ -29,10 +29,3 @@ IIP   0 we dc 0 ac 0
 IIN   0 outn dc 0 ac 0
 VIC   cmcd cmcl dc 0 ac 0
 IIC   0 cmcl dc 0 ac 0
-* numerics: a start for the operating point's iterations (the solution is not moved): the command
-* across the cell, CMC near its 1 V and the X nodes near VDD - 1.1 V. Without it ngspice's op found
-* no solution at slow_cold, +1 V (NaN in every node), on the schematic in loop and on the extraction
-* in loop_res (with loop_res's rshunt), where a DC sweep of the command from 0 V reaches the same
-* point (docs/failures.md, 95)
-.nodeset v(we)={vdd/2+vcmd*cmdscale} v(re)={vdd/2} v(cmcd)=1.0 v(cmcl)=1.0
-.nodeset v(xca.x1)={vdd-1.1} v(xca.x2)={vdd-1.1}

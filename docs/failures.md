@@ -340,7 +340,7 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     None kept. The first mechanism needs gm1 beyond what the degenerated halves give (design
     review E4's input stage); the steal share needs a common-mode loop with margin to spare.
     error_sigma_slow stays pending with its figures.
-95. **The offset sigma at +-1 V and the samples at the common-mode clamp: mended.** With the
+95. **The offset sigma at +-1 V and the samples at the common-mode clamp: a fix not kept.** With the
     kit's mismatch on one group of devices alone (dc_point, schematic, slow_cold, -1 V, 40 samples,
     on a trial with (a) below and the bridge at four times its area; run folders build/t_ob_mmrun/*)
     the groups read: the CA's top folding sources 2.09 mV, bottom folding sources 1.90, tails 1.67
@@ -389,6 +389,13 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     hold_supply at slow_cold, +1 V finds no operating point (CI of commit 3dc51ca; with the same
     starts too, run folder build/signoff/xd_hold_ns), so supply_current_active_all has no figure
     there (101.3 uA before).
+    Why it is not kept: in the clean-clone CI of commit 3dc51ca (the design above, extracted) loop
+    and loop_res at slow_cold, +1 V found no operating point either, so the locked rows
+    pm_differential, pm_common_mode and their resistive rows had no figure there (met before).
+    By hand on that run's decks: loop_res converges without rshunt or with 1e15 Ohm, loop with
+    neither. The design, benches and documents were returned to commit 96f47aa's; the commits
+    5b4f4b4 to 5e5c320 hold the fix, its layout and its benches' numerics, to take up again once
+    the operating point at slow_cold, +1 V is found robustly (a continuation before the AC runs).
 
 ## Layout of the core (scripts/layout_core.py)
 
