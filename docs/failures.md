@@ -377,7 +377,8 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     Numerics: at slow_cold, +1 V ngspice's op found no solution (NaN in every node; gmin and source
     stepping and the transient start failed, with 1 TOhm or 1 GOhm of rshunt too) in loop on the
     schematic and in loop_res on the extraction, where a DC sweep of the command from 0 V reaches
-    the point (dc_point: CMC 1.02 V, 0.09 mV). The loop fixture was given nodesets (the command
+    the point (dc_point: CMC 1.02 V, 0.09 mV). On the larger-tails design of commit 5b4f4b4 the
+    loop fixture was given nodesets (the command
     across the cell, CMC 1 V, the X nodes at VDD - 1.1 V), and loop_res loop.sp's 1 TOhm of
     rshunt (the extraction's loop_res needed both); op then converged to the sweep's solution to
     every printed digit, and the other loop points read as without them (extracted, fast_hot_low
@@ -392,8 +393,8 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     Why it is not kept: in the clean-clone CI of commit 3dc51ca (the design above, extracted) loop
     and loop_res at slow_cold, +1 V found no operating point either, so the locked rows
     pm_differential, pm_common_mode and their resistive rows had no figure there (met before).
-    By hand on that run's decks: loop_res converges without rshunt or with 1e15 Ohm, loop with
-    neither. The design, benches and documents were returned to commit 96f47aa's; the commits
+    By hand on that run's decks: loop_res converges without rshunt or with 1e15 Ohm, loop in
+    neither way. The design, benches and documents were returned to commit 96f47aa's; the commits
     5b4f4b4 to 5e5c320 hold the fix, its layout and its benches' numerics, to take up again once
     the operating point at slow_cold, +1 V is found robustly (a continuation before the AC runs).
 
