@@ -56,9 +56,9 @@ ROWS = {
         ("n", [("cc", "ABBA", ["XM1NP", "XM1NM"]), ("cc", "ABBA", ["XM2NP", "XM2NM"])]),
         # the four NMOS tails and their bias diode, interleaved
         ("n", [("il", "ABCDE/EDCBA", ["XMT1N1", "XMT1N2", "XMT2N1", "XMT2N2", "XMNNT"])]),
-        # bottom folding sources and their diode (two fingers each, one a part, its finger as
-        # wide as theirs, as in the schematic), in two lines (L 140 um: they set the width)
-        ("n", [("il", "ACB/BCA", ["XMNFB1", "XMNFB2", "XMNNF"])]),
+        # bottom folding sources and their diode (two fingers each, one a part), in three lines,
+        # the diode's in the middle (L 198 um: the sources' line sets the width)
+        ("n", [("il", "AB/CC/BA", ["XMNFB1", "XMNFB2", "XMNNF"])]),
         # cascodes; the X nodes' common-mode sense (followers XMSA on X and their replicas XMSR,
         # interleaved, each follower beside its replica; then their tails)
         ("n", [("il", "ABBA", ["XMNC1", "XMNC2"]),

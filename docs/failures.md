@@ -340,7 +340,7 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     None kept. The first mechanism needs gm1 beyond what the degenerated halves give (design
     review E4's input stage); the steal share needs a common-mode loop with margin to spare.
     error_sigma_slow stays pending with its figures.
-95. **The offset sigma at +-1 V and the samples at the common-mode clamp: a fix not kept.** With the
+95. **The offset sigma at +-1 V and the samples at the common-mode clamp.** With the
     kit's mismatch on one group of devices alone (dc_point, schematic, slow_cold, -1 V, 40 samples,
     on a trial with (a) below and the bridge at four times its area; run folders build/t_ob_mmrun/*)
     the groups read: the CA's top folding sources 2.09 mV, bottom folding sources 1.90, tails 1.67
@@ -390,13 +390,38 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
     hold_supply at slow_cold, +1 V finds no operating point (CI of commit 3dc51ca; with the same
     starts too, run folder build/signoff/xd_hold_ns), so supply_current_active_all has no figure
     there (101.3 uA before).
-    Why it is not kept: in the clean-clone CI of commit 3dc51ca (the design above, extracted) loop
-    and loop_res at slow_cold, +1 V found no operating point either, so the locked rows
+    First undone: in the clean-clone CI of commit 3dc51ca (the design above, extracted) loop and
+    loop_res at slow_cold, +1 V found no operating point either, so the locked rows
     pm_differential, pm_common_mode and their resistive rows had no figure there (met before).
     By hand on that run's decks: loop_res converges without rshunt or with 1e15 Ohm, loop in
-    neither way. The design, benches and documents were returned to commit 96f47aa's; the commits
-    5b4f4b4 to 5e5c320 hold the fix, its layout and its benches' numerics, to take up again once
-    the operating point at slow_cold, +1 V is found robustly (a continuation before the AC runs).
+    neither way. The design, benches and documents were returned to commit 96f47aa's (commit
+    57c60df). Taken up again with the operating points of 96, which replace the loop fixture's
+    nodesets and loop_res's rshunt.
+96. **The operating point at slow_cold, +1 V, found without continuation** (the design of 95,
+    extracted core; hand runs on scratch copies of the run folders, not kept). ngspice's op
+    with the default solver (Sparse) drifts far off in its first iterations (the kit's rppd
+    warns of terminal voltages beyond its vmax), then gmin stepping, source stepping and its
+    10 us transient start fail, and every node reads NaN. A DC sweep of the command first does
+    not help: op starts afresh. What finds the point:
+    - loop and loop_res: a power-up transient in place of Newton (`optran 0 0 0 0.5u 2m 200u`:
+      every source ramped from 0 over 200 us, held to 2 ms), which op and each ac take up. At
+      slow_cold, +1 V the state reads 1.000111 V across the cell and CMC 1.011065 V after 1 ms,
+      the numbers of Newton with KLU on hold_supply's deck (the same circuit with the control
+      block); 0.45 mV off after 250 us, 17 uV after 400 us. At typ,
+      -1 V the margins equal those of Newton without rshunt to every printed digit (61.9968 and
+      68.753 deg); against the decks before (Newton with 1 TOhm of rshunt) the 14 other points of
+      each bench read within 0.012 deg and 0.02 % in crossover (`signoff sim` runs cmp_nw and
+      cmp_ot). KLU alone and KLU with rshunt still failed in loop (singular matrix on a PSP
+      internal node). A loop run takes some 90 s instead of 18 s.
+    - hold_supply: the KLU solver with disturb's nodesets (95). The power-up transient stops
+      there ('timestep too small' at typ, 0 V too; and a power-up with `tran ... uic` and the
+      enables on stops at slow_cold and fast, +1 V), KLU alone fails at fast, +1 V (singular
+      matrix on a switch's internal node), and an op retried with KLU where the default solver
+      fails leaves ngspice's errors in the log, which signoff refuses. With KLU and the nodesets
+      every point converges, and the 14 that the default solver found read the same to its
+      printed digits (fast, +1 V 123.002 against 123 uA; run cmp_hkn): slow_cold, +1 V 103.3 uA.
+    - disturb keeps 95's nodesets, and the loop fixture's nodesets of 95 are gone (loop_cells
+      runs as before 95).
 
 ## Layout of the core (scripts/layout_core.py)
 
