@@ -111,7 +111,8 @@ The locked rows are the specification's; the rows after "Worst hold slack" are t
 dummy cell') are among them: pm_differential_cells and pm_common_mode_cells (bench loop_cells),
 step_cells_overshoot and step_cells_ringing (bench step_cells, which also prints the settling
 time, gating nothing), supply_current_active_all (bench hold_supply), error_sigma_corners (bench
-dc_point at every corner) and noise_ca (bench noise_ca), over the cells of
+dc_point, 30 samples at typ, fast and fast_hot_low), error_sigma_slow and cmc_off_clamps (dc_point,
+100 samples at slow and slow_cold) and noise_ca (bench noise_ca), over the cells of
 benches/cells/cell_family.spice. [docs/loops.md](docs/loops.md) writes both loop gains with the
 cell as a parameter: the differential loop's lead holds 45 deg for double layers up to some 5 to
 6 nF, not 100 nF or 1 uF (three attempts; those rows stay in signoff/pending), and the

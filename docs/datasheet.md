@@ -57,7 +57,7 @@ The IP's modes, the enables that select each and what the IP does in it:
 | Bias | 1 0 0 | the beta-multiplier bias starts (0.08 to 0.22 us, row bias_startup), and with it the control amplifier's bias lines |
 | Common-mode slot | 1 1 0 | both loops run with the command held at AGND: RE to AGND, the cell held at 0 V; CMC starts near its operating point |
 | Settle / active | 1 1 1 | the command released through a 6 us ramp; the loops settle |
-| Ready | sequencer's READY | the potential within 2 mV of its final value |
+| Ready | sequencer's READY | for the 0.5 V command, the potential within 2 mV of its final value; at -1 V and +1 V it can still be several mV off (3.2) |
 
 ### 3.2 Wake-up and shutdown
 
