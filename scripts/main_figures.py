@@ -108,7 +108,14 @@ def read_points(path):
             if not words:
                 raise TableError("%s: row %s: no corner" % (path, rec["row"]))
             params = {}
-            for w in words[1:]:
+            rest = words[1:]
+            if len(rest) >= 2 and rest[-2] == "sample":   # a mismatch row's one sample: 'sample K'
+                try:
+                    params["sample"] = float(int(rest[-1]))
+                except ValueError:
+                    raise TableError("%s: row %s: unparsed point %r" % (path, rec["row"], rec["where"]))
+                rest = rest[:-2]
+            for w in rest:
                 k, eq, v = w.partition("=")
                 try:
                     params[k] = float(v)

@@ -130,6 +130,15 @@ def test_intro_names_generator_run_and_open(tmp_path, use_main):
     assert md.split(mf.BEGIN + "\n", 1)[1].splitlines()[2] == "| Figure | typ | worst corner | limit | bench |"
 
 
+def test_a_row_of_single_samples_is_read_beside_the_table(tmp_path, use_main):
+    # a mismatch row that gives each sample's value (signoff writes 'CORNER PARAMS sample K')
+    extra = ["cmc,slow vcmd=-1.0 sample 1,0.85,V,schematic", "cmc,slow vcmd=1.0 sample 2,0.9,V,schematic"]
+    args = make_run(tmp_path, HEAD + "\n".join(ERR + PM + extra) + "\n")
+    assert mf.main(args) == 0
+    assert mf.read_points(str(tmp_path / "run" / "spec" / "values.csv"))["cmc"][1] == \
+        (0.9, "slow", {"vcmd": 1.0, "sample": 2.0})
+
+
 def test_a_typ_only_row_has_no_worst_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(mf, "MAIN", [("Error", "err", "dc", {})])
     args = make_run(tmp_path, HEAD + "err,typ,1.2,mV,schematic\n")
@@ -144,6 +153,7 @@ def test_a_typ_only_row_has_no_worst_corner(tmp_path, monkeypatch):
     HEAD + "err,typ,abc,mV,schematic\n",                    # an unparsed value
     HEAD + "err,typ,nan,mV,schematic\n",                    # not a number
     HEAD + "err,typ vcmd,1.0,mV,schematic\n",               # an unparsed point
+    HEAD + "err,typ vcmd=1.0 sample x,1.0,mV,schematic\n",  # a sample without its number
 ])
 def test_missing_or_garbled_values_fail_and_write_nothing(tmp_path, use_main, csv_text):
     args = make_run(tmp_path, csv_text)
