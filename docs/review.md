@@ -32,7 +32,7 @@ of the README's results and of the datasheet's table of every row at every corne
 | DR2 | The readout overranged at the slow corners: rppd at wcs makes 20 kOhm 22 kOhm, and with G = 5 IOUT needed AGND +- 1.1 V, 0.4 V from the rails at ss, 3.0 V | high | DDA gain 4 (ip/odepot_dda.spice) | bench lin at slow and slow_cold, row readout_nonlinearity: first cut 0.042 % and 0.047 %, 87.9 and 86.7 kOhm, the current reaches +-10.0 uA | met on the first cut; at fast_hot_low in the five-corner run of commit 7390280 (readout_nonlinearity 0.022 %) |
 | DR3 | The common-mode loop's sign was fixed on one side only: a usual folded-cascode CMC input made the loop positive, RE and OUTN latched to a rail at cm_en | high | A rising CMC raises both outputs, written into ip/odepot_ca.spice and ip/odepot_cmota.spice | bench dc prints re_err_max_mv (RE against AGND); row error_systematic: first cut 0.30 to 1.46 mV | met on the first cut and in the five-corner run of commit 7390280 (error_systematic at most 1.51 mV) |
 | DR4 | The command's step at release overdrove the cell: at slow_cold a 1 V step drove OUTN to its rail, CMC wound up, and the potential overshot by 0.1 to 0.2 V | high | CMC clamped in odepot_cmota; the release ramps the command (odepot_sw: 600 kOhm and 10 pF, 6 us); project row wake_overshoot (10 %) | bench wake, row wake_overshoot at +0.5 V: at most 7.6 %; bench release (-1 V), row release_overshoot_neg: typ 10.3, slow 21.1, slow_cold 23.5, fast 9.5, fast_hot_low 20.8 % (`signoff sim ... release`, schematic, five corners) | met at +0.5 V for a wake 2.3 us after power-up, and at slow_cold after 300 us of power-down (0 %, as after 2.3 us; run build/signoff/long_pd3 on commit fd3d8f6); missed at -1 V: the 6 us ramp asks more double-layer current than OUTN can push, and CMC's upper clamp sits near 2 V at ss, 0 C (docs/failures.md, 60; a 12 us ramp gave 0 % on a copy, costs the fast wake); open, signoff/pending (release_overshoot_neg) |
-| DR5 | Both loops closed on a drifted cell: electrodes floating on 6 pF in power-down drifted, and the loops pulled them back through the double layer, tens to hundreds of mV in the slot meant to hold 0 V | medium | odepot_sw parks WE and CE at AGND through 10 kOhm while RUN is low | bench wake prints cm_slot_cell_mv; project row cm_slot_cell_potential (5 mV): first cut 1.43 to 2.74 mV | met on the first cut and in the five-corner run of commit 7390280 (cm_slot_cell_potential at most 2.52 mV) |
+| DR5 | Both loops closed on a drifted cell: electrodes floating on 6 pF in power-down drifted, and the loops pulled them back through the double layer, tens to hundreds of mV in the slot meant to hold 0 V | medium | odepot_sw parks WE and CE at AGND through 10 kOhm while RUN is low | bench wake prints cm_slot_cell_mv; project row cm_slot_cell_potential (5 mV): first cut 1.43 to 2.74 mV | met for a wake 2.3 us after power-up, on the first cut and in the five-corner run of commit 7390280 (cm_slot_cell_potential at most 2.52 mV); fails after 300 us of power-down (F10) |
 | DR6 | An open reference electrode put the supply across the cell: RE open, CMC rails, CE goes to a rail while WE holds the command, up to 2.5 to 3 V and about 100 uA of electrolysis | high | The CMC clamp in odepot_cmota bounds CE; an electrode-fault detector is the first mode beyond the specification | benches re_open (dummy cell, +-1 V) and re_open_low (2 kOhm cell, +-20 mV, enables from the sequencer in d_cosim), a bench switch opening RE with 1 nA into the floating pin, `signoff run signoff/odepot.toml` (commit d778111), schematic, five corners: \|V(CE)-V(WE)\| 2.35 to 2.77 V, interface 2.32 to 2.74 V, supply 72.6 to 176.1 uA, return 46.1 to 169.0 us; 2 kOhm cell 0.155 to 0.233 V and 51.6 to 77.5 uA (met), supply 123.9 to 178.2 uA, return 306.5 to 495.8 us | missed: the CMC clamp bounds CMC, not the outputs' common mode; three attempts (a WE-OUTN clamp, a weaker one, RE held by 10 MOhm) did not bound it (docs/failures.md, 62); rows re_open_* in signoff/pending; the detector stays later work (electrode_fault) |
 | DR7 | A reset in operation skipped the ordered power-down: RST_N at -1 V drops every enable and the electrodes float with 1 nC on the double layer | medium | Parking through 10 kOhm or more (odepot_sw) discharges the double layer at most 100 uA; the parking gates close through a 0.5 us RC (125 kOhm rppd, 4 pF MIM), so the charge flows through the cell and both parking paths instead of into the RE and CE pads; RST_N asynchronous in rtl/odepot_seq.sv | bench reset (RST_N at -1 V held on the dummy cell), `signoff run signoff/odepot.toml` (commit d778111), schematic: back within 10 mV in 134.0 to 167.2 us (row reset_discharge, 170 us from the parking path's worst tau); peak cell current 25.5 to 32.5 uA against 36.1 (row reset_peak_current; 36.6 to 47.8 uA with fast gates); reset test seq_reset; seq_bench's reset at -1 V on the model | met (docs/failures.md, 61) |
 | DR8 | The level shifters had no defined state while VDDD was absent: the analog could stay on (about 100 uA against 100 nA) or release the command with no common-mode slot | high | odepot_ctl chains the enables on the 3.3 V side and holds BIAS, RUN and REL low while VDDD is absent | bench ctl, row control_levels: 0 wrong levels over 39 checks; bench pd, row powerdown_vddd_absent: first cut at most 2.54 nA at 85 C | met on the first cut; at fast_hot_low in the five-corner run of commit 7390280 (control_levels 0, powerdown_vddd_absent 1.56 nA) |
@@ -92,7 +92,7 @@ here on the extracted core, except where a row of this project's runs says so.
 | E3 | The readout goes silent when CE is polarised: a source in series with CE, -5 uA, slow_cold: error 69 nA at AGND + 0.35 V, 345 nA at 1.95 V, zero from 2.45 V, with the potential held | high | A sense input whose range covers the CA's output range | the reviewer's copy of bench lin with a source in series with CE (schematic) | open |
 | E4 | The offset sigma misses at the corners: 4.56 mV at slow_cold, -1 V (13 of 30 samples beyond 3 mV), 3.88 mV at fast_hot_low, +1 V; the row judges typ alone | high | More gm1 for its current (an input scheme whose pairs see no large differential voltage), the sigma shown at every corner | the reviewer's dc_point runs with 30 samples at slow_cold and fast_hot_low (schematic); at typ, extracted: 3.61 mV at +1 V (CI of commit b85c1f7); now the row error_sigma_corners (every corner, extracted; docs/benches.md, 4.1), pending; row error_sigma_corners in the CI of commit a7a28d9 (clean clone, extracted) | fixed: the common-mode OTA's tails W 10 L 20 (commit 6d3f72b; docs/failures.md, 87, with the offset of each group of devices and the larger devices tried): 3.86 mV at slow_cold, -1 V at worst, every one of the 15 points under 4 mV (signoff sim dc_point, 30 samples, extracted, run folder build/signoff/x_sig, and row error_sigma_corners in the clean-clone CI of commit b873cd7; was 4.90 mV); the undegenerated input stage (docs/failures.md, 72: 1.4 mV at +-1 V) broke the wake rows and was not adopted |
 | E5 | Into the 100 kOhm cell READY comes early, after a kick: at fast READY rises with the potential 8.0 mV off (within 2 mV at 143 us); the common-mode slot puts +94.8 and -49.5 mV on the cell | medium | A quiet common-mode start and a loop that settles into any cell; the wake rows into the resistive cell too | the reviewer's copy of bench wake into the resistive cell (schematic) | open; the dummy cell's common-mode start made quiet (docs/failures.md, 93) |
-| E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic); now the rows supply_current_active_all (bench hold_supply, every corner and command) and noise_ca (bench noise_ca), extracted (docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted), benches hold_supply and noise_ca | open: the stage of docs/failures.md, 72 held 105 to 107 uA at fast_hot_low and 18.6 uV at +-1 V; 156.4 uA at fast_hot_low, +1 V and 29.4 uV at typ; rows pending. Causes found (docs/failures.md, 88 and 89): the noise is the top folding sources' flicker and the degenerated stage's resistors (some 9 to 10 uV alone: out of reach of this stage); the supply is the X loop's offset when the PMOS halves' tails go into triode at +1 V (more X-loop gain: 139.6 uA but disturb 42 to 63 %, schematic) |
+| E6 | Budgets beyond typ: supply 93 to 157 uA over the commands at fast_hot_low (143 to 173 uA over 30 samples at +1 V; the row is typ only); the CA's own potential noise 29.4 uV rms from 1 Hz to 1 kHz | medium | The bridge's quiescent current held when an input half turns off; less degeneration | the reviewer's runs (schematic); now the rows supply_current_active_all (bench hold_supply, every corner and command) and noise_ca (bench noise_ca), extracted (docs/benches.md, 4.1), pending; CI of commit 5655df0 (clean clone, extracted), benches hold_supply and noise_ca | open: the stage of docs/failures.md, 72 held 105 to 107 uA at fast_hot_low and 18.6 uV at +-1 V; 159.7 uA at fast_hot_low, +1 V and 28.9 uV at typ (CI of commit 96f9bb6); rows pending. Causes found (docs/failures.md, 88 and 89): the noise is the top folding sources' flicker and the degenerated stage's resistors (some 9 to 10 uV alone: out of reach of this stage); the supply is the X loop's offset when the PMOS halves' tails go into triode at +1 V (more X-loop gain: 139.6 uA but disturb 42 to 63 %, schematic) |
 | E7 | The CA takes 0.717 mm2, 55 % of it empty beside short rows; one unfolded device (W 18 L 140) sets the width, routing takes 45 % of the height | low | Fold long devices, rows side by side, fewer MOhm (0.2 to 0.25 mm2 within reach) | scripts/layout_core.py's drawing, CA 960.5 x 747.0 um (signoff/odepot_core.toml); signoff/odepot_core.toml, SIGNOFF PASS in the CI of commit 5655df0 | fixed: the compact floorplan (scripts/layout_core.py: units side by side in bands, serpentine resistors, shared channel tracks), CA 469.0 x 457.0 um (0.214 mm2), core 0.316 mm2; DRC, LVS and the layout rules clean |
 
 ## Review of the compensation for the electrode family (C)
@@ -133,7 +133,8 @@ the drawn core from the project's extraction, the other blocks from their schema
 | F6 | On the compact floorplan's extraction, operating points were lost: core_dc at slow (a singular matrix on a segment's net), one dc_point mismatch sample at typ, 0 V, and step_cells into dl1u at slow_cold | medium | rshunt in core_dc and dc_point (docs/failures.md, 79, 84); step_cells' point still open | signoff/odepot_core.toml and the CI of commit 5655df0; step_cells: the CI of commit 11cedc9 (the low cell's point lost at slow_cold instead) and `signoff sim step_cells` at 35 points (run folder step_rsh), then the CI of commit b873cd7 | fixed: step_cells sets its rshunt a cell, 1 TOhm into dl1u and 100 TOhm into the others; all 35 points give figures (docs/failures.md, 90) |
 | F7 | Every bench ran on two threads: ngspice here links OpenMP and its num_threads defaults to 2, against the one thread a run that docs/benches.md states (a dc_point operating point: 5.3 s of CPU in 3.2 s) | low | `set num_threads=1` first in every deck's .control | a dc_point run by hand with both settings (same output); wake, disturb and loop at typ printing the same figures (run folders thr1a, thr1c against timing); docs/benches.md, section 2; docs/failures.md, 85 | fixed; the CI's length hardly fell (1711 s on commit b873cd7, 1715 s before) |
 | F8 | Wake-up to -1 or +1 V took 97 to 182 us (limit 100), READY up to 17.5 mV off | high | Quiet common-mode start (docs/failures.md, 93); release ramp and Miller tail open (91) | bench release, row wake_time_ends | open, pending |
-| F9 | 100-sample sigma 4.66 mV at slow_cold, -1 V; a sample put CMC at its floor | high | OTA pair 250 kOhm, 0.2 uA bridge-mirror surplus, larger bottom folding sources (docs/failures.md, 95) | error_sigma_slow, cmc_off_clamps | fixed: 3.05 / 3.19 mV at slow_cold |
+| F9 | 100-sample sigma 4.66 mV at slow_cold, -1 V; CMC at its floor once | high | OTA pair 250 kOhm, 0.2 uA mirror surplus, larger bottom folding sources (failures 95, 96) | CI of commit 96f9bb6 | fixed: 3.05 / 3.19 mV at slow_cold |
+| F10 | Documents hid failing cases: slow-corner sigma "not measured", READY "within 2 mV" at every command, common-mode slot after 300 us of power-down (typ 6.14, fast 10.51 mV; limit 5) | medium | Stated where read | run wake_pd | fixed; slot open |
 
 ## Second design review of the plan (S)
 
