@@ -8,8 +8,8 @@
 XCELL we re ce dummy_cell
 * numerics: the operating point from a power-up transient (ngspice's optran: no Newton, gmin or
 * source stepping; every source ramped from 0 over 200 us, then held to 2 ms), which op and each ac
-* take up. Newton's op found no solution at slow_cold, +1 V on the extracted core (docs/failures.md,
-* 96); where Newton converges both give the same figures (docs/failures.md, 96)
+* take up. Newton's op found no solution at slow_cold, +1 V on the extracted core; where it
+* converges the margins agree within 0.012 deg (docs/failures.md, 96)
 .control
 optran 0 0 0 0.5u 2m 200u
 .endc

@@ -120,9 +120,9 @@ default) but hold_supply's, which uses KLU; pd integrates with trap; loop and lo
 operating point from a power-up transient (ngspice's optran: every source ramped from 0 over
 200 us, held to 2 ms; some 90 s a loop run instead of 18 s, docs/failures.md, 96); disturb and
 hold_supply start their operating point's iterations from nodesets; dc_point reaches its point
-by a DC sweep of the command (92); dc_point,
-core_dc and loop_cells put 1e12 Ohm, lin and drive 1e15 Ohm from every node to ground (rshunt),
-step_cells its own a cell (90). The AC sweeps keep 500 points a decade, so the printed margins are those
+by a DC sweep of the command (92); dc_point, core_dc and loop_cells put 1e12 Ohm, lin and drive
+1e15 Ohm from every node to ground (rshunt), step_cells its own a cell (90). The AC sweeps keep
+500 points a decade, so the printed margins are those
 of the same frequency grid as before. In a whole `signoff run` the benches share the 8 cores with
 each other: on commit 7561065 the longest runs took a quarter to a half longer than above (wake
 156 s, reset 209 s, release 247 s), the rows at five corners 947 s and the faults 212 s.

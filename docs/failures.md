@@ -414,23 +414,27 @@ docs cite it as "docs/failures.md, N". Runs named as "scratch" were made on copi
       cmp_ot). KLU alone and KLU with rshunt still failed in loop (singular matrix on a PSP
       internal node). A loop run takes some 90 s instead of 18 s.
     - hold_supply: the KLU solver with disturb's nodesets (95). loop's power-up transient stops
-      there ('timestep too small' at typ, 0 V too; and a power-up with `tran ... uic` and the
-      enables on stops at slow_cold and fast, +1 V), KLU alone fails at fast, +1 V (singular
+      there ('timestep too small' at typ, 0 V too; with a 1 us ramp, as re_open's below, it found
+      slow_cold, +1 V; and a power-up with `tran ... uic` and the enables on stops at slow_cold
+      and fast, +1 V), KLU alone fails at fast, +1 V (singular
       matrix on a switch's internal node), and an op retried with KLU where the default solver
       fails leaves ngspice's errors in the log, which signoff refuses. With KLU and the nodesets
       every point converges, and the 14 that the default solver found read the same to its
       printed digits (fast, +1 V 123.002 against 123 uA; run cmp_hkn): slow_cold, +1 V 103.3 uA.
     - disturb keeps 95's nodesets, and the loop fixture's nodesets of 95 are gone.
     - re_open: in the clean-clone CI of commit 96f9bb6 its run at slow_cold, +1 V found no
-      operating point (the 9 others as before). KLU with the nodesets failed there and made the
-      other runs' 620 us transients last over 5 minutes; the default solver with the nodesets, or
+      operating point (the 9 others as before). KLU with the nodesets failed there, and the other
+      runs' 620 us transients were still running after 5 minutes (30 s before); the default
+      solver with the nodesets, or
       with 1e15 Ohm of rshunt, failed too. A power-up transient with a 1 us ramp (`optran 0 0 0
       0.1u 1m 1u`) found the point (2.38 V across the cell with RE open, 2.35 V interface,
-      119.8 uA, back in 168.8 us) and gave the CI's figures at slow and slow_cold, -1 V to every
-      printed digit, but stopped at typ, +1 V and at fast and fast_hot_low (run ro_ot). Not
+      119.8 uA, back in 168.8 us) and the CI's figures to every printed digit at the four other
+      points it reached (typ, -1 V; slow; slow_cold, -1 V), but stopped at typ, +1 V and at fast
+      and fast_hot_low (run ro_ot). Not
       kept: the rows re_open_* have no figure at slow_cold, +1 V (signoff/pending).
     - loop_cells (the same CI): at slow_cold, +1 V four cells find no operating point (dummy,
-      dl100n, re100k_dummy, re100k_res), where the design before 95 found them; the runs that read
+      dl100n, re100k_dummy, re100k_res; the design before 95 found the dummy's and the re100k
+      cells' there); the runs that read
       the differential T negative at DC (81) give figures now. Nodesets in loop_cells' deck gave
       re100k_dummy its point (74.8 and 58.6 deg) but took res's, the other 56 points within
       0.01 deg (run lc_all): not kept. loop's power-up transient was not tried there: 2 ms could
