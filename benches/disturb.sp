@@ -26,13 +26,10 @@ XCELL we re ce res_cell
 * the disturbances: current into the node from ground (bench stimulus)
 IDWE  0 we PWL(0 0 5u 0 5.02u 0.5u)
 IDRE  0 re PWL(0 0 65u 0 65.02u 0.5u)
-* numerics: a start for the operating point's iterations (the solution is not moved): the command
-* across the cell, CMC near its 1 V and the X nodes near VDD - 1.1 V, in place of the 1 TOhm rshunt
-* that the operating point at fast, +1 V once needed (docs/failures.md, 61): with rshunt, with or
-* without these starts, op found none at slow_cold, +1 V; with the starts alone every point
-* converges (docs/failures.md, 95)
-.nodeset v(we)={vdd/2+vcmd} v(re)={vdd/2} v(xdut.xcore.cmc)=1.0
-.nodeset v(xdut.xcore.xca.x1)={vdd-1.1} v(xdut.xcore.xca.x2)={vdd-1.1}
+* numerics: nodesets in place of the 1 TOhm rshunt that the operating point at fast, +1 V once
+* needed (docs/failures.md, 61): with rshunt, with or without them, op found none at slow_cold,
+* +1 V; with them alone every point converges (docs/failures.md, 95)
+.include benches/cells/whole_ip_nodesets.spice
 .control
 set num_threads=1
 set wr_singlescale

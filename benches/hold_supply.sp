@@ -16,12 +16,10 @@ VCM   cmsrc agsrc {vcmd}
 RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
 XCELL we re ce dummy_cell
-* numerics: the KLU solver, its iterations started from nodesets as benches/disturb.sp's (the
-* solution is not moved): with the default solver op found no solution at slow_cold, +1 V on the
-* extracted core, and KLU alone none at fast, +1 V (docs/failures.md, 96)
+* numerics: the KLU solver with nodesets: with the default solver op found no solution at
+* slow_cold, +1 V on the extracted core, and KLU alone none at fast, +1 V (docs/failures.md, 96)
 .option klu
-.nodeset v(we)={vdd/2+vcmd} v(re)={vdd/2} v(xdut.xcore.cmc)=1.0
-.nodeset v(xdut.xcore.xca.x1)={vdd-1.1} v(xdut.xcore.xca.x2)={vdd-1.1}
+.include benches/cells/whole_ip_nodesets.spice
 .control
 set num_threads=1
 save i(vdd)

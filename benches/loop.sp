@@ -6,12 +6,7 @@
 .include benches/cells/dummy_cell.spice
 .include benches/cells/ca_loop_fixture.spice
 XCELL we re ce dummy_cell
-* numerics: the operating point from a power-up transient (ngspice's optran: no Newton, gmin or
-* source stepping; every source ramped from 0 over 200 us, then held to 2 ms), which op and each ac
-* take up. Newton's op found no solution at slow_cold, +1 V on the extracted core; where it
-* converges the margins agree within 0.012 deg (docs/failures.md, 96)
-.control
-optran 0 0 0 0.5u 2m 200u
-.endc
+* numerics: the operating point from a power-up transient (docs/failures.md, 96)
+.include benches/cells/powerup_op.spice
 .include benches/cells/ca_loop_control.spice
 .end

@@ -32,10 +32,10 @@
 VCM   cmsrc agsrc PWL(0 {vcmd} {tstep0} {vcmd} {tstep0+1u} {vcmd+vstep})
 RCM   cmsrc vcmd 1k
 XDUT  vdd 0 vddd agnd vcmd we re ce iout bias_en cm_en diff_rel odepot
-* numerics: rshunt, as benches/disturb.sp, 1 TOhm into dl1u and 100 TOhm into the other cells:
-* at slow_cold the operating point fails into dl1u with 100 TOhm and into the low cell with 1 TOhm
-* (gmin and source stepping, then the transient start); each value converges at all 35 points
-* where the other fails at one (docs/failures.md, 90)
+* numerics: rshunt from every node to ground (docs/failures.md, 61), 1 TOhm into dl1u and 100 TOhm
+* into the other cells: at slow_cold the operating point fails into dl1u with 100 TOhm and into the
+* low cell with 1 TOhm (gmin and source stepping, then the transient start); each value converges
+* at all 35 points where the other fails at one (docs/failures.md, 90)
 .param rsh={family_cell == 3 ? 1e12 : 1e14}
 .option rshunt={rsh}
 .control
